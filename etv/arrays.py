@@ -1,0 +1,72 @@
+"""Test placements of library cells: a cell between tap cells, and the abutment array."""
+import itertools
+
+import klayout.db as db
+
+from . import cells
+from .layout import new_layout
+
+TAP = cells.cell_name("tap", 1)
+TAP_EVERY = 10_000   # nm of row between tap cells (latch-up wants diffusion within 15 um of a tap)
+
+
+def _place(layout, top, name, x, y, mirror_x, flip, widths):
+    """Place `name` with its lower-left corner at (x, y) of its row; flip = mirrored left-right."""
+    c = layout.cell(name)
+    w = widths[name]
+    H = widths["__height__"]
+    # rotation/mirror codes: R0, MY (flip), MX (row mirror), R180 (both)
+    if not mirror_x and not flip:
+        t = db.Trans(0, False, x, y)
+    elif not mirror_x and flip:
+        t = db.Trans(2, True, x + w, y)           # M90: mirror about the y axis
+    elif mirror_x and not flip:
+        t = db.Trans(0, True, x, y + H)           # M0: mirror about the x axis
+    else:
+        t = db.Trans(2, False, x + w, y + H)      # R180
+    top.insert(db.CellInstArray(c.cell_index(), t))
+    return x + w
+
+
+def build(rows, drawings_, top_name):
+    """rows: lists of (cell, flipped) laid left to right; row k is mirrored when k is odd."""
+    layout = new_layout()
+    widths = {"__height__": drawings_[0].height}
+    for d in drawings_:
+        d.to_cell(layout)
+        widths[d.name] = d.width
+    top = layout.create_cell(top_name)
+    H = widths["__height__"]
+    for k, row in enumerate(rows):
+        x = 0
+        for name, flip in row:
+            x = _place(layout, top, name, x, k * H, k % 2 == 1, flip, widths)
+    return layout
+
+
+def between_taps(name):
+    return [[(TAP, False), (name, False), (TAP, False)]]
+
+
+def abutment_rows(names):
+    """Every cell beside every other, both orders, each also flipped; three rows R0 / MX / R0,
+    each row starting at another point of the sequence so that different cells face across rails."""
+    logic = [n for n in names if n != TAP]
+    seq = []
+    for a, b in itertools.product(logic + [TAP], repeat=2):
+        for fa, fb in ((False, False), (True, False), (False, True), (True, True)):
+            seq += [(a, fa), (b, fb)]
+    rows = []
+    for k in range(3):
+        shift = k * 3 % max(len(seq), 1)
+        order = seq[shift:] + seq[:shift]
+        row, run = [(TAP, False)], 0
+        for item in order:
+            row.append(item)
+            run += 1
+            if run >= 6:            # a tap cell every few cells keeps every diffusion near a tap
+                row.append((TAP, False))
+                run = 0
+        row.append((TAP, False))
+        rows.append(row)
+    return rows

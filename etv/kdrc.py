@@ -1,0 +1,73 @@
+"""The KLayout decks: the kit's sky130A_mr.drc, a run-time copy of sky130A.lydrc with FEOL on,
+and our own deck drc/etv130_hv.drc for the rules the kit's decks miss. Each returns {rule: count}."""
+import collections
+import xml.etree.ElementTree as ET
+
+from . import ROOT, kit, rules
+from .run import ToolError, run
+
+OWN_DECK = ROOT / "drc" / "etv130_hv.drc"
+DECKS = ("mr", "lydrc", "etv")
+# our deck's parameters, each taken from one row of the rule table
+OWN_PARAMS = {
+    "hvntm_enc": "hvntm.ndiff.enclosure",
+    "hvntm_p_space": "hvntm.pdifftap.space",
+    "hv_nwell_n_space": "nwell.ndiff.space",
+    "hv_nwell_p_space": "nwell.ptap.space",
+    "hv_gate_l": "gate.length",
+    "hv_lv_nwell_space": "nwell.hv_lv.space",
+}
+
+
+def _lydrc_feol(workdir):
+    src = kit.path("libs.tech/klayout/drc/sky130A.lydrc").read_text()
+    marker = "FEOL    = false # front-end-of-line checks"
+    if marker not in src:
+        raise ToolError("sky130A.lydrc: the FEOL switch line was not found; cannot switch FEOL on")
+    # the copy only turns FEOL on: every other line stays as the kit wrote it
+    copy = workdir / "sky130A_feol.lydrc"
+    copy.write_text(src.replace(marker, "FEOL    = true # front-end-of-line checks (switched on by etv)"))
+    return copy
+
+
+def deck_path(deck, workdir):
+    if deck == "mr":
+        return kit.path("libs.tech/klayout/drc/sky130A_mr.drc")
+    if deck == "lydrc":
+        return _lydrc_feol(workdir)
+    if deck == "etv":
+        return OWN_DECK
+    raise ValueError(deck)
+
+
+def parse_report(path):
+    counts = collections.Counter()
+    root = ET.parse(path).getroot()
+    for item in root.iter("item"):
+        cat = item.findtext("category", "").strip().strip("'")
+        counts[cat] += 1
+    return dict(counts)
+
+
+def run_deck(deck, gds, top, workdir, R=None):
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{deck}.lyrdb"
+    if report.exists():
+        report.unlink()
+    cmd = [kit.tool("klayout"), "-b", "-r", str(deck_path(deck, workdir)),
+           "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}"]
+    if deck == "mr":
+        cmd += ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"]
+    if deck == "etv":
+        R = R or rules.default()
+        for name, key in OWN_PARAMS.items():
+            cmd += ["-rd", f"{name}={R[key]}"]
+    run(cmd, workdir, f"klayout_{deck}.log")
+    if not report.exists():
+        raise ToolError(f"KLayout deck {deck} wrote no report; see {workdir}/klayout_{deck}.log")
+    return parse_report(report)
+
+
+def run_all(gds, top, workdir, R=None):
+    """{deck: {rule: count}} for every deck."""
+    return {deck: run_deck(deck, gds, top, workdir, R) for deck in DECKS}

@@ -1,0 +1,49 @@
+"""Magic: full DRC and extraction (for LVS, and with R+C for simulation)."""
+import pathlib
+import re
+
+from . import kit
+from .run import ToolError, run
+
+TCL = pathlib.Path(__file__).parent / "tcl"
+
+
+def _magic(script, workdir, log, env):
+    cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL / script)]
+    return run(cmd, workdir, log, env=env)
+
+
+def drc(gds, top, workdir):
+    """Faults of Magic's drc(full) on `top`, flattened: a list of (why, (x0, y0, x1, y1) in nm)."""
+    text = _magic("drc.tcl", workdir, "magic_drc.log", {"ETV_GDS": str(gds), "ETV_TOP": top})
+    faults = []
+    total = None
+    for line in text.splitlines():
+        if line.startswith("ETV-DRC\t"):
+            _, why, box = line.split("\t")
+            faults.append((why, tuple(int(v) for v in box.split())))
+        elif line.startswith("ETV-DRC-TOTAL\t"):
+            total = int(line.split("\t")[1])
+    if total is None or total != len(faults):
+        raise ToolError(f"Magic DRC did not finish on {top}; see {workdir}/magic_drc.log")
+    return faults
+
+
+def extract(gds, top, workdir, mode="lvs"):
+    """A SPICE netlist of `top`: mode 'lvs' (devices only) or 'rc' (flat, with R and C)."""
+    assert mode in ("lvs", "rc")
+    out = workdir / f"{top}.{mode}.spice"
+    if out.exists():
+        out.unlink()
+    _magic("extract.tcl", workdir, f"magic_extract_{mode}.log",
+           {"ETV_GDS": str(gds), "ETV_TOP": top, "ETV_MODE": mode, "ETV_OUT": str(out)})
+    if not out.exists() or ".subckt" not in out.read_text():
+        raise ToolError(f"Magic wrote no netlist for {top}; see {workdir}/magic_extract_{mode}.log")
+    # Magic marks capacitors to nodes it thinks float ('**FLOATING'); ngspice reads that as a parameter
+    out.write_text(out.read_text().replace(" **FLOATING", ""))
+    return out
+
+
+def subckt_ports(spice, name):
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", spice.read_text(), re.M)
+    return m.group(1).split() if m else None

@@ -1,0 +1,20 @@
+"""Running a tool in its own folder, its output kept in a log beside its inputs."""
+import os
+import subprocess
+
+
+class ToolError(Exception):
+    pass
+
+
+def run(cmd, cwd, log, env=None, check=True):
+    cwd.mkdir(parents=True, exist_ok=True)
+    full_env = dict(os.environ, **(env or {}))
+    with open(cwd / log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, env=full_env, stdout=f, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL)
+    text = (cwd / log).read_text(errors="replace")
+    if check and p.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise ToolError(f"{cmd[0]} failed ({p.returncode}) in {cwd}; see {cwd / log}:\n{tail}")
+    return text

@@ -1,0 +1,103 @@
+"""The row template (rules/template.toml), checked against the rule table when read."""
+import functools
+import pathlib
+import tomllib
+
+from . import ROOT, InputError
+from . import rules as rules_mod
+
+DEFAULT = ROOT / "rules" / "template.toml"
+
+
+class Template:
+    def __init__(self, data, path):
+        self.path = path
+        try:
+            row, bands = data["row"], data["bands"]
+            self.height = row["height"]
+            self.site = row["site"]
+            self.site_name = row["site_name"]
+            self.rail_m1 = data["rails"]["met1_width"]
+            self.rail_li = data["rails"]["li1_width"]
+            self.tracks = data["tracks"]
+            self.bands = {k: tuple(v) if isinstance(v, list) else v for k, v in bands.items()}
+            self.margin = data["cell"]["diff_side_margin"]
+        except KeyError as e:
+            raise InputError(f"{path}: missing entry {e}") from None
+
+    def band(self, name):
+        return self.bands[name]
+
+
+def check(t, R):
+    """Each template edge against the rules it must meet, in this row and against mirrored rows."""
+    b = t.bands
+    H = t.height
+    nd, pd, nw, hvi, hvntm = b["ndiff"], b["pdiff"], b["nwell"], b["hvi"], b["hvntm"]
+    gc = b["gate_contact"]
+    tests = [
+        ("row height on the met1 pitch", H % t.tracks["met1"]["pitch"] == 0),
+        ("ndiff band width >= diff.width", nd[1] - nd[0] >= R["diff.width"]),
+        ("pdiff band width >= diff.width", pd[1] - pd[0] >= R["diff.width"]),
+        ("nwell to ndiff >= nwell.ndiff.space", nw[0] - nd[1] >= R["nwell.ndiff.space"]),
+        ("nwell encloses pdiff below", pd[0] - nw[0] >= R["nwell.pdiff.enclosure"]),
+        ("nwell encloses pdiff above", nw[1] - pd[1] >= R["nwell.pdiff.enclosure"]),
+        ("hvi encloses ndiff", nd[0] - hvi[0] >= R["hvi.difftap.enclosure"]),
+        ("hvi holds nwell", hvi[1] >= nw[1]),
+        ("hvntm encloses ndiff", nd[0] - hvntm[0] >= R["hvntm.ndiff.enclosure"]
+         and hvntm[1] - nd[1] >= R["hvntm.ndiff.enclosure"]),
+        ("hvntm to pdiff", pd[0] - hvntm[1] >= R["hvntm.pdifftap.space"]),
+        ("hvntm to mirrored row's hvntm", 2 * hvntm[0] >= R["hvntm.space"]),
+        ("Magic's hvntm (ndiff+enclosure) to mirrored row's",
+         2 * (nd[0] - R["hvntm.ndiff.enclosure"]) >= R["hvntm.space"]),
+        ("p+ tap clear of the mirrored row's hvntm", b["tap_bottom"] + hvntm[0] >= R["hvntm.pdifftap.space"]),
+        ("p+ tap inside hvi", b["tap_bottom"] - hvi[0] >= R["hvi.difftap.enclosure"]),
+        ("p+ tap psdm to the mirrored tap's",
+         2 * (b["tap_bottom"] - R["implant.tap.enclosure"]) >= R["psdm.space"]),
+        ("hvntm width", hvntm[1] - hvntm[0] >= R["hvntm.width"]),
+        ("nsdm encloses ndiff", nd[0] - b["nsdm"][0] >= R["implant.diff.enclosure"]
+         and b["nsdm"][1] - nd[1] >= R["implant.diff.enclosure"]),
+        ("psdm encloses pdiff", pd[0] - b["psdm"][0] >= R["implant.diff.enclosure"]
+         and b["psdm"][1] - pd[1] >= R["implant.diff.enclosure"]),
+        ("psdm reaches the top edge (mirrored rows merge)", b["psdm"][1] == H),
+        ("nsdm to mirrored row's nsdm", 2 * b["nsdm"][0] >= R["nsdm.space"]),
+        ("poly endcap to mirrored row's endcap (top)",
+         2 * (H - pd[1] - R["poly.gate.extension"]) >= R["poly.space"]),
+        ("poly endcap to mirrored row's endcap (bottom)",
+         2 * (nd[0] - R["poly.gate.extension"]) >= R["poly.space"]),
+        ("pdiff to mirrored row's pdiff", 2 * (H - pd[1]) >= R["diff.space"]),
+        ("gate contact to ndiff", gc - nd[1] >= R["polylicon.diff.space"]),
+        ("gate contact to pdiff", pd[0] - (gc + R["licon.size"]) >= R["polylicon.pdiff.space"]),
+        ("npc to gate (n)", gc - R["npc.polylicon.enclosure"] - nd[1] >= R["npc.gate.space"]),
+        ("npc to gate (p)", pd[0] - (gc + R["licon.size"] + R["npc.polylicon.enclosure"]) >= R["npc.gate.space"]),
+        ("neighbours' diffusion spacing", 2 * t.margin >= R["diff.space"]),
+        ("pin strips clear of the li1 rails",
+         b["pin_span"][0] - t.rail_li // 2 >= R["li.space"]
+         and H - t.rail_li // 2 - b["pin_span"][1] >= R["li.space"]),
+    ]
+    bad = [name for name, ok in tests if not ok]
+    if bad:
+        raise InputError(f"{t.path}: template breaks the rule table: " + "; ".join(bad))
+    values = [H, t.site, t.rail_m1, t.rail_li, t.margin]
+    for v in b.values():
+        values += list(v) if isinstance(v, tuple) else [v]
+    for v in values:
+        if v % R.grid:
+            raise InputError(f"{t.path}: {v} nm is off the {R.grid} nm grid")
+    return t
+
+
+def load(path=DEFAULT, R=None):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise InputError(f"{path}: row template not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(f"{path}: {e}") from None
+    return check(Template(data, path), R or rules_mod.default())
+
+
+@functools.lru_cache(maxsize=None)
+def default():
+    return load(DEFAULT)
