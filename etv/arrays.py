@@ -41,6 +41,9 @@ def build(rows, drawings_, top_name):
         x = 0
         for name, flip in row:
             x = _place(layout, top, name, x, k * H, k % 2 == 1, flip, widths)
+    # one top cell: drop the library cells this placement does not use
+    for ci in [c.cell_index() for c in layout.each_cell() if c.is_top() and c.name != top_name]:
+        layout.delete_cell(ci)
     return layout
 
 
@@ -48,25 +51,23 @@ def between_taps(name):
     return [[(TAP, False), (name, False), (TAP, False)]]
 
 
-def abutment_rows(names):
-    """Every cell beside every other, both orders, each also flipped; three rows R0 / MX / R0,
-    each row starting at another point of the sequence so that different cells face across rails."""
-    logic = [n for n in names if n != TAP]
-    seq = []
-    for a, b in itertools.product(logic + [TAP], repeat=2):
+def abutment_rows(names, separator=None):
+    """Every cell beside every other, both orders, each also flipped: groups 'a b sep' with a logic
+    cell as separator, a tap cell (between separators) every few groups, in three rows R0 / MX / R0;
+    each row starts at another group so that different cells face each other across the rails."""
+    separator = separator or cells.cell_name("inv", 1)
+    groups = []
+    for a, b in itertools.product(names, repeat=2):
         for fa, fb in ((False, False), (True, False), (False, True), (True, True)):
-            seq += [(a, fa), (b, fb)]
+            groups.append([(a, fa), (b, fb), (separator, False)])
     rows = []
     for k in range(3):
-        shift = k * 3 % max(len(seq), 1)
-        order = seq[shift:] + seq[:shift]
-        row, run = [(TAP, False)], 0
-        for item in order:
-            row.append(item)
-            run += 1
-            if run >= 6:            # a tap cell every few cells keeps every diffusion near a tap
-                row.append((TAP, False))
-                run = 0
+        shift = (5 * k) % len(groups)
+        row = [(TAP, False), (separator, False)]
+        for i, g in enumerate(groups[shift:] + groups[:shift]):
+            row += g
+            if i % 3 == 2:            # a tap every few groups keeps every diffusion near a tap
+                row += [(TAP, False), (separator, False)]
         row.append((TAP, False))
         rows.append(row)
     return rows

@@ -151,6 +151,7 @@ def draw_inv(spec, drive, R, T):
     ext = R["poly.gate.extension"]
     for g in gates:
         d.rect("poly", g, nd[0] - ext, g + L, pd[1] + ext)
+        d.gate_widths += [nd[1] - nd[0], pd[1] - pd[0]]
     gc = T.band("gate_contact")
     penc, penc_dir = R["poly.licon.enclosure"], R["poly.licon.enclosure_dir"]
     gx = gates[0] + (L - s) // 2 // R.grid * R.grid
@@ -175,6 +176,10 @@ def draw_inv(spec, drive, R, T):
             d.rect("li", cx, p_c[0][1] - li_enc, cx + s, T.height + T.rail_li // 2)
         else:
             y_boxes.append((cx, n_c[0][1] - li_enc, cx + s, p_c[-1][3] + li_enc))
+            # drain diffusion: from the gate on its left to the gate on its right (or the diff edge)
+            left = max(g + L for g in gates if g < cx)
+            right = min([g for g in gates if g > cx] + [diff_x1])
+            d.drain_area += (right - left) * (nd[1] - nd[0] + pd[1] - pd[0])
     assert fingers % 2 == 0 or len(y_boxes) >= 1
     for b in y_boxes:
         d.pin("Y", "li", b, direction="OUTPUT")
@@ -183,7 +188,14 @@ def draw_inv(spec, drive, R, T):
     return d
 
 
-DRAW = {"tap": draw_tap, "inv": draw_inv}
+def draw_fill(spec, drive, R, T):
+    d = Drawing(cell_name(spec["name"], drive), spec["drives"][drive]["sites"] * T.site, T.height, R.grid)
+    rails(d, R, T)
+    wells(d, T)
+    return d
+
+
+DRAW = {"tap": draw_tap, "inv": draw_inv, "fill": draw_fill}
 
 
 def draw(name, drive, R, T):

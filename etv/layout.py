@@ -11,6 +11,8 @@ class Drawing:
         self.name, self.width, self.height, self.grid = name, width, height, grid
         self.shapes = []   # (layer, (x0, y0, x1, y1))
         self.pins = []     # (name, layer, box, use)
+        self.gate_widths = []   # W of each gate drawn (nm), for the LEF antenna figures
+        self.drain_area = 0     # output diffusion area (nm^2)
 
     def _on_grid(self, *vs):
         for v in vs:

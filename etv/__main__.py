@@ -1,0 +1,52 @@
+"""python -m etv <step> [--cell NAME] [--corner NAME]: run one named step of the flow."""
+import argparse
+import sys
+
+from . import InputError, cells, flow
+from .kit import NoKit
+from .run import ToolError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="etv")
+    ap.add_argument("step")
+    ap.add_argument("--cell")
+    ap.add_argument("--corner")
+    a = ap.parse_args(argv)
+    try:
+        if a.step == "list":
+            print(" ".join(cells.cell_name(n, k) for n, k in cells.all_cells()))
+            return 0
+        if a.step == "gds":
+            print(flow.step_gds())
+        elif a.step == "lef":
+            print(flow.step_lef())
+        elif a.step == "cdl":
+            print(flow.step_cdl())
+        elif a.step == "drc":
+            r = flow.step_drc(a.cell)
+            n = flow.drc_total(r)
+            print(f"{a.cell}: DRC {n} faults", r if n else "")
+            return 1 if n else 0
+        elif a.step == "abutment":
+            r = flow.step_abutment()
+            n = flow.drc_total(r)
+            print(f"abutment array: DRC {n} faults", r if n else "")
+            return 1 if n else 0
+        elif a.step == "lvs":
+            ok, summary = flow.step_lvs(a.cell)
+            print(f"{a.cell}: LVS {summary}")
+            return 0 if ok else 1
+        elif a.step == "extract":
+            print(flow.step_extract_rc(a.cell))
+        else:
+            print(f"etv: unknown step '{a.step}'", file=sys.stderr)
+            return 2
+    except (InputError, NoKit, ToolError) as e:
+        print(f"etv: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

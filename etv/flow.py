@@ -1,0 +1,103 @@
+"""Named steps, one small function each; make says the order (see Makefile), tests call them directly.
+Every step writes under build/ and only there, each worker in its own folder."""
+import json
+import pathlib
+
+from . import LIB, ROOT, cdl, cells, gds, kdrc, lef, lvs, magic, rules, template
+from . import arrays
+
+BUILD = ROOT / "build"
+VIEWS = ROOT / "lib"           # committed views
+GDS = BUILD / "gds" / f"{LIB}.gds"
+
+
+def ctx():
+    return rules.default(), template.default()
+
+
+def specs_of(drawings_):
+    return {d.name: (cells.load_spec(cells.parse_cell(d.name)[0]), cells.parse_cell(d.name)[1])
+            for d in drawings_}
+
+
+def write_text(path, text):
+    """Write whole or not at all: a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+# --- layout ----------------------------------------------------------------------------------
+
+def step_gds(build=BUILD):
+    R, T = ctx()
+    ds = gds.drawings(R=R, T=T)   # every cell drawn (and every input checked) before anything is written
+    return gds.write(ds, build / "gds" / f"{LIB}.gds")
+
+
+def step_lef(build=BUILD):
+    R, T = ctx()
+    ds = gds.drawings(R=R, T=T)
+    return write_text(build / "views" / f"{LIB}.lef", lef.write_lef(ds, specs_of(ds), T))
+
+
+def step_cdl(build=BUILD):
+    _, T = ctx()
+    return write_text(build / "views" / f"{LIB}.cdl", cdl.library(cells.all_cells(), T))
+
+
+# --- checks ----------------------------------------------------------------------------------
+
+def drc_layout(layout_rows, top, workdir):
+    """Magic drc(full) and the three KLayout decks on one placement: {'magic': [...], deck: {...}}."""
+    R, T = ctx()
+    ds = gds.drawings(R=R, T=T)
+    path = workdir / f"{top}.gds"
+    workdir.mkdir(parents=True, exist_ok=True)
+    arrays.build(layout_rows, ds, top).write(str(path))
+    result = {"magic": [f"{why} @ {box}" for why, box in magic.drc(path, top, workdir)]}
+    result.update(kdrc.run_all(path, top, workdir, R))
+    write_text(workdir / "drc.json", json.dumps(result, indent=1))
+    return result
+
+
+def drc_total(result):
+    return len(result["magic"]) + sum(sum(v.values()) for k, v in result.items() if k != "magic")
+
+
+def step_drc(cell, build=BUILD):
+    """One cell between tap cells."""
+    name, drive = cells.parse_cell(cell)
+    full = cells.cell_name(name, drive)
+    return drc_layout(arrays.between_taps(full), f"{full}_between_taps", build / full / "drc")
+
+
+def step_abutment(build=BUILD):
+    R, T = ctx()
+    names = [cells.cell_name(n, k) for n, k in cells.all_cells()]
+    return drc_layout(arrays.abutment_rows(names), "abutment_array", build / "abutment" / "drc")
+
+
+def step_lvs(cell, build=BUILD, gds_path=None):
+    name, drive = cells.parse_cell(cell)
+    _, T = ctx()
+    full = cells.cell_name(name, drive)
+    work = build / full / "lvs"
+    layout = magic.extract(gds_path or GDS, full, work, "lvs")
+    spec = cells.load_spec(name)
+    if "ties" in spec:
+        ok, summary = lvs.ties(layout, full, spec["ties"])
+        write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
+        return ok, summary
+    schem = write_text(work / f"{full}.cdl.spice", cdl.netlist(name, drive, T))
+    ok, summary = lvs.compare(layout, schem, full, work)
+    write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
+    return ok, summary
+
+
+def step_extract_rc(cell, build=BUILD, gds_path=None):
+    name, drive = cells.parse_cell(cell)
+    full = cells.cell_name(name, drive)
+    return magic.extract(gds_path or GDS, full, build / full / "rc", "rc")
