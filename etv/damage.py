@@ -1,0 +1,119 @@
+"""Damaged copies of good cells and views. Each must be caught by the check named beside it;
+a damaged copy that passes its check is a defect of the check."""
+import copy
+import json
+
+from . import cdl, cells, gds, kdrc, lvs, magic, rules, template, views
+from .arrays import between_taps, build as build_array
+
+
+def _drawing(cell):
+    R, T = rules.default(), template.default()
+    name, drive = cells.parse_cell(cell)
+    return cells.draw(name, drive, R, T), R, T
+
+
+def _replace(d, layer, old, new_boxes):
+    i = d.shapes.index((layer, old))
+    d.shapes[i:i + 1] = [(layer, b) for b in new_boxes]
+
+
+def li_spacing_cut():
+    """inv_1 with its A strip widened by one grid step towards the source strip: li.3 one grid short."""
+    d, R, T = _drawing("inv_1")
+    a = next(p for p in d.pins if p["name"] == "A")
+    x0, y0, x1, y1 = a["box"]
+    new = (x0 - R.grid, y0, x1, y1)
+    _replace(d, "li", a["box"], [new])
+    a["box"] = new
+    gap = min(new[0] - b[2] for b in d.boxes("li") if b[2] <= new[0] and b[1] < y1 and b[3] > y0)
+    assert gap == R["li.space"] - R.grid, gap
+    return d, "li.3"
+
+
+def gate_contact_removed():
+    """inv_1 without the only contact of its gate node."""
+    d, R, T = _drawing("inv_1")
+    gc = T.band("gate_contact")
+    lic = [b for b in d.boxes("licon") if b[1] == gc]
+    assert len(lic) == 1, lic
+    d.shapes.remove(("licon", lic[0]))
+    return d
+
+
+def output_split():
+    """inv_2 with its output strip cut in the n-p gap: pull-down drains and pull-up drains apart."""
+    d, R, T = _drawing("inv_2")
+    y = next(p for p in d.pins if p["name"] == "Y")
+    x0, y0, x1, y1 = y["box"]
+    nd, pd = T.band("ndiff"), T.band("pdiff")
+    mid = (nd[1] + pd[0]) // 2 // R.grid * R.grid
+    low, high = (x0, y0, x1, mid - R["li.space"] // 2), (x0, mid + R["li.space"] // 2, x1, y1)
+    _replace(d, "li", y["box"], [low, high])
+    y["box"] = high      # the pin, and its label, stay on the pull-up half
+    return d
+
+
+def check_drc(d, workdir):
+    """Faults of every checker on the damaged cell between tap cells."""
+    R, T = rules.default(), template.default()
+    others = [x for x in gds.drawings(R=R, T=T) if x.name != d.name]
+    top = f"{d.name}_damaged"
+    path = workdir / f"{top}.gds"
+    workdir.mkdir(parents=True, exist_ok=True)
+    build_array(between_taps(d.name), others + [d], top).write(str(path))
+    found = {"magic": [w for w, _ in magic.drc(path, top, workdir)]}
+    found.update(kdrc.run_all(path, top, workdir, R))
+    return found
+
+
+def check_lvs(d, workdir):
+    T = template.default()
+    path = workdir / f"{d.name}.gds"
+    gds.write([d], path)
+    layout = magic.extract(path, d.name, workdir, "lvs")
+    name, drive = cells.parse_cell(d.name)
+    schem = workdir / f"{d.name}.cdl.spice"
+    schem.write_text(cdl.netlist(name, drive, T))
+    return lvs.compare(layout, schem, d.name, workdir)
+
+
+def moved_lef_pin(lef_text, cell, pin, dx):
+    """The LEF with one pin rectangle moved dx nm sideways."""
+    out, macro, in_pin, done = [], None, False, False
+    for line in lef_text.splitlines(keepends=True):
+        w = line.split()
+        if w[:1] == ["MACRO"]:
+            macro = w[1]
+        elif w[:1] == ["PIN"]:
+            in_pin = macro == cell and w[1] == pin
+        elif w[:1] == ["RECT"] and in_pin and not done:
+            v = [float(x) for x in w[1:5]]
+            v[0] += dx / 1000
+            v[2] += dx / 1000
+            line = line[:line.index("RECT")] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;\n"
+            done = True
+        out.append(line)
+    assert done, f"no pin {cell}/{pin} in the LEF"
+    return "".join(out)
+
+
+def run_all(build, lef_text, gds_path):
+    """{damage: (caught, detail)} for every damaged cell and view."""
+    work = build / "damage"
+    out = {}
+    d, rule = li_spacing_cut()
+    found = check_drc(d, work / "li_spacing_cut")
+    by = [k for k, v in found.items() if (k == "magic" and any(f"({rule})" in w for w in v))
+          or (k != "magic" and v.get(rule))]
+    # caught when the authority (Magic) and at least one KLayout deck name the rule
+    out["li_spacing_cut (DRC)"] = ("magic" in by and len(by) >= 2, f"{rule} caught by {by}")
+    for name, make in (("gate_contact_removed (LVS)", gate_contact_removed),
+                       ("output_split (LVS)", output_split)):
+        ok, summary = check_lvs(make(), work / name.split()[0])
+        out[name] = (not ok, f"netgen: {summary}")
+    faults = views.lef_pins_on_gds(moved_lef_pin(lef_text, cells.cell_name("inv", 1), "A", 480), gds_path)
+    out["lef_pin_moved (view check)"] = (bool(faults), "; ".join(faults) or "not caught")
+    (work).mkdir(parents=True, exist_ok=True)
+    (work / "damage.json").write_text(json.dumps(out, indent=1))
+    return out
