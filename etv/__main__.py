@@ -12,10 +12,13 @@ def main(argv=None):
     ap.add_argument("step")
     ap.add_argument("--cell")
     ap.add_argument("--corner")
+    ap.add_argument("--logic", action="store_true", help="with list: cells that have devices only")
     a = ap.parse_args(argv)
     try:
         if a.step == "list":
-            print(" ".join(cells.cell_name(n, k) for n, k in cells.all_cells()))
+            names = [(n, k) for n, k in cells.all_cells()
+                     if not (a.logic and cells.load_spec(n).get("physical"))]
+            print(" ".join(cells.cell_name(n, k) for n, k in names))
             return 0
         if a.step == "gds":
             print(flow.step_gds())
@@ -39,6 +42,17 @@ def main(argv=None):
             return 0 if ok else 1
         elif a.step == "extract":
             print(flow.step_extract_rc(a.cell))
+        elif a.step == "damage":
+            r = flow.step_damage()
+            for k, (caught, detail) in r.items():
+                print(f"{'caught' if caught else 'MISSED'}  {k}: {detail}")
+            return 0 if all(c for c, _ in r.values()) else 1
+        elif a.step == "views":
+            faults = flow.step_views()
+            for f in faults:
+                print(f)
+            print(f"views: {len(faults)} faults")
+            return 1 if faults else 0
         else:
             print(f"etv: unknown step '{a.step}'", file=sys.stderr)
             return 2

@@ -3,7 +3,7 @@ Every step writes under build/ and only there, each worker in its own folder."""
 import json
 import pathlib
 
-from . import LIB, ROOT, cdl, cells, gds, kdrc, lef, lvs, magic, rules, template
+from . import LIB, ROOT, cdl, cells, damage, gds, kdrc, lef, lvs, magic, rules, template, views
 from . import arrays
 
 BUILD = ROOT / "build"
@@ -101,3 +101,17 @@ def step_extract_rc(cell, build=BUILD, gds_path=None):
     name, drive = cells.parse_cell(cell)
     full = cells.cell_name(name, drive)
     return magic.extract(gds_path or GDS, full, build / full / "rc", "rc")
+
+
+def step_damage(build=BUILD):
+    lef_text = (VIEWS / f"{LIB}.lef").read_text()
+    return damage.run_all(build, lef_text, GDS)
+
+
+def step_views(build=BUILD):
+    """Faults between the committed views in lib/ and the regenerated ones in build/views/."""
+    faults = []
+    regenerated = step_lef(build).read_text()
+    faults += views.text_diff((VIEWS / f"{LIB}.lef").read_text(), regenerated, f"lib/{LIB}.lef")
+    faults += views.lef_pins_on_gds((VIEWS / f"{LIB}.lef").read_text(), GDS)
+    return faults

@@ -1,5 +1,7 @@
 """The rule table (rules/sky130.tsv), read once. No rule value is written anywhere else."""
 import functools
+import os
+import pathlib
 
 from . import ROOT, InputError
 
@@ -100,7 +102,7 @@ def parse(text, path):
 
 
 def load(path=DEFAULT):
-    path = __import__("pathlib").Path(path)
+    path = pathlib.Path(path)
     if not path.exists():
         raise InputError(f"{path}: rule table not found")
     return parse(path.read_text(), path)
@@ -108,4 +110,5 @@ def load(path=DEFAULT):
 
 @functools.lru_cache(maxsize=None)
 def default():
-    return load(DEFAULT)
+    """The table the build uses: rules/sky130.tsv, or the file named by ETV_RULES."""
+    return load(os.environ.get("ETV_RULES", DEFAULT))

@@ -1,5 +1,6 @@
 """The row template (rules/template.toml), checked against the rule table when read."""
 import functools
+import os
 import pathlib
 import tomllib
 
@@ -100,4 +101,5 @@ def load(path=DEFAULT, R=None):
 
 @functools.lru_cache(maxsize=None)
 def default():
-    return load(DEFAULT)
+    """The template the build uses: rules/template.toml, or the file named by ETV_TEMPLATE."""
+    return load(os.environ.get("ETV_TEMPLATE", DEFAULT))

@@ -1,0 +1,60 @@
+# Place and route one block of etv130_hv cells with plain OpenROAD.
+# Env: ETV_PARAMS, a Tcl file written by etv/block.py that sets:
+#   tech_lef cell_lef verilog top die core tracks (list of {layer offset pitch})
+#   tap_distance pdn_strap (list: width pitch offset) fillers out_dir
+# Prints ETV-BLOCK lines for etv/block.py to read; exits non-zero on any error.
+source $env(ETV_PARAMS)
+set_thread_count 1
+
+read_lef $tech_lef
+read_lef $cell_lef
+read_verilog $verilog
+link_design $top
+
+# --- floorplan: rows of our own site, core origin on the site grid ----------------------------
+initialize_floorplan -site $site -die_area $die -core_area $core
+foreach t $tracks {
+    lassign $t layer offset pitch
+    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset $offset -y_pitch $pitch
+}
+
+# --- supplies ---------------------------------------------------------------------------------
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+
+# --- taps: the tap cell is the endcap too ----------------------------------------------------
+tapcell -tapcell_master $tap_master -endcap_master $tap_master -distance $tap_distance
+global_connect
+
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins {met4}
+add_pdn_stripe -grid core -layer met1 -width $rail_width -followpins
+lassign $pdn_strap sw sp so
+add_pdn_stripe -grid core -layer met4 -width $sw -pitch $sp -offset $so -extend_to_boundary
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+
+# --- placement --------------------------------------------------------------------------------
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density $density
+detailed_placement -disallow_one_site_gaps
+check_placement -verbose
+filler_placement $fillers
+# the fillers come after the first global_connect: tie their supply pins too
+global_connect
+check_placement -verbose
+
+# --- routing ----------------------------------------------------------------------------------
+set_routing_layers -signal met1-met3
+global_route -verbose
+detailed_route -output_drc $out_dir/drt.rpt \
+    -verbose 1
+puts "ETV-BLOCK\tdrt_violations\t[detailed_route_num_drvs]"
+
+write_def $out_dir/$top.def
+write_verilog -include_pwr_gnd $out_dir/$top.routed.v
+write_db $out_dir/$top.odb
+puts "ETV-BLOCK\tdone"
+exit

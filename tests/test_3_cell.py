@@ -1,0 +1,54 @@
+"""Tier 'cell': every cell DRC clean between tap cells and in the abutment array, LVS clean,
+LEF equal to the committed one and on its GDS pins; each damaged copy caught."""
+import concurrent.futures as cf
+
+import pytest
+
+from etv import cells, damage, flow, views
+
+CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
+
+
+@pytest.fixture(scope="module")
+def drc_results(gds_lib):
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {c: ex.submit(flow.step_drc, c) for c in CELLS}
+        jobs["abutment"] = ex.submit(flow.step_abutment)
+        return {k: j.result() for k, j in jobs.items()}
+
+
+@pytest.mark.parametrize("cell", CELLS + ["abutment"])
+def test_drc_zero(drc_results, cell):
+    r = drc_results[cell]
+    assert set(r) == {"magic", "mr", "lydrc", "etv"}
+    assert flow.drc_total(r) == 0, r
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs(gds_lib, cell):
+    ok, summary = flow.step_lvs(cell)
+    assert ok, f"{cell}: {summary}"
+
+
+def test_lef_committed_equals_regenerated(gds_lib):
+    regenerated = flow.step_lef().read_text()
+    committed = (flow.VIEWS / "etv130_hv.lef").read_text()
+    assert views.text_diff(committed, regenerated, "lib/etv130_hv.lef") == []
+
+
+def test_lef_pins_on_gds_pins(gds_lib):
+    lef = (flow.VIEWS / "etv130_hv.lef").read_text()
+    assert views.lef_pins_on_gds(lef, gds_lib) == []
+    # every logic pin of every cell is in the LEF
+    pins = views.parse_lef_pins(lef)
+    for c in CELLS:
+        spec = cells.load_spec(cells.parse_cell(c)[0])
+        assert set(spec["pins"]) | set(spec["supplies"]) <= set(pins[c]), c
+
+
+def test_damaged_copies_are_caught(gds_lib):
+    lef = (flow.VIEWS / "etv130_hv.lef").read_text()
+    results = damage.run_all(flow.BUILD, lef, gds_lib)
+    assert len(results) >= 4
+    missed = {k: v for k, v in results.items() if not v[0]}
+    assert not missed, missed

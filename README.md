@@ -1,0 +1,50 @@
+# etv130_hv — SKY130 thick-oxide standard cells
+
+Standard cells for SkyWater SKY130 (`sky130A`) thick-oxide rows, 4.07 um tall on our own 0.48 um SITE
+(`etv130_hv_site`), drawn by a Python generator on `klayout.db` (no PCells) from a committed rule table
+and a row template. Devices are `sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V.
+Cell names are `etv130_hv__<cell>_<drive>`.
+
+| cell | sites | what |
+|---|---|---|
+| `tap_1` | 2 | n+ tap in the nwell to VPWR, p+ tap to VGND (CLASS CORE WELLTAP) |
+| `inv_1`, `inv_2` | 3, 5 | 3.3 V inverter, one and two fingers |
+| `fill_2`, `fill_3` | 2, 3 | fillers (no one-site filler: place with `-disallow_one_site_gaps`) |
+
+## On a fresh machine
+
+The EDA tools (Magic, Netgen, KLayout, ngspice, OpenROAD/OpenSTA, Icarus Verilog) and the kit
+(`$PDK_ROOT/sky130A`) come from the machine; Python packages come from PyPI through `make setup`.
+
+```sh
+make lib     # builds the library: every view (GDS, LEF, CDL, Liberty, Verilog, datasheets) and every sign-off
+make test    # runs the tests (what CI runs: .ci/run)
+```
+
+`make help` lists a target per view and per check. Generated files go to `build/` (never committed).
+
+## Layout of the project
+
+- `rules/sky130.tsv` — the rule table: every width, spacing, enclosure, extension and area the generator
+  uses, integer nm, each with the deck and rule name it comes from. No rule value is written anywhere
+  else; derived sizes are in `etv/rules.py`.
+- `rules/template.toml` — the row template (height, SITE, rails, tracks, the nwell/hvi/hvntm/implant
+  bands); `etv/template.py` checks every edge of it against the rule table when it is read.
+- `rules/corners.toml` — characterisation corners and the NLDM index.
+- `cells/<name>/` — each cell's data (`cell.toml`: pins, function, drives) and hand-kept CDL template.
+- `etv/` — the steps: `cells.py` (drawing), `gds.py`, `lef.py`, `cdl.py`, `magic.py` (DRC, extraction),
+  `kdrc.py` (KLayout decks), `lvs.py` (netgen), `char.py`/`liberty.py`/`verilog.py`/`datasheet.py`,
+  `probes.py` (rule probes), `xor.py` (not a kit cell), `block.py` (OpenROAD block), `damage.py`,
+  `views.py`; `flow.py` names the steps, `python -m etv <step>` runs one.
+- `drc/etv130_hv.drc` — our KLayout deck for the thick-oxide rules the kit's decks miss or mis-check.
+- `lib/` — committed views: LEF, Liberty (tt_025C_3v30, ss_100C_3v00), Verilog, datasheets.
+- `tests/` — tiers in order: `test_1_*` rules, `test_2_*` probes, `test_3_*` cells, `test_4_*` block.
+- `UNMET.md` — figures not yet met (target and measured); CI prints it at its end.
+
+## Sign-off
+
+Magic `drc(full)` is the authority; the kit's `sky130A_mr.drc` (feol, beol, offgrid on), a run-time copy
+of `sky130A.lydrc` with FEOL switched on, and our own deck run beside it; all must report zero, for each
+cell between tap cells and for an abutment array (every cell beside every other, both orders, flipped,
+in rows R0/MX/R0). LVS is Magic extraction + netgen (`sky130A_setup.tcl`) against the CDL, checking both
+"Circuits match uniquely" and the absence of property errors.
