@@ -159,10 +159,12 @@ def draw_inv(spec, drive, R, T):
     d.rect("poly", min(gates[0], gx - penc_dir), gc - penc, max(gates[-1] + L, gx + s + penc_dir), gc + s + penc)
     npc = R["npc.polylicon.enclosure"]
     d.rect("npc", gx - npc, gc - npc, gx + s + npc, gc + s + npc)
-    # A: a vertical li1 strip over the first gate, between its source and drain columns
+    # A: an li1 pad over the first gate in the n-p gap, between its source and drain columns; kept
+    # short because all of its length couples to the output strip beside it
     lsp = R["li.space"]
-    a_box = (cols[0] + s + lsp, T.band("pin_span")[0], cols[1] - lsp, T.band("pin_span")[1])
-    assert a_box[0] <= gx and a_box[2] >= gx + s, f"{d.name}: gate contact outside the A strip"
+    a_box = (cols[0] + s + lsp, T.band("input_pin")[0], cols[1] - lsp, T.band("input_pin")[1])
+    assert a_box[0] <= gx and a_box[2] >= gx + s and a_box[1] <= gc - R["li.licon.enclosure_dir"] \
+        and a_box[3] >= gc + s + R["li.licon.enclosure_dir"], f"{d.name}: gate contact outside the A pad"
     d.pin("A", "li", a_box, direction="INPUT")
     # sources (even columns) to the rails, drains (odd columns) to Y
     li_enc = R["li.licon.enclosure_dir"]

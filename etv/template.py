@@ -72,6 +72,7 @@ def check(t, R):
         ("npc to gate (n)", gc - R["npc.polylicon.enclosure"] - nd[1] >= R["npc.gate.space"]),
         ("npc to gate (p)", pd[0] - (gc + R["licon.size"] + R["npc.polylicon.enclosure"]) >= R["npc.gate.space"]),
         ("neighbours' diffusion spacing", 2 * t.margin >= R["diff.space"]),
+        ("input pad inside the pin span", b["pin_span"][0] <= b["input_pin"][0] < b["input_pin"][1] <= b["pin_span"][1]),
         ("pin strips clear of the li1 rails",
          b["pin_span"][0] - t.rail_li // 2 >= R["li.space"]
          and H - t.rail_li // 2 - b["pin_span"][1] >= R["li.space"]),
