@@ -16,3 +16,7 @@ def pdk():
 @pytest.fixture(scope="session")
 def gds_lib(pdk):
     return flow.step_gds()
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "block: the routed block (OpenROAD, merge, Magic/KLayout DRC, LVS)")
