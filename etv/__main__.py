@@ -42,6 +42,24 @@ def main(argv=None):
             return 0 if ok else 1
         elif a.step == "extract":
             print(flow.step_extract_rc(a.cell))
+        elif a.step == "char":
+            flow.step_char(a.cell, a.corner)
+        elif a.step in ("liberty", "verilog", "datasheet", "unmet"):
+            print(getattr(flow, f"step_{a.step}")())
+        elif a.step == "probes":
+            rows = flow.step_probes()
+            bad = [r for r in rows if r["at_clean_all"] != "y"
+                   or any(v != "y/y" for k, v in r.items() if k not in ("key", "value", "at_clean_all"))]
+            print(f"probes: {len(rows)} rules, {len(bad)} not clean")
+            return 1 if bad else 0
+        elif a.step == "xor":
+            equal, n = flow.step_xor()
+            print(f"xor: {n} kit cells compared, {len(equal)} equal: {equal}")
+            return 1 if equal or n == 0 else 0
+        elif a.step == "block":
+            r = flow.step_block()
+            print(f"block: ok={r['ok']} drt={r['drt_violations']} drc={r['drc_total']} lvs={r['lvs']['summary']}")
+            return 0 if r["ok"] else 1
         elif a.step == "damage":
             r = flow.step_damage()
             for k, (caught, detail) in r.items():

@@ -2,17 +2,18 @@
 (etv/tcl/block.tcl), merged with our cell GDS (klayout.db), then signed off: Magic and KLayout DRC,
 Magic extraction and netgen LVS against the routed Verilog read over our CDL.
 
-step_block(build) runs it all and returns a dict; damaged(build) makes a broken copy that LVS
-must catch. Everything is written under build/block/."""
+step_block(build) runs it all and returns a dict (result['ok'] says whether every check passed);
+damaged(build, 'via'|'swap') makes a broken copy that LVS must reject, damaged_drc(build) one that
+Magic DRC must reject. Everything is written under build/block/."""
 import hashlib
 import json
 import pathlib
 import re
-import shutil
 
 import klayout.db as db
 
-from . import LIB, ROOT, InputError, cells, kdrc, kit, magic, template
+from . import LIB, ROOT, InputError, cells, kit, magic, signoff, template
+from . import lvs as lvs_mod
 from .run import ToolError, run
 
 BLOCKS = ROOT / "blocks"
@@ -26,7 +27,7 @@ ROWS = 4
 ROW_SITES = 48
 MARGIN_SITES = 10          # die edge to core, left and right
 MARGIN_ROWS = 1            # die edge to core, top and bottom
-TAP_DISTANCE_UM = 10       # tapcell -distance (checkerboard: a row gets a tap each 2x this)
+TAP_DISTANCE_UM = 10       # tapcell -distance (um); the reach below is measured on the result
 TAP_REACH_NM = 10_000      # every diffusion within this distance (along its row) of a tap's diffusion
 DENSITY = 0.6
 STRAP = (1.6, 9.6, 2.4)    # met4 strap width, pitch, offset (um)
@@ -36,16 +37,13 @@ ROUTE = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 CUT = {"mcon": 67, "via": 68, "via2": 69, "via3": 70, "via4": 71}
 
 
-class BlockError(Exception):
-    pass
-
-
 def um(nm):
     return f"{nm / 1000:.3f}"
 
 
 def _paths(build, work=None):
-    work = work or build / "block"
+    build = pathlib.Path(build).resolve()     # the tools run in their own folders: no relative paths
+    work = pathlib.Path(work).resolve() if work else build / "block"
     return dict(work=work, gds=build / "gds" / f"{LIB}.gds", lef=build / "views" / f"{LIB}.lef",
                 cdl=build / "views" / f"{LIB}.cdl", verilog=BLOCKS / TOP / f"{TOP}.v",
                 def_=work / f"{TOP}.def", routed=work / f"{TOP}.routed.v", merged=work / f"{TOP}.gds")
@@ -108,7 +106,9 @@ def place_route(build, work=None):
     errors = [line for line in text.splitlines() if line.startswith("[ERROR")]
     if errors:
         raise ToolError(f"OpenROAD reported errors; see {work}/openroad.log: {errors[:3]}")
-    return {"drt_violations": int(vals["drt_violations"]), "drt_report": drt_report_count(work / "drt.rpt")}
+    pg = {net: f"[INFO PSM-0040] All shapes on net {net} are connected." in text for net in ("VPWR", "VGND")}
+    return {"drt_violations": int(vals["drt_violations"]), "drt_report": drt_report_count(work / "drt.rpt"),
+            "power_grid_connected": all(pg.values())}
 
 
 def drt_report_count(path):
@@ -179,3 +179,206 @@ def merge(build):
 
 def _shape_count(cell):
     return sum(cell.shapes(li).size() for li in cell.layout().layer_indexes())
+
+
+# --- checks of the placement, read back from the DEF -------------------------------------------
+
+ORIENT_FLIPS_X = {"N": False, "FS": False, "FN": True, "S": True}
+
+
+def read_def(path):
+    """(rows, comps): rows [(name, x, y, orient, count, step)], comps [(name, master, x, y, orient)]."""
+    text = path.read_text()
+    rows = [(m[1], int(m[2]), int(m[3]), m[4], int(m[5]), int(m[7]))
+            for m in re.finditer(r"^ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY (\d+) STEP (\d+) \d+ ;",
+                                 text, re.M)]
+    body = text.split("\nCOMPONENTS", 1)[1].split("\nEND COMPONENTS", 1)[0]
+    comps = [(m[1], m[2], int(m[3]), int(m[4]), m[5])
+             for m in re.finditer(r"- (\S+) (\S+)(?: \+ SOURCE \S+)? \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)",
+                                  body)]
+    n = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M)[1])
+    if len(comps) != n:
+        raise ToolError(f"{path}: read {len(comps)} of {n} placed components")
+    return rows, comps
+
+
+def _widths(gds_path):
+    lay = db.Layout()
+    lay.read(str(gds_path))
+    return lay, {c.name: c.bbox_per_layer(lay.layer(235, 4)).width() for c in lay.each_cell()}
+
+
+def row_fill(def_path, gds_path):
+    """Every site of every row covered by exactly one cell: a list of faults ('' -> none)."""
+    rows, comps = read_def(def_path)
+    _, width = _widths(gds_path)
+    faults = []
+    for name, x0, y, _, count, step in rows:
+        cover = [0] * count
+        for inst, master, x, cy, _ in comps:
+            if cy != y:
+                continue
+            if (x - x0) % step or master not in width or width[master] % step:
+                faults.append(f"{inst} ({master}) at x={x} is off the site grid of {name}")
+                continue
+            for k in range((x - x0) // step, (x - x0 + width[master]) // step):
+                if not 0 <= k < count:
+                    faults.append(f"{inst} ({master}) sticks out of {name}")
+                    break
+                cover[k] += 1
+        for k, c in enumerate(cover):
+            if c != 1:
+                faults.append(f"{name} site {k} (x={x0 + k * step}) covered by {c} cells")
+    return faults
+
+
+def tap_reach(def_path, gds_path):
+    """Largest distance (nm) along a row from any diffusion to the nearest tap diffusion of that
+    row, and the instance where it occurs."""
+    rows, comps = read_def(def_path)
+    lay, width = _widths(gds_path)
+    diff_li, tap_li = lay.layer(65, 20), lay.layer(65, 44)
+
+    def spans(master, li, x, orient):
+        c = lay.cell(master)
+        out = []
+        for sh in c.shapes(li).each():
+            b = sh.bbox()
+            a0, a1 = (width[master] - b.right, width[master] - b.left) if ORIENT_FLIPS_X[orient] else (b.left, b.right)
+            out.append((x + a0, x + a1))
+        return out
+
+    worst = (0, None)
+    for _, _, y, _, _, _ in rows:
+        here = [c for c in comps if c[3] == y]
+        taps = [s for inst, m, x, _, o in here for s in spans(m, tap_li, x, o)]
+        for inst, m, x, _, o in here:
+            for a0, a1 in spans(m, diff_li, x, o):
+                d = min((max(t0 - a1, a0 - t1, 0) for t0, t1 in taps), default=10**9)
+                if d > worst[0]:
+                    worst = (d, inst)
+    return worst
+
+
+# --- sign-off ----------------------------------------------------------------------------------
+
+def drc(gds_path, workdir):
+    """{'magic': [faults], deck: {rule: count}} on the merged block."""
+    return signoff.drc_all(gds_path, TOP, workdir)
+
+
+def cdl_ports(cdl_text):
+    return {m[1]: m[2].split() for m in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", cdl_text, re.M)}
+
+
+def lvs(gds_path, routed, cdl, workdir):
+    """Magic's hierarchical extraction of the merged GDS against the routed Verilog over our CDL.
+    Returns dict(ok, summary, ports)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    layout = magic.extract(gds_path, TOP, workdir, "lvs")
+    ports = magic.subckt_ports(layout, TOP)
+    schem = routed
+    report = workdir / "lvs.report"
+    if report.exists():
+        report.unlink()
+    text = run([kit.tool("netgen"), "-batch", "source", str(TCL / "lvs_block.tcl")], workdir, "netgen.log",
+               env={"ETV_LAYOUT": str(layout), "ETV_CDL": str(cdl), "ETV_VERILOG": str(schem),
+                    "ETV_CELL": TOP, "ETV_SETUP": str(kit.netgen_setup()), "ETV_OUT": str(report)})
+    ok, summary = lvs_mod.verdict(text + (report.read_text() if report.exists() else ""))
+    expected = _verilog_ports(routed)
+    if ok and sorted(ports or []) != expected:
+        ok, summary = False, f"extracted ports {ports} are not the block's pins {expected}"
+    return dict(ok=ok, summary=summary, ports=sorted(ports or []))
+
+
+def _verilog_ports(v):
+    out = []
+    for m in re.finditer(r"^\s*(?:input|output|inout)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+);", v.read_text(), re.M):
+        if m[1] is None:
+            out.append(m[3])
+        else:
+            hi, lo = int(m[1]), int(m[2])
+            out += [f"{m[3]}[{i}]" for i in range(min(hi, lo), max(hi, lo) + 1)]
+    return sorted(out)
+
+
+# --- damage: a copy LVS must reject ------------------------------------------------------------
+
+def damaged(build, kind="via"):
+    """A broken copy of the signed-off block under build/block/damaged_<kind>/ and its LVS result.
+    kind 'via': the merged GDS without one li1-met1 via (a signal opened at a cell pin);
+    kind 'swap': the routed Verilog with the inputs of two bits swapped (u_a0 gets in[1], u_a1 in[0]).
+    Returns the lvs() dict: ok must be False."""
+    p = _paths(build)
+    work = p["work"] / f"damaged_{kind}"
+    work.mkdir(parents=True, exist_ok=True)
+    gds_path, routed = p["merged"], p["routed"]
+    if kind == "via":
+        lay = db.Layout()
+        lay.read(str(gds_path))
+        top = lay.cell(TOP)
+        vias = sorted((i for i in top.each_inst() if i.cell.name.startswith("VIA_L1M1")),
+                      key=lambda i: (i.trans.disp.x, i.trans.disp.y))
+        if not vias:
+            raise ToolError(f"{gds_path}: no li1-met1 via to remove")
+        vias[0].delete()
+        gds_path = work / f"{TOP}.gds"
+        lay.write(str(gds_path))
+    elif kind == "swap":
+        text = routed.read_text()
+        a0 = re.search(r"etv130_hv__inv_1 u_a0 \(\.A\(in\[0\]\)", text)
+        a1 = re.search(r"etv130_hv__inv_1 u_a1 \(\.A\(in\[1\]\)", text)
+        if not (a0 and a1):
+            raise ToolError(f"{routed}: u_a0/u_a1 inputs not found where expected")
+        text = text.replace(a0[0], "etv130_hv__inv_1 u_a0 (.A(in[1])").replace(
+            a1[0], "etv130_hv__inv_1 u_a1 (.A(in[0])")
+        routed = work / f"{TOP}.routed.v"
+        routed.write_text(text)
+    else:
+        raise ValueError(kind)
+    return lvs(gds_path, routed, p["cdl"], work / "lvs")
+
+
+def damaged_drc(build):
+    """The merged GDS with a met2 sliver 0.10 um wide (met2.1 asks 0.14) in the top cell, under
+    build/block/damaged_drc/; returns Magic's faults on it (must not be empty)."""
+    p = _paths(build)
+    work = p["work"] / "damaged_drc"
+    work.mkdir(parents=True, exist_ok=True)
+    lay = db.Layout()
+    lay.read(str(p["merged"]))
+    box = lay.cell(TOP).bbox()
+    lay.cell(TOP).shapes(lay.layer(ROUTE["met2"], 20)).insert(
+        db.Box(box.left + 500, box.bottom + 500, box.left + 600, box.bottom + 2500))
+    path = work / f"{TOP}.gds"
+    lay.write(str(path))
+    return magic.drc(path, TOP, work)
+
+
+# --- everything --------------------------------------------------------------------------------
+
+def def_hash(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def step_block(build):
+    """Place and route, merge, DRC, LVS. Returns a dict (also written to build/block/block.json);
+    result['ok'] is True only when every check passes."""
+    p = _paths(build)
+    pr = place_route(build)
+    faults = row_fill(p["def_"], p["gds"])
+    reach, reach_inst = tap_reach(p["def_"], p["gds"])
+    merged = merge(build)
+    d = drc(merged, p["work"] / "drc")
+    lv = lvs(merged, p["routed"], p["cdl"], p["work"] / "lvs")
+    result = dict(
+        drt_violations=pr["drt_violations"], drt_report=pr["drt_report"],
+        power_grid_connected=pr["power_grid_connected"],
+        row_faults=faults, tap_reach_nm=reach, tap_reach_worst=reach_inst,
+        drc=d, drc_total=signoff.drc_total(d), lvs=lv, def_sha256=def_hash(p["def_"]),
+        gds=str(merged), def_=str(p["def_"]), routed_verilog=str(p["routed"]))
+    result["ok"] = (pr["drt_violations"] == 0 and pr["drt_report"] == 0 and pr["power_grid_connected"]
+                    and not faults
+                    and reach <= TAP_REACH_NM and result["drc_total"] == 0 and lv["ok"])
+    (p["work"] / "block.json").write_text(json.dumps(result, indent=1))
+    return result

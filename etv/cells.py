@@ -64,7 +64,13 @@ def rails(d, R, T):
             d.rect("mcon", x - s // 2, y - s // 2, x + s // 2, y + s // 2)
 
 
-def wells(d, T, hvntm=True, implants=True):
+def body_pins(d, T):
+    """VPB on the nwell, VNB on the substrate under the nMOS band."""
+    d.well_pin("VPB", "nwell", (0, T.band("nwell")[0], d.width, T.height))
+    d.well_pin("VNB", "pwell", (0, 0, d.width, T.band("nwell")[0]))
+
+
+def wells(d, T, hvntm=True, implants=True, bodies=True):
     W = d.width
     d.rect("hvi", 0, T.band("hvi")[0], W, T.band("hvi")[1])
     d.rect("nwell", 0, T.band("nwell")[0], W, T.band("nwell")[1])
@@ -73,9 +79,8 @@ def wells(d, T, hvntm=True, implants=True):
     if implants:
         d.rect("nsdm", 0, T.band("nsdm")[0], W, T.band("nsdm")[1])
         d.rect("psdm", 0, T.band("psdm")[0], W, T.band("psdm")[1])
-    # body pins: VPB on the nwell, VNB on the substrate under the nMOS band
-    d.well_pin("VPB", "nwell", (0, T.band("nwell")[0], W, T.height))
-    d.well_pin("VNB", "pwell", (0, 0, W, T.band("nwell")[0]))
+    if bodies:
+        body_pins(d, T)
 
 
 def contact_column(d, R, x0, y0, y1):
@@ -94,7 +99,8 @@ def draw_tap(spec, drive, R, T):
     sites = spec["drives"][drive]["sites"]
     d = Drawing(cell_name(spec["name"], drive), sites * T.site, T.height, R.grid)
     rails(d, R, T)
-    wells(d, T, hvntm=False, implants=False)
+    # no body pins: the taps tie the bodies to the rails, so VPB is VPWR and VNB is VGND here
+    wells(d, T, hvntm=False, implants=False, bodies=False)
     s = R["licon.size"]
     enc = R["tap.licon.enclosure_dir"]          # along the tap's length
     tap_len = s + 2 * enc

@@ -8,6 +8,7 @@ less their static current over the same window, less the load's C V^2 / 2 (the k
 the STA tool adds C V^2 / 2 per output edge as switching power).
 Stored units: ns, pF, nW, pJ."""
 import concurrent.futures
+import fcntl
 import functools
 import itertools
 import json
@@ -288,13 +289,43 @@ def netlist(cell, build=flow.BUILD):
     if not g.exists():
         flow.step_gds(build)
     net = build / full / "rc" / f"{full}.rc.spice"
-    if not net.exists() or net.stat().st_mtime < g.stat().st_mtime:
-        net = flow.step_extract_rc(full, build, g)
+    net.parent.mkdir(parents=True, exist_ok=True)
+    # make runs the corners of one cell at once: one extracts, the other waits for its netlist
+    with open(net.parent.parent / "rc.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not net.exists() or net.stat().st_mtime < g.stat().st_mtime:
+            net = flow.step_extract_rc(full, build, g)
     return net
 
 
 def run_dir(cell, corner_name, build):
     return build / spec_of(cell)[2] / "char" / corner_name
+
+
+def canonical(text):
+    """Magic lists a cell's R and C elements in an order that changes from run to run, and the
+    order moves ngspice's sums in the last digits: sort the elements of each type and number them
+    again, so that the same layout gives the same numbers."""
+    lines = text.splitlines()
+    if any(x.startswith("+") for x in lines):
+        return text
+    body = [x for x in lines if x[:1] in ("X", "R", "C")]
+    rest = [x for x in lines if x not in body]
+    ends = max(i for i, x in enumerate(rest) if x.startswith(".ends"))
+    out = []
+    for kind in "XCR":
+        items = sorted(x.split(None, 1)[1] for x in body if x[0] == kind)
+        out += [f"{kind}{i} {x}" for i, x in enumerate(items)]
+    return "\n".join(rest[:ends] + out + rest[ends:]) + "\n"
+
+
+def local_copy(net, work):
+    """The netlist copied into the run's folder (in a fixed order): the run keeps what it
+    simulated, whatever re-extracts the cell later."""
+    work.mkdir(parents=True, exist_ok=True)
+    dst = work / net.name
+    dst.write_text(canonical(net.read_text()))
+    return dst
 
 
 def ngspice(deck_text, work):
@@ -322,7 +353,8 @@ def step_char(cell, corner_name, build=flow.BUILD):
     if ports is None:
         raise ToolError(f"{net}: no .subckt {full}")
     work = run_dir(full, corner_name, build)
-    ngspice(deck(spec, full, ports, net, corner_name), work)
+    net = local_copy(net, work)
+    ngspice(deck(spec, full, ports, net.name, corner_name), work)
     res = dict(cell_record(full), **measure(spec, work, corner_name))
     flow.write_text(work / "result.json", json.dumps(res, indent=1))
     return res
@@ -350,7 +382,8 @@ def results(corner_name, build=flow.BUILD):
             out.append(cell_record(full))
             continue
         path = run_dir(full, corner_name, build) / "result.json"
-        out.append(json.loads(path.read_text()) if path.exists() else step_char(full, corner_name, build))
+        fresh = path.exists() and path.stat().st_mtime >= gds_path(build).stat().st_mtime
+        out.append(json.loads(path.read_text()) if fresh else step_char(full, corner_name, build))
     return out
 
 
@@ -393,19 +426,21 @@ def check_deck(spec, full, ports, net, corner_name):
 def check_run(cell, corner_name, build=flow.BUILD):
     """Run the independent deck; returns its .meas values and the arc it measured."""
     spec, _, full = spec_of(cell)
-    net = netlist(full, build)
-    text, arc = check_deck(spec, full, magic.subckt_ports(net, full), net, corner_name)
-    log = ngspice(text, build / full / "check" / corner_name)
+    work = build / full / "check" / corner_name
+    net = local_copy(netlist(full, build), work)
+    text, arc = check_deck(spec, full, magic.subckt_ports(net, full), net.name, corner_name)
+    log = ngspice(text, work)
     meas = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     return meas, arc
 
 
-def check_arc(cell, corner_name, lib_text, build=flow.BUILD, meas=None):
+def check_arc(cell, corner_name, lib_text, build=flow.BUILD, checked=None):
     """The independent bench against the Liberty at the compare point: a list of
-    (quantity, bench ns, liberty ns, ok), ok = within 5 % or 2 ps, whichever is larger."""
+    (quantity, bench ns, liberty ns, ok), ok = within 5 % or 2 ps, whichever is larger.
+    `checked`: check_run's answer, when the caller already has it."""
     from . import liberty
-    meas, arc = meas or check_run(cell, corner_name, build)
+    meas, arc = checked or check_run(cell, corner_name, build)
     _, _, full = spec_of(cell)
     pin = liberty.parse_liberty(lib_text)["cells"][full]["pins"][arc["out"]]
     timing = next(t for t in pin["timing"] if t["related_pin"] == arc["pin"])

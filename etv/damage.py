@@ -3,7 +3,7 @@ a damaged copy that passes its check is a defect of the check."""
 import copy
 import json
 
-from . import cdl, cells, gds, kdrc, lvs, magic, rules, template, views
+from . import cdl, cells, gds, lvs, magic, rules, signoff, template, views
 from .arrays import between_taps, build as build_array
 
 
@@ -54,6 +54,15 @@ def output_split():
     return d
 
 
+def ntap_contact_removed():
+    """tap_1 without the contact of its n+ tap: the nwell left floating."""
+    d, R, T = _drawing("tap_1")
+    nw = T.band("nwell")[0]
+    for b in [b for b in d.boxes("licon") if b[1] > nw]:
+        d.shapes.remove(("licon", b))
+    return d
+
+
 def check_drc(d, workdir):
     """Faults of every checker on the damaged cell between tap cells."""
     R, T = rules.default(), template.default()
@@ -62,9 +71,7 @@ def check_drc(d, workdir):
     path = workdir / f"{top}.gds"
     workdir.mkdir(parents=True, exist_ok=True)
     build_array(between_taps(d.name), others + [d], top).write(str(path))
-    found = {"magic": [w for w, _ in magic.drc(path, top, workdir)]}
-    found.update(kdrc.run_all(path, top, workdir, R))
-    return found
+    return signoff.drc_all(path, top, workdir, R)
 
 
 def check_lvs(d, workdir):
@@ -98,6 +105,16 @@ def moved_lef_pin(lef_text, cell, pin, dx):
     return "".join(out)
 
 
+def halved_delay(lib_text):
+    """The Liberty with the first value of the first cell_rise table halved."""
+    i = lib_text.index("cell_rise")
+    j = lib_text.index("values", i)
+    k = lib_text.index('"', j) + 1
+    end = min(lib_text.index(",", k), lib_text.index('"', k))
+    v = float(lib_text[k:end])
+    return lib_text[:k] + f"{v / 2:.6g}" + lib_text[end:]
+
+
 def run_all(build, lef_text, gds_path):
     """{damage: (caught, detail)} for every damaged cell and view."""
     work = build / "damage"
@@ -112,8 +129,17 @@ def run_all(build, lef_text, gds_path):
                        ("output_split (LVS)", output_split)):
         ok, summary = check_lvs(make(), work / name.split()[0])
         out[name] = (not ok, f"netgen: {summary}")
+    spec = cells.load_spec("tap")
+    ok, summary = lvs.tie_check(ntap_contact_removed(), spec["ties"], work / "ntap_contact_removed",
+                                template.default())
+    out["ntap_contact_removed (LVS)"] = (not ok, summary)
     faults = views.lef_pins_on_gds(moved_lef_pin(lef_text, cells.cell_name("inv", 1), "A", 480), gds_path)
     out["lef_pin_moved (view check)"] = (bool(faults), "; ".join(faults) or "not caught")
-    (work).mkdir(parents=True, exist_ok=True)
+    from . import char, liberty
+    typ = char.corner_names()[0]
+    fresh = liberty.step_liberty(typ, build).read_text()
+    bad = liberty.compare_views(halved_delay(liberty.committed_path(typ).read_text()), fresh)
+    out["liberty_delay_halved (view check)"] = (bool(bad), f"{len(bad)} figure(s) differ: {bad[:1]}")
+    work.mkdir(parents=True, exist_ok=True)
     (work / "damage.json").write_text(json.dumps(out, indent=1))
     return out

@@ -3,7 +3,7 @@ Every step writes under build/ and only there, each worker in its own folder."""
 import json
 import pathlib
 
-from . import LIB, ROOT, cdl, cells, damage, gds, kdrc, lef, lvs, magic, rules, template, views
+from . import LIB, ROOT, cdl, cells, damage, gds, lef, lvs, magic, rules, signoff, template, views
 from . import arrays
 
 BUILD = ROOT / "build"
@@ -57,14 +57,12 @@ def drc_layout(layout_rows, top, workdir):
     path = workdir / f"{top}.gds"
     workdir.mkdir(parents=True, exist_ok=True)
     arrays.build(layout_rows, ds, top).write(str(path))
-    result = {"magic": [f"{why} @ {box}" for why, box in magic.drc(path, top, workdir)]}
-    result.update(kdrc.run_all(path, top, workdir, R))
+    result = signoff.drc_all(path, top, workdir, R)
     write_text(workdir / "drc.json", json.dumps(result, indent=1))
     return result
 
 
-def drc_total(result):
-    return len(result["magic"]) + sum(sum(v.values()) for k, v in result.items() if k != "magic")
+drc_total = signoff.drc_total
 
 
 def step_drc(cell, build=BUILD):
@@ -85,12 +83,12 @@ def step_lvs(cell, build=BUILD, gds_path=None):
     _, T = ctx()
     full = cells.cell_name(name, drive)
     work = build / full / "lvs"
-    layout = magic.extract(gds_path or GDS, full, work, "lvs")
     spec = cells.load_spec(name)
     if "ties" in spec:
-        ok, summary = lvs.ties(layout, full, spec["ties"])
+        ok, summary = lvs.tie_check(cells.draw(name, drive, *ctx()), spec["ties"], work, T)
         write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
         return ok, summary
+    layout = magic.extract(gds_path or GDS, full, work, "lvs")
     schem = write_text(work / f"{full}.cdl.spice", cdl.netlist(name, drive, T))
     ok, summary = lvs.compare(layout, schem, full, work)
     write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
@@ -109,9 +107,61 @@ def step_damage(build=BUILD):
 
 
 def step_views(build=BUILD):
-    """Faults between the committed views in lib/ and the regenerated ones in build/views/."""
+    """Faults between the committed views in lib/ and the regenerated ones in build/views/:
+    LEF equal line for line and on the GDS pins, Liberty figures within 1 % (0.5 ps), Verilog
+    specify delays likewise, datasheets equal."""
+    from . import datasheet, liberty, verilog
     faults = []
     regenerated = step_lef(build).read_text()
     faults += views.text_diff((VIEWS / f"{LIB}.lef").read_text(), regenerated, f"lib/{LIB}.lef")
     faults += views.lef_pins_on_gds((VIEWS / f"{LIB}.lef").read_text(), GDS)
+    faults += liberty.view_faults(build)
+    faults += verilog.view_faults(build)
+    for new in sorted((build / "views" / "datasheets").glob("*.md")):
+        com = VIEWS / "datasheets" / new.name
+        faults += (views.text_diff(com.read_text(), new.read_text(), f"lib/datasheets/{new.name}")
+                   if com.exists() else [f"lib/datasheets/{new.name}: not committed"])
     return faults
+
+
+# --- characterisation and timing views --------------------------------------------------------
+
+def step_char(cell, corner, build=BUILD):
+    from . import char
+    return char.step_char(cells.cell_name(*cells.parse_cell(cell)), corner, build)
+
+
+def step_liberty(build=BUILD):
+    from . import char, liberty
+    return [liberty.step_liberty(c, build) for c in char.corner_names()]
+
+
+def step_verilog(build=BUILD):
+    from . import verilog
+    return verilog.step_verilog(build)
+
+
+def step_datasheet(build=BUILD):
+    from . import datasheet
+    return datasheet.step_datasheets(build)
+
+
+def step_probes(build=BUILD):
+    from . import probes
+    return probes.step_probes(build)
+
+
+def step_xor(build=BUILD):
+    from . import xor
+    return xor.step_xor(build)
+
+
+def step_block(build=BUILD):
+    from . import block
+    return block.step_block(build)
+
+
+def step_unmet(build=BUILD):
+    """UNMET.md: every compared figure not yet met, with its target and measured value."""
+    from . import datasheet, unmet
+    return write_text(ROOT / "UNMET.md", unmet.render(datasheet.compare_reference(build=build)))

@@ -1,6 +1,7 @@
 """The KLayout decks: the kit's sky130A_mr.drc, a run-time copy of sky130A.lydrc with FEOL on,
 and our own deck drc/etv130_hv.drc for the rules the kit's decks miss. Each returns {rule: count}."""
 import collections
+import re
 import xml.etree.ElementTree as ET
 
 from . import ROOT, kit, rules
@@ -8,6 +9,7 @@ from .run import ToolError, run
 
 OWN_DECK = ROOT / "drc" / "etv130_hv.drc"
 DECKS = ("mr", "lydrc", "etv")
+THREADS = 1   # KLayout threads per deck run (callers run decks side by side)
 # our deck's parameters, each taken from one row of the rule table
 OWN_PARAMS = {
     "hvntm_enc": "hvntm.ndiff.enclosure",
@@ -16,6 +18,11 @@ OWN_PARAMS = {
     "hv_nwell_p_space": "nwell.ptap.space",
     "hv_gate_l": "gate.length",
     "hv_lv_nwell_space": "nwell.hv_lv.space",
+    "hv_nwell_space": "nwell.space",
+    "tap_area": "tap.area",                           # nm^2
+    "licon_size": "licon.size",
+    "diff_licon_enc_dir": "diff.licon.enclosure_dir",
+    "polylicon_pdiff_space": "polylicon.pdiff.space",
 }
 
 
@@ -26,7 +33,10 @@ def _lydrc_feol(workdir):
         raise ToolError("sky130A.lydrc: the FEOL switch line was not found; cannot switch FEOL on")
     # the copy only turns FEOL on: every other line stays as the kit wrote it
     copy = workdir / "sky130A_feol.lydrc"
-    copy.write_text(src.replace(marker, "FEOL    = true # front-end-of-line checks (switched on by etv)"))
+    text = src.replace(marker, "FEOL    = true # front-end-of-line checks (switched on by etv)")
+    # the kit asks for 4 threads; the flow's budget is fewer cores (the checks do not change)
+    text = text.replace("threads(4)", f"threads({THREADS})", 1)
+    copy.write_text(text)
     return copy
 
 
@@ -49,7 +59,23 @@ def parse_report(path):
     return dict(counts)
 
 
-def run_deck(deck, gds, top, workdir, R=None):
+def parse_items(path):
+    """Every marker of a report: dict(rule, cell, points) with points in nm, in the cell's own coordinates."""
+    out = []
+    root = ET.parse(path).getroot()
+    for item in root.iter("item"):
+        rule = item.findtext("category", "").strip().strip("'")
+        cell = item.findtext("cell", "").strip()
+        pts = []
+        for v in item.iter("value"):
+            nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", (v.text or "").split(":", 1)[-1])]
+            pts += [(round(nums[i] * 1000), round(nums[i + 1] * 1000)) for i in range(0, len(nums) - 1, 2)]
+        out.append(dict(rule=rule, cell=cell, points=pts))
+    return out
+
+
+def run_report(deck, gds, top, workdir, R=None):
+    """Run one deck; the path of its report (.lyrdb)."""
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"{deck}.lyrdb"
     if report.exists():
@@ -57,7 +83,7 @@ def run_deck(deck, gds, top, workdir, R=None):
     cmd = [kit.tool("klayout"), "-b", "-r", str(deck_path(deck, workdir)),
            "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}"]
     if deck == "mr":
-        cmd += ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"]
+        cmd += ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={THREADS}"]
     if deck == "etv":
         R = R or rules.default()
         for name, key in OWN_PARAMS.items():
@@ -65,7 +91,11 @@ def run_deck(deck, gds, top, workdir, R=None):
     run(cmd, workdir, f"klayout_{deck}.log")
     if not report.exists():
         raise ToolError(f"KLayout deck {deck} wrote no report; see {workdir}/klayout_{deck}.log")
-    return parse_report(report)
+    return report
+
+
+def run_deck(deck, gds, top, workdir, R=None):
+    return parse_report(run_report(deck, gds, top, workdir, R))
 
 
 def run_all(gds, top, workdir, R=None):

@@ -8,14 +8,21 @@ from .run import ToolError, run
 TCL = pathlib.Path(__file__).parent / "tcl"
 
 
-def _magic(script, workdir, log, env):
+def _magic(script, workdir, log, gds, top, env):
+    """Run Magic on `top` of `gds`; a GDS or cell it could not read is an error, never an empty result."""
+    gds = pathlib.Path(gds).resolve()
+    if not gds.exists():
+        raise ToolError(f"{gds}: no such GDS file")
     cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL / script)]
-    return run(cmd, workdir, log, env=env)
+    text = run(cmd, workdir, log, env=dict(env, ETV_GDS=str(gds), ETV_TOP=top))
+    if f'Reading "{top}"' not in text or "couldn't be read" in text or "Cannot open" in text:
+        raise ToolError(f"Magic did not read cell {top} from {gds}; see {workdir / log}")
+    return text
 
 
 def drc(gds, top, workdir):
     """Faults of Magic's drc(full) on `top`, flattened: a list of (why, (x0, y0, x1, y1) in nm)."""
-    text = _magic("drc.tcl", workdir, "magic_drc.log", {"ETV_GDS": str(gds), "ETV_TOP": top})
+    text = _magic("drc.tcl", workdir, "magic_drc.log", gds, top, {})
     faults = []
     total = None
     for line in text.splitlines():
@@ -35,8 +42,8 @@ def extract(gds, top, workdir, mode="lvs"):
     out = workdir / f"{top}.{mode}.spice"
     if out.exists():
         out.unlink()
-    _magic("extract.tcl", workdir, f"magic_extract_{mode}.log",
-           {"ETV_GDS": str(gds), "ETV_TOP": top, "ETV_MODE": mode, "ETV_OUT": str(out)})
+    _magic("extract.tcl", workdir, f"magic_extract_{mode}.log", gds, top,
+           {"ETV_MODE": mode, "ETV_OUT": str(out.resolve())})
     if not out.exists() or ".subckt" not in out.read_text():
         raise ToolError(f"Magic wrote no netlist for {top}; see {workdir}/magic_extract_{mode}.log")
     # Magic marks capacitors to nodes it thinks float ('**FLOATING'); ngspice reads that as a parameter
@@ -45,5 +52,7 @@ def extract(gds, top, workdir, mode="lvs"):
 
 
 def subckt_ports(spice, name):
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", spice.read_text(), re.M)
+    """Ports of subcircuit `name`, continuation lines ('+ ...') included."""
+    text = re.sub(r"\n\+", " ", spice.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
     return m.group(1).split() if m else None

@@ -7,6 +7,9 @@ from . import ROOT, InputError
 
 KINDS = {"width", "space", "enclosure", "enclosure_dir", "extension", "size", "area", "grid"}
 COLUMNS = ["key", "kind", "layers", "value", "source"]
+# source column: 'deck: rule name' items separated by ';', the name as the deck prints it
+SOURCE_DECKS = ("magic", "klayout-mr", "klayout-lydrc", "etv")
+KLAYOUT_DECKS = ("klayout-mr", "klayout-lydrc", "etv")
 DEFAULT = ROOT / "rules" / "sky130.tsv"
 
 
@@ -82,6 +85,16 @@ def parse(text, path):
             raise InputError(f"{where}: rule '{key}': no layers")
         if not source or ":" not in source:
             raise InputError(f"{where}: rule '{key}': missing source (deck: rule name)")
+        decks = []
+        for item in source.split(";"):
+            deck, _, name = (t.strip() for t in item.partition(":"))
+            if deck not in SOURCE_DECKS or not name:
+                raise InputError(f"{where}: rule '{key}': bad source item '{item.strip()}' "
+                                 f"(expected '<deck>: <rule name>', deck one of {', '.join(SOURCE_DECKS)})")
+            decks.append(deck)
+        if not set(decks) & set(KLAYOUT_DECKS):
+            raise InputError(f"{where}: rule '{key}': source names no KLayout deck "
+                             f"({', '.join(KLAYOUT_DECKS)}); every rule needs one that catches it")
         try:
             v = int(value)
         except ValueError:

@@ -1,7 +1,7 @@
 # Place and route one block of etv130_hv cells with plain OpenROAD.
 # Env: ETV_PARAMS, a Tcl file written by etv/block.py that sets:
-#   tech_lef cell_lef verilog top die core tracks (list of {layer offset pitch})
-#   tap_distance pdn_strap (list: width pitch offset) fillers out_dir
+#   tech_lef cell_lef verilog top site die core tracks (list of {layer offset pitch}) tap_master
+#   tap_distance rail_width pdn_strap (list: width pitch offset) density fillers out_dir
 # Prints ETV-BLOCK lines for etv/block.py to read; exits non-zero on any error.
 source $env(ETV_PARAMS)
 set_thread_count 1
@@ -39,18 +39,24 @@ pdngen
 # --- placement --------------------------------------------------------------------------------
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density $density
+# There is no one-site filler on purpose. This OpenROAD warns that the flag is deprecated (DPL-0003):
+# it forbids one-site gaps by itself when the library has no one-site master. Kept to say what we
+# need; etv/block.py checks afterwards that every site of every row is filled.
 detailed_placement -disallow_one_site_gaps
 check_placement -verbose
 filler_placement $fillers
 # the fillers come after the first global_connect: tie their supply pins too
 global_connect
 check_placement -verbose
+# every rail, strap, via and cell supply pin connected (connectivity only: no Liberty needed)
+check_power_grid -net VPWR -error_file $out_dir/pg_VPWR.rpt
+check_power_grid -net VGND -error_file $out_dir/pg_VGND.rpt
 
 # --- routing ----------------------------------------------------------------------------------
 set_routing_layers -signal met1-met3
 global_route -verbose
-detailed_route -output_drc $out_dir/drt.rpt \
-    -verbose 1
+# one thread and no -or_seed (no random net ordering): two runs give the same DEF (tests check it)
+detailed_route -output_drc $out_dir/drt.rpt -verbose 1
 puts "ETV-BLOCK\tdrt_violations\t[detailed_route_num_drvs]"
 
 write_def $out_dir/$top.def

@@ -1,0 +1,762 @@
+"""Rule probes: for every row of the rule table, a structure drawn exactly at the rule value and one
+a grid step below it (size: below and above; area: just under; grid: an off-grid vertex), each in
+a context that is otherwise legal (thick-oxide, inside hvi, like our cells). Every probe of a run goes
+into one GDS, one cell each; each KLayout deck and Magic run once over all of them, and each marker
+is given back to the probe it lies in.
+
+    step_probes(build) -> rows of summary()   (results also in build/probes/probes.json)
+"""
+import collections
+import concurrent.futures as cf
+import json
+import re
+
+import klayout.db as db
+
+from . import ROOT, kdrc, magic, rules
+from .layers import DRAWING
+from .layout import new_layout
+
+TOP = "etvprobe_top"
+PITCH = 20_000          # nm between probes (every probe fits in a 10 um square around its origin)
+FAR = 600               # a generous context clearance (nm), well clear of every rule it is near
+DECK_OF_SOURCE = {"klayout-mr": "mr", "klayout-lydrc": "lydrc", "etv": "etv", "magic": "magic"}   # rules.SOURCE_DECKS
+KDECKS = ("mr", "lydrc", "etv")
+
+
+# --- sources ---------------------------------------------------------------------------------
+
+def sources(row):
+    """[(deck, rule name)] of a row's source column: 'deck: name; deck: name ...'."""
+    out = []
+    for part in row["source"].split(";"):
+        deck, _, name = part.partition(":")
+        out.append((DECK_OF_SOURCE[deck.strip()], name.strip()))
+    return out
+
+
+def magic_rule(why):
+    """The rule name Magic prints at the end of a why string: '... (li.3)' -> 'li.3'."""
+    m = re.search(r"\(([^()]*)\)\s*$", why)
+    return m.group(1) if m else why
+
+
+# --- drawing ---------------------------------------------------------------------------------
+
+class Probe:
+    """Shapes of one probe cell in integer nm: (layer, db.Box or db.Polygon)."""
+
+    def __init__(self, R, auto_hvi=True):
+        self.R, self.g = R, R.grid
+        self.shapes = []
+        self.auto_hvi = auto_hvi
+
+    def rect(self, layer, x0, y0, x1, y1):
+        assert layer in DRAWING, layer
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+        self.shapes.append((layer, db.Box(x0, y0, x1, y1)))
+        return (x0, y0, x1, y1)
+
+    def polygon(self, layer, pts):
+        self.shapes.append((layer, db.Polygon([db.Point(x, y) for x, y in pts])))
+
+    def bbox(self, layers=None):
+        b = db.Box()
+        for layer, s in self.shapes:
+            if layers is None or layer in layers:
+                b += s.bbox()
+        return b
+
+    def to_cell(self, layout, name):
+        cell = layout.create_cell(name)
+        if self.auto_hvi:
+            # everything inside hvi, with room to spare for every enclosure by hvi
+            b = self.bbox()
+            m = self.R["hvi.difftap.enclosure"] + FAR // 2
+            g = self.g
+            self.rect("hvi", (b.left - m) // g * g, (b.bottom - m) // g * g, up(b.right + m, g), up(b.top + m, g))
+        for layer, s in self.shapes:
+            cell.shapes(layout.layer(*DRAWING[layer])).insert(s)
+        return cell
+
+
+def grow(box, d):
+    """box grown by d, or by (left, bottom, right, top)."""
+    l, b, r, t = (d, d, d, d) if isinstance(d, int) else d
+    return (box[0] - l, box[1] - b, box[2] + r, box[3] + t)
+
+
+def bbox_of(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def up(v, g):
+    return -(-v // g) * g
+
+
+def tap_dims(R):
+    """A tap of one contact: the contact's width, long enough for licon.7 and the tap area."""
+    w = R["licon.size"]
+    return w, max(w + 2 * R["tap.licon.enclosure_dir"], up(-(-R["tap.area"] // w), R.grid))
+
+
+def li_on(P, licon, ext=None, widen=0):
+    """li over a contact, past it along y by enough for li.5 and the li area."""
+    R = P.R
+    s, h = licon[2] - licon[0], licon[3] - licon[1]
+    w = s + widen
+    length = -(-R["li.area"] // w)                   # li length for the least area
+    need = up(max(R["li.licon.enclosure_dir"], -(-(length - h) // 2)), P.g) + P.g
+    e = need if ext is None else ext
+    return P.rect("li", licon[0], licon[1] - e, licon[2] + widen, licon[3] + e)
+
+
+def tap(P, x, y, kind, w=None, l=None, licon_y=None, licon_x=0, implant_enc=None):
+    """A tap (kind 'p' or 'n') with its lower-left at (x, y), one licon + li, and its implant.
+    The caller puts an n-tap in an nwell."""
+    R = P.R
+    w0, l0 = tap_dims(R)
+    w, l = w or w0, l or l0
+    s = R["licon.size"]
+    t = P.rect("tap", x, y, x + w, y + l)
+    cy = y + ((l - s) // 2 // P.g * P.g if licon_y is None else licon_y)
+    c = P.rect("licon", x + licon_x, cy, x + licon_x + s, cy + s)
+    li_on(P, c)
+    enc = implant_enc if implant_enc is not None else R["implant.tap.enclosure"]
+    P.rect("psdm" if kind == "p" else "nsdm", *grow(t, enc))
+    return t
+
+
+def ptap_left_of(P, box, gap=FAR):
+    """The p+ tap every n-diffusion needs near it (latch-up), `gap` to the left of `box`."""
+    w, l = tap_dims(P.R)
+    cy = (box[1] + box[3]) // 2 - l // 2
+    return tap(P, box[0] - gap - w, cy // P.g * P.g, "p")
+
+
+def ndiff(P, box, hvntm_enc=None, nsdm_enc=None, ptap=True):
+    """n+ diffusion: diff, nsdm, hvntm; a p+ tap to its left."""
+    R = P.R
+    d = P.rect("diff", *box)
+    P.rect("nsdm", *grow(d, nsdm_enc if nsdm_enc is not None else R["implant.diff.enclosure"]))
+    if hvntm_enc is not False:
+        P.rect("hvntm", *grow(d, hvntm_enc if hvntm_enc is not None else R["hvntm.ndiff.enclosure"]))
+    if ptap:
+        ptap_left_of(P, d)
+    return d
+
+
+def pdiff(P, box, psdm_enc=None):
+    d = P.rect("diff", *box)
+    P.rect("psdm", *grow(d, psdm_enc if psdm_enc is not None else P.R["implant.diff.enclosure"]))
+    return d
+
+
+def nwell_around(P, boxes, enc=None, tap_side="right", with_tap=True):
+    """An nwell around `boxes` (p+ diffusion, n+ taps) and its own n+ tap (Magic wants one in every
+    nwell; p+ diffusion wants one within 15 um)."""
+    R = P.R
+    b = bbox_of(*boxes)
+    inner = [b]
+    if with_tap:
+        w, l = tap_dims(R)
+        x = b[2] + FAR if tap_side == "right" else b[0] - FAR - w
+        inner.append(tap(P, x, b[1], "n"))
+    e = enc if enc is not None else max(R["nwell.pdiff.enclosure"], R["nwell.ntap.enclosure"]) + FAR // 4
+    return P.rect("nwell", *grow(bbox_of(*inner), e))
+
+
+def pdiff_in_nwell(P, box, **kw):
+    d = pdiff(P, box)
+    nwell_around(P, [d], **kw)
+    return d
+
+
+def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True):
+    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left."""
+    R = P.R
+    L = L or R["gate.length"]
+    s = R["licon.size"]
+    gs = R["licon.gate.space"] if gate_space is None else gate_space
+    if sd is None:
+        sd = max(R["diff.gate.extension"], R["diff.licon.enclosure_dir"] + s + gs) if contacts else R["diff.gate.extension"]
+    endcap = R["poly.gate.extension"] if endcap is None else endcap
+    d = ndiff(P, (x, y, x + 2 * sd + L, y + W), ptap=ptap)
+    g = (x + sd, y, x + sd + L, y + W)
+    P.rect("poly", g[0], y - endcap, g[2], y + W + endcap)
+    if contacts:
+        cy = y + (W - s) // 2 // P.g * P.g
+        for cx in (g[0] - gs - s, g[2] + gs):
+            li_on(P, P.rect("licon", cx, cy, cx + s, cy + s))
+    return d, g
+
+
+def poly_contact(P, x, y, npc_enc=None, poly_enc=None, li=True):
+    """A poly contact with its lower-left licon corner at (x, y): poly pad, npc, li.
+    npc_enc / poly_enc: one value or (left, bottom, right, top)."""
+    R = P.R
+    s = R["licon.size"]
+    c = P.rect("licon", x, y, x + s, y + s)
+    P.rect("poly", *grow(c, poly_enc if poly_enc is not None else R["poly.licon.enclosure_dir"]))
+    P.rect("npc", *grow(c, npc_enc if npc_enc is not None else R["npc.polylicon.enclosure"]))
+    if li:
+        li_on(P, c)
+    return c
+
+
+def mcon_stack(P, x, y, size=None, m1_enc=None):
+    """mcon on li under met1: m1_enc one value or (left, bottom, right, top)."""
+    R = P.R
+    s = size or R["mcon.size"]
+    m = P.rect("mcon", x, y, x + s, y + s)
+    li_on(P, m, widen=max(0, R["li.width"] - s))
+    e = m1_enc if m1_enc is not None else (R["met1.mcon.enclosure_dir"], R["met1.mcon.enclosure_dir"],
+                                           R["met1.mcon.enclosure_dir"] + P.g, R["met1.mcon.enclosure_dir"] + P.g)
+    P.rect("met1", *grow(m, e))
+    return m
+
+
+# --- one probe per row -----------------------------------------------------------------------
+# Each takes (P, v, R): v is the value being probed (at the rule, below it, or above it).
+
+def p_diff_width(P, v, R):
+    pdiff_in_nwell(P, (0, 0, v, 1500))
+
+
+def p_diff_space(P, v, R):
+    a = P.rect("diff", 0, 0, 600, 1500)
+    b = P.rect("diff", 600 + v, 0, 1200 + v, 1500)
+    P.rect("psdm", *grow(bbox_of(a, b), R["implant.diff.enclosure"]))     # one implant over both
+    nwell_around(P, [a, b])
+
+
+def p_difftap_space(P, v, R):
+    # p+ diffusion and the nwell's n+ tap, their implants butting between them
+    imp = R["implant.diff.enclosure"]
+    d = pdiff(P, (0, 0, 600, 1500), psdm_enc=(imp, imp, imp, imp))
+    t = tap(P, 600 + v, 500, "n", implant_enc=(v - imp, R["implant.tap.enclosure"],
+                                                R["implant.tap.enclosure"], R["implant.tap.enclosure"]))
+    nwell_around(P, [d, t], with_tap=False)
+
+
+def p_tap_width(P, v, R):
+    t = tap(P, 0, 0, "p")
+    P.rect("tap", 10, t[3], 10 + v, t[3] + 500)      # a narrow finger on the tap
+    P.rect("psdm", *grow((10, t[3], 10 + v, t[3] + 500), R["implant.tap.enclosure"]))
+
+
+def p_tap_area(P, v, R):
+    w = R["licon.size"]
+    tap(P, 0, 0, "p", w=w, l=v // w, licon_y=R["tap.licon.enclosure_dir"])
+
+
+def p_nwell_width(P, v, R):
+    w, l = tap_dims(R)
+    e = R["nwell.ntap.enclosure"]
+    tap(P, e, e, "n")
+    P.rect("nwell", 0, 0, v, l + 2 * e)
+
+
+def p_nwell_space(P, v, R):
+    for x0 in (0, 1200 + v):
+        w, l = tap_dims(R)
+        tap(P, x0 + 500, 400, "n")
+        P.rect("nwell", x0, 0, x0 + 1200, l + 800)
+
+
+def p_nwell_pdiff_enclosure(P, v, R):
+    d = pdiff(P, (0, 0, 600, 1500))
+    e = R["nwell.pdiff.enclosure"] + FAR // 4
+    nwell_around(P, [d], enc=(v, e, e, e))
+
+
+def p_nwell_ntap_enclosure(P, v, R):
+    t = tap(P, 0, 0, "n")
+    e = R["nwell.ntap.enclosure"] + FAR // 4
+    P.rect("nwell", *grow(t, (v, e, e, e)))
+
+
+def p_nwell_ndiff_space(P, v, R):
+    d = ndiff(P, (0, 0, 600, 1000))
+    t = tap(P, 600 + v + R["nwell.ntap.enclosure"], 200, "n")
+    P.rect("nwell", 600 + v, -400, t[2] + 400, 1400)
+
+
+def p_nwell_ptap_space(P, v, R):
+    t = tap(P, 0, 0, "p")
+    e = R["nwell.ntap.enclosure"] + FAR // 4     # the n+ tap inside: Magic wants it 0.76 from the p+ tap
+    n = tap(P, t[2] + v + e, 0, "n")
+    P.rect("nwell", t[2] + v, -e, n[2] + e, n[3] + e)
+
+
+def p_nwell_hv_lv_space(P, v, R):
+    P.auto_hvi = False
+    e = R["nwell.ntap.enclosure"] + FAR // 4
+    hv_tap = tap(P, 0, 0, "n")
+    hv = P.rect("nwell", *grow(hv_tap, e))
+    P.rect("hvi", *hv)
+    lv_tap = tap(P, hv[2] + v + e, 0, "n")
+    P.rect("nwell", *grow(lv_tap, e))
+
+
+def p_hvi_width(P, v, R):
+    P.auto_hvi = False
+    P.rect("hvi", 0, 0, v, 2000)
+
+
+def p_hvi_space(P, v, R):
+    P.auto_hvi = False
+    P.rect("hvi", 0, 0, 1000, 2000)
+    P.rect("hvi", 1000 + v, 0, 2000 + v, 2000)
+
+
+def p_hvi_difftap_enclosure(P, v, R):
+    P.auto_hvi = False
+    t = tap(P, 0, 0, "p")
+    e = R["hvi.difftap.enclosure"] + FAR // 2
+    P.rect("hvi", *grow(t, (v, e, e, e)))
+
+
+def p_hvntm_width(P, v, R):
+    # hvntm at its least enclosure around an n-diffusion (Magic draws its own hvntm the same way)
+    e = R["hvntm.ndiff.enclosure"]
+    ndiff(P, (0, 0, v - 2 * e, 1000))
+
+
+def p_hvntm_space(P, v, R):
+    # two nMOS, each in its own hvntm at the least enclosure (Magic makes its hvntm the same way,
+    # from transistors only)
+    e = R["hvntm.ndiff.enclosure"]
+    a, _ = nmos(P, 0, 0, ptap=False)
+    nmos(P, a[2] + v + 2 * e, 0, ptap=False)
+    w, l = tap_dims(R)
+    tap(P, a[2] - w // 2, -FAR - e - l, "p")    # below both: a p+ tap between them would break hvntm.5
+
+
+def p_hvntm_ndiff_enclosure(P, v, R):
+    e = R["hvntm.ndiff.enclosure"] + FAR // 4
+    ndiff(P, (0, 0, 600, 1000), hvntm_enc=(v, e, e, e))
+
+
+def p_hvntm_pdifftap_space(P, v, R):
+    e = R["hvntm.ndiff.enclosure"]
+    d = ndiff(P, (0, 0, 600, 1000), ptap=False)
+    w, l = tap_dims(R)
+    tap(P, -e - v - w, 200, "p")
+
+
+def p_poly_width(P, v, R):
+    P.rect("poly", 0, 0, v, 1500)
+
+
+def p_poly_space(P, v, R):
+    P.rect("poly", 0, 0, 300, 1500)
+    P.rect("poly", 300 + v, 0, 600 + v, 1500)
+
+
+def p_gate_length(P, v, R):
+    nmos(P, 0, 0, L=v)
+
+
+def p_poly_diff_space(P, v, R):
+    d = ndiff(P, (0, 0, 600, 1000))
+    P.rect("poly", d[2] + v, -200, d[2] + v + 300, 1200)
+
+
+def p_diff_gate_extension(P, v, R):
+    nmos(P, 0, 0, sd=v, contacts=False)
+
+
+def p_poly_gate_extension(P, v, R):
+    nmos(P, 0, 0, endcap=v)
+
+
+def p_licon_size(P, v, R):
+    d = pdiff_in_nwell(P, (0, 0, 600, 600))
+    c = P.rect("licon", 200, 200, 200 + v, 200 + v)
+    li_on(P, c, widen=max(0, R["li.width"] - v))
+
+
+def p_licon_space(P, v, R):
+    s = R["licon.size"]
+    pdiff_in_nwell(P, (0, 0, 600, 2 * s + v + 400))
+    for y in (200, 200 + s + v):
+        P.rect("licon", 200, y, 200 + s, y + s)
+    P.rect("li", 200, 200 - 85, 200 + s, 200 + 2 * s + v + 85)
+
+
+def p_diff_licon_enclosure(P, v, R):
+    s = R["licon.size"]
+    right = max(R["diff.width"] - s - v, v)
+    d = pdiff_in_nwell(P, (0, 0, v + s + right, 600))
+    li_on(P, P.rect("licon", v, 215, v + s, 215 + s))
+
+
+def p_diff_licon_enclosure_dir(P, v, R):
+    # x: v on both sides; y: the least enclosure below, plenty above
+    s = R["licon.size"]
+    e = R["diff.licon.enclosure"]
+    pdiff_in_nwell(P, (0, 0, v + s + 200, e + s + 200))
+    li_on(P, P.rect("licon", v, e, v + s, e + s))
+
+
+def p_tap_licon_enclosure_dir(P, v, R):
+    s = R["licon.size"]
+    tap(P, 0, 0, "p", w=s + 2 * P.g, l=s + 2 * v, licon_y=v, licon_x=P.g)
+
+
+def p_poly_licon_enclosure(P, v, R):
+    d = R["poly.licon.enclosure_dir"]
+    poly_contact(P, 0, 0, poly_enc=(v, d, d, d))
+
+
+def p_poly_licon_enclosure_dir(P, v, R):
+    e = R["poly.licon.enclosure"]
+    poly_contact(P, 0, 0, poly_enc=(v, e, v, 2 * e))
+
+
+def p_licon_gate_space(P, v, R):
+    nmos(P, 0, 0, gate_space=v)
+
+
+def p_polylicon_diff_space(P, v, R):
+    d = ndiff(P, (0, 0, 600, 1000))
+    poly_contact(P, d[2] + v, 400)
+
+
+def p_polylicon_pdiff_space(P, v, R):
+    d = pdiff(P, (0, 0, 600, 1000))
+    c = poly_contact(P, d[2] + v, 400)
+    nwell_around(P, [d, grow(c, R["poly.licon.enclosure_dir"])], tap_side="left")
+
+
+def p_npc_polylicon_enclosure(P, v, R):
+    e = R["npc.polylicon.enclosure"]
+    poly_contact(P, 0, 0, npc_enc=(v, e, e, e))
+
+
+def p_npc_difflicon_space(P, v, R):
+    s = R["licon.size"]
+    e = R["diff.licon.enclosure"]
+    d = ndiff(P, (0, 0, 500, 600))
+    dc = P.rect("licon", d[2] - e - s, 215, d[2] - e, 215 + s)
+    li_on(P, dc)
+    n = R["npc.polylicon.enclosure"]
+    x = max(d[2] + R["polylicon.diff.space"], dc[2] + v + n)
+    poly_contact(P, x, 215, npc_enc=(x - dc[2] - v, n, n, n))
+
+
+def p_npc_gate_space(P, v, R):
+    d, g = nmos(P, 0, 0)
+    s = R["licon.size"]
+    n = R["npc.polylicon.enclosure"]
+    cy = max(d[3] + R["polylicon.diff.space"], d[3] + v + n)
+    cx = (g[0] + g[2] - s) // 2 // P.g * P.g
+    pe = R["poly.licon.enclosure_dir"]
+    P.rect("poly", g[0], d[3], g[2], cy + s + pe)
+    poly_contact(P, cx, cy, npc_enc=(n, cy - d[3] - v, n, n), poly_enc=pe)
+
+
+def p_npc_width(P, v, R):
+    c = poly_contact(P, 0, 0)
+    n = grow(c, R["npc.polylicon.enclosure"])
+    P.rect("npc", n[2] - P.g, n[1], n[2] + 600, n[1] + v)
+
+
+def p_npc_space(P, v, R):
+    n = R["npc.polylicon.enclosure"]
+    s = R["licon.size"]
+    poly_contact(P, 0, 0)
+    poly_contact(P, s + 2 * n + v, 0)
+
+
+def p_nsdm_width(P, v, R):
+    d = ndiff(P, (0, 0, 600, 1000))
+    n = grow(d, R["implant.diff.enclosure"])
+    P.rect("nsdm", n[2] - P.g, n[1], n[2] + 800, n[1] + v)
+
+
+def p_nsdm_space(P, v, R):
+    imp = R["implant.diff.enclosure"]
+    a = ndiff(P, (0, 0, 600, 1000), hvntm_enc=False, ptap=False)
+    b = ndiff(P, (600 + v + 2 * imp, 0, 1200 + v + 2 * imp, 1000), hvntm_enc=False, ptap=False)
+    P.rect("hvntm", *grow(bbox_of(a, b), R["hvntm.ndiff.enclosure"]))
+    ptap_left_of(P, a)
+
+
+def p_psdm_width(P, v, R):
+    t = tap(P, 0, 0, "p")
+    p = grow(t, R["implant.tap.enclosure"])
+    P.rect("psdm", p[2] - P.g, p[1], p[2] + 800, p[1] + v)
+
+
+def p_psdm_space(P, v, R):
+    imp = R["implant.tap.enclosure"]
+    a = tap(P, 0, 0, "p")
+    tap(P, a[2] + v + 2 * imp, 0, "p")
+
+
+def p_implant_diff_enclosure(P, v, R):
+    e = R["implant.diff.enclosure"]
+    ndiff(P, (0, 0, 600, 1000), nsdm_enc=(v, e, e, e))
+
+
+def p_implant_tap_enclosure(P, v, R):
+    e = R["implant.tap.enclosure"]
+    tap(P, 0, 0, "p", implant_enc=(v, e, e, e))
+
+
+def p_li_width(P, v, R):
+    P.rect("li", 0, 0, v, 1000)
+
+
+def p_li_space(P, v, R):
+    P.rect("li", 0, 0, 300, 1000)
+    P.rect("li", 300 + v, 0, 600 + v, 1000)
+
+
+def p_li_licon_enclosure_dir(P, v, R):
+    # li flush with the contact on the left, a grid step past it on the right, v above and below
+    w, l = tap_dims(R)
+    s = R["licon.size"]
+    P.rect("tap", 0, 0, w, l)
+    P.rect("psdm", *grow((0, 0, w, l), R["implant.tap.enclosure"]))
+    cy = (l - s) // 2 // P.g * P.g
+    c = P.rect("licon", 0, cy, s, cy + s)
+    li_on(P, c, ext=v, widen=P.g)
+
+
+def p_li_area(P, v, R):
+    w = R["li.width"]
+    P.rect("li", 0, 0, w, v // w)
+
+
+def p_mcon_size(P, v, R):
+    mcon_stack(P, 0, 0, size=v, m1_enc=(60, 60, 300 - 60 - v, 300 - 60 - v))
+
+
+def p_mcon_space(P, v, R):
+    s = R["mcon.size"]
+    e = R["met1.mcon.enclosure_dir"]
+    P.rect("li", 0, -85, s, 2 * s + v + 85)
+    for y in (0, s + v):
+        P.rect("mcon", 0, y, s, y + s)
+    P.rect("met1", -e, -e, s + e + P.g, 2 * s + v + e)
+
+
+def p_met1_mcon_enclosure(P, v, R):
+    e = R["met1.mcon.enclosure_dir"]
+    mcon_stack(P, 0, 0, m1_enc=(v, e, 300, e))
+
+
+def p_met1_mcon_enclosure_dir(P, v, R):
+    e = R["met1.mcon.enclosure"]
+    mcon_stack(P, 0, 0, m1_enc=(e, v, 300, v))
+
+
+def p_met1_width(P, v, R):
+    P.rect("met1", 0, 0, v, 1000)
+
+
+def p_met1_space(P, v, R):
+    P.rect("met1", 0, 0, 300, 1000)
+    P.rect("met1", 300 + v, 0, 600 + v, 1000)
+
+
+def p_met1_area(P, v, R):
+    w = 200
+    P.rect("met1", 0, 0, w, v // w)
+
+
+def p_grid(P, v, R):
+    # v is the vertex offset from the grid: 0 at the rule, off-grid below it
+    P.polygon("met1", [(0, 0), (0, 500), (1000 + v, 500), (1000 + v, 0)])
+
+
+PROBES = {
+    "diff.width": p_diff_width, "diff.space": p_diff_space, "difftap.space": p_difftap_space,
+    "tap.width": p_tap_width, "tap.area": p_tap_area,
+    "nwell.width": p_nwell_width, "nwell.space": p_nwell_space,
+    "nwell.pdiff.enclosure": p_nwell_pdiff_enclosure, "nwell.ntap.enclosure": p_nwell_ntap_enclosure,
+    "nwell.ndiff.space": p_nwell_ndiff_space, "nwell.ptap.space": p_nwell_ptap_space,
+    "nwell.hv_lv.space": p_nwell_hv_lv_space,
+    "hvi.width": p_hvi_width, "hvi.space": p_hvi_space, "hvi.difftap.enclosure": p_hvi_difftap_enclosure,
+    "hvntm.width": p_hvntm_width, "hvntm.space": p_hvntm_space,
+    "hvntm.ndiff.enclosure": p_hvntm_ndiff_enclosure, "hvntm.pdifftap.space": p_hvntm_pdifftap_space,
+    "poly.width": p_poly_width, "poly.space": p_poly_space, "gate.length": p_gate_length,
+    "poly.diff.space": p_poly_diff_space, "diff.gate.extension": p_diff_gate_extension,
+    "poly.gate.extension": p_poly_gate_extension,
+    "licon.size": p_licon_size, "licon.space": p_licon_space,
+    "diff.licon.enclosure": p_diff_licon_enclosure, "diff.licon.enclosure_dir": p_diff_licon_enclosure_dir,
+    "tap.licon.enclosure_dir": p_tap_licon_enclosure_dir,
+    "poly.licon.enclosure": p_poly_licon_enclosure, "poly.licon.enclosure_dir": p_poly_licon_enclosure_dir,
+    "licon.gate.space": p_licon_gate_space, "polylicon.diff.space": p_polylicon_diff_space,
+    "polylicon.pdiff.space": p_polylicon_pdiff_space,
+    "npc.polylicon.enclosure": p_npc_polylicon_enclosure, "npc.difflicon.space": p_npc_difflicon_space,
+    "npc.gate.space": p_npc_gate_space, "npc.width": p_npc_width, "npc.space": p_npc_space,
+    "nsdm.width": p_nsdm_width, "nsdm.space": p_nsdm_space, "psdm.width": p_psdm_width,
+    "psdm.space": p_psdm_space,
+    "implant.diff.enclosure": p_implant_diff_enclosure, "implant.tap.enclosure": p_implant_tap_enclosure,
+    "li.width": p_li_width, "li.space": p_li_space, "li.licon.enclosure_dir": p_li_licon_enclosure_dir,
+    "li.area": p_li_area,
+    "mcon.size": p_mcon_size, "mcon.space": p_mcon_space,
+    "met1.mcon.enclosure": p_met1_mcon_enclosure, "met1.mcon.enclosure_dir": p_met1_mcon_enclosure_dir,
+    "met1.width": p_met1_width, "met1.space": p_met1_space, "met1.area": p_met1_area,
+    "grid": p_grid,
+}
+
+# the width of the shape an area probe draws (its length sets the area)
+AREA_WIDTH = {"tap.area": lambda R: R["licon.size"], "li.area": lambda R: R["li.width"],
+              "met1.area": lambda R: 200}
+
+
+def cases(R, row):
+    """[(case, value passed to the probe)]: 'at' the rule, and 'below' (and 'above' for a size)."""
+    v, g, kind = row["value"], R.grid, row["kind"]
+    if kind == "grid":
+        return [("at", 0), ("below", g // 2 or 1)]
+    if kind == "area":
+        w = AREA_WIDTH[row["key"]](R)
+        length = up(-(-v // w), g)                   # least on-grid length that meets the area
+        return [("at", w * length), ("below", w * (length - g))]
+    out = [("at", v), ("below", v - g)]
+    if kind == "size":
+        out.append(("above", v + g))
+    return out
+
+
+def cell_name(key, case):
+    return "etvprobe_" + re.sub(r"[^A-Za-z0-9]", "_", key) + "_" + case
+
+
+def build(R, path):
+    """All probes into one GDS under one top cell; returns {cell: (key, case, value, bbox in top)}."""
+    missing = [k for k in R.rows if k not in PROBES]
+    if missing:
+        raise KeyError(f"no probe for rule(s) {', '.join(missing)} of {R.path}")
+    layout = new_layout()
+    top = layout.create_cell(TOP)
+    index = {}
+    for i, key in enumerate(R.rows):
+        row = R.rows[key]
+        for j, (case, v) in enumerate(cases(R, row)):
+            P = Probe(R)
+            PROBES[key](P, v, R)
+            name = cell_name(key, case)
+            cell = P.to_cell(layout, name)
+            t = db.Trans(j * PITCH, i * PITCH)
+            top.insert(db.CellInstArray(cell.cell_index(), t))
+            b = cell.bbox().transformed(t)
+            index[name] = dict(key=key, case=case, value=v, bbox=(b.left, b.bottom, b.right, b.top))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp.gds")
+    layout.write(str(tmp))
+    tmp.replace(path)
+    return index
+
+
+def _locate(index, x, y, margin=1000):
+    for name, p in index.items():
+        b = p["bbox"]
+        if b[0] - margin <= x <= b[2] + margin and b[1] - margin <= y <= b[3] + margin:
+            return name
+    return None
+
+
+def attribute(index, kitems, mfaults):
+    """{probe cell: {deck: Counter(rule)}} from KLayout items and Magic faults."""
+    out = {name: {d: collections.Counter() for d in KDECKS + ("magic",)} for name in index}
+    out[None] = {d: collections.Counter() for d in KDECKS + ("magic",)}   # markers outside every probe
+    for deck, items in kitems.items():
+        for it in items:
+            if it["cell"] in index:
+                name = it["cell"]
+            else:
+                x, y = it["points"][0] if it["points"] else (None, None)
+                name = _locate(index, x, y) if x is not None else None
+            out[name][deck][it["rule"]] += 1
+    for why, box in mfaults:
+        name = _locate(index, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        out[name]["magic"][magic_rule(why)] += 1
+    return out
+
+
+def run(R=None, workdir=None):
+    """Draw every probe and check it with every deck and Magic: (index, {cell: {deck: Counter}})."""
+    R = R or rules.default()
+    workdir = workdir or ROOT / "build" / "probes"
+    gds = workdir / "probes.gds"
+    index = build(R, gds)
+    with cf.ThreadPoolExecutor(max_workers=3) as ex:     # 3 tools at once, one core each
+        jobs = {d: ex.submit(kdrc.run_report, d, gds, TOP, workdir / d, R) for d in KDECKS}
+        mjob = ex.submit(magic.drc, gds, TOP, workdir / "magic")
+        kitems = {d: kdrc.parse_items(j.result()) for d, j in jobs.items()}
+        mfaults = mjob.result()
+    return index, attribute(index, kitems, mfaults)
+
+
+# --- verdicts --------------------------------------------------------------------------------
+
+def verdicts(R, index, found):
+    """Per row: {key, value, source, checks: [(deck, rule names, at_clean, caught)], at_faults}.
+    A deck's 'caught' needs every off-rule probe (below; and above for a size, except in Magic, which
+    checks only a least width) flagged by one of the rule names the row gives for that deck."""
+    by_key = collections.defaultdict(dict)
+    for name, p in index.items():
+        by_key[p["key"]][p["case"]] = name
+    out = []
+    for key, row in R.rows.items():
+        names = collections.defaultdict(list)
+        for deck, rule in sources(row):
+            names[deck].append(rule)
+        probes = by_key[key]
+        checks = []
+        for deck, rs in names.items():
+            at = found[probes["at"]][deck]
+            at_clean = not any(at[r] for r in rs)
+            offs = ["below"] + (["above"] if "above" in probes and deck != "magic" else [])
+            caught = all(any(found[probes[c]][deck][r] for r in rs) for c in offs)
+            checks.append(dict(deck=deck, rules=rs, at_clean=at_clean, caught=caught))
+        at_faults = {d: dict(c) for d, c in found[probes["at"]].items() if c}
+        off_faults = {c: {d: dict(n) for d, n in found[probes[c]].items() if n} for c in probes if c != "at"}
+        out.append(dict(key=key, value=row["value"], kind=row["kind"], source=row["source"], checks=checks,
+                        at_faults=at_faults, off_faults=off_faults))
+    return out
+
+
+def summary(verdict_rows):
+    """Table rows: rule key, value, then per deck of its source 'at-rule clean y/n, below caught y/n'."""
+    rows = []
+    for v in verdict_rows:
+        cols = {"key": v["key"], "value": v["value"]}
+        for c in v["checks"]:
+            cols[c["deck"]] = ("y" if c["at_clean"] else "n") + "/" + ("y" if c["caught"] else "n")
+        cols["at_clean_all"] = "y" if not v["at_faults"] else "n"
+        rows.append(cols)
+    return rows
+
+
+def format_table(rows):
+    decks = ("mr", "lydrc", "etv", "magic")
+    head = f"{'rule':28} {'value':>7} " + " ".join(f"{d:>6}" for d in decks) + "  all-clean"
+    lines = [head, "(per deck: at-rule clean / below-rule caught; '-' not named in the source)"]
+    for r in rows:
+        lines.append(f"{r['key']:28} {r['value']:>7} " + " ".join(f"{r.get(d, '-'):>6}" for d in decks)
+                     + f"  {r['at_clean_all']}")
+    return "\n".join(lines)
+
+
+def step_probes(build=None, R=None):
+    """Run every probe; writes build/probes/{probes.gds, probes.json, summary.txt}; returns summary rows."""
+    R = R or rules.default()
+    work = (build or ROOT / "build") / "probes"
+    index, found = run(R, work)
+    vs = verdicts(R, index, found)
+    rows = summary(vs)
+    stray = {d: dict(c) for d, c in found[None].items() if c}
+    (work / "probes.json").write_text(json.dumps(dict(verdicts=vs, stray=stray), indent=1))
+    (work / "summary.txt").write_text(format_table(rows) + "\n")
+    step_probes.last = dict(verdicts=vs, stray=stray)
+    return rows

@@ -1,0 +1,126 @@
+"""Tier 'block': the chain8 block placed and routed with OpenROAD, merged with our cell GDS and signed
+off. The flow runs once per session (block fixture); a test needing the kit fails with 'nokit: ...'."""
+import shutil
+
+import pytest
+
+from etv import block, flow, kit, lvs
+from etv.kit import NoKit
+
+pytestmark = pytest.mark.block
+
+
+def _kit_or_fail():
+    msg = None
+    try:
+        kit.pdk_root()
+        kit.netgen_setup()
+        kit.magicrc()
+        kit.path("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+        for t in ("openroad", "magic", "netgen", "klayout"):
+            kit.tool(t)
+    except NoKit as e:
+        msg = str(e)
+    if msg:
+        pytest.fail(msg, pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def build():
+    _kit_or_fail()
+    b = flow.BUILD
+    flow.step_gds(b)
+    flow.step_lef(b)
+    flow.step_cdl(b)
+    return b
+
+
+@pytest.fixture(scope="session")
+def result(build):
+    _kit_or_fail()
+    return block.step_block(build)
+
+
+@pytest.fixture(scope="session")
+def rerun(build, result):
+    """The placement and route once more, in its own folder, from the same inputs."""
+    work = build / "block" / "rerun"
+    shutil.rmtree(work, ignore_errors=True)
+    block.place_route(build, work)
+    return block.def_hash(work / f"{block.TOP}.def")
+
+
+def test_route_has_no_drt_violations(result):
+    assert result["drt_violations"] == 0
+    assert result["drt_report"] == 0
+
+
+def test_power_grid_connected(result):
+    assert result["power_grid_connected"]
+
+
+def test_rows_completely_filled(result):
+    assert result["row_faults"] == []
+
+
+def test_row_check_catches_a_missing_filler(build, result, tmp_path):
+    """The fill check can fail: the DEF with one filler taken out leaves empty sites."""
+    src = (build / "block" / f"{block.TOP}.def").read_text().splitlines(keepends=True)
+    i = next(k for k, line in enumerate(src) if " etv130_hv__fill_2 " in line)
+    del src[i]
+    n = next(k for k, line in enumerate(src) if line.startswith("COMPONENTS "))
+    count = int(src[n].split()[1])
+    src[n] = f"COMPONENTS {count - 1} ;\n"
+    bad = tmp_path / "missing_filler.def"
+    bad.write_text("".join(src))
+    faults = block.row_fill(bad, build / "gds" / "etv130_hv.gds")
+    assert len(faults) == 2 and all("covered by 0 cells" in f for f in faults)
+
+
+def test_every_diffusion_near_a_tap(result):
+    assert result["tap_reach_nm"] <= block.TAP_REACH_NM, result["tap_reach_worst"]
+
+
+def test_merged_gds_magic_drc_clean(result):
+    assert result["drc"]["magic"] == []
+
+
+@pytest.mark.parametrize("deck", ["mr", "lydrc", "etv"])
+def test_merged_gds_klayout_drc_clean(result, deck):
+    assert deck in result["drc"]
+    assert result["drc"][deck] == {}
+
+
+def test_lvs_matches(result):
+    lvs = result["lvs"]
+    assert lvs["ok"], lvs["summary"]
+    assert lvs["summary"] == "match"
+    # hierarchical extraction: the top-level ports are the block's pins, supplies included
+    assert "VPWR" in lvs["ports"] and "VGND" in lvs["ports"] and len(lvs["ports"]) == 18
+
+
+@pytest.mark.parametrize("kind", ["via", "swap"])
+def test_damaged_block_is_caught(result, build, kind):
+    assert result["lvs"]["ok"]
+    bad = block.damaged(build, kind)
+    assert not bad["ok"], f"damaged copy ({kind}) passed LVS"
+
+
+def test_damaged_block_drc_is_caught(result, build):
+    faults = block.damaged_drc(build)
+    assert any("(met2.1)" in why for why, _ in faults), faults
+
+
+def test_netgen_verdict_needs_both_lines():
+    assert lvs.verdict("Circuits match uniquely.\n")[0]
+    assert not lvs.verdict("Circuits match uniquely.\nProperty errors were found.\n")[0]
+    assert not lvs.verdict("Circuits match uniquely.\nError:  Instance X has pin VPB\n")[0]
+    assert not lvs.verdict("Netlists do not match.\n")[0]
+
+
+def test_place_and_route_repeat_exactly(result, rerun):
+    assert rerun == result["def_sha256"]
+
+
+def test_all_ok(result):
+    assert result["ok"]
