@@ -3,8 +3,9 @@
 PY      ?= .venv/bin/python
 ETV     := $(PY) -m etv
 JOBS    ?= 2
-CELLS    = $(shell $(ETV) list)
-LOGIC    = $(shell $(ETV) list --logic)
+# the cell lists need the venv: empty until `make setup` has made it (lib and test re-enter make)
+CELLS    = $(shell test -x $(PY) && $(ETV) list)
+LOGIC    = $(shell test -x $(PY) && $(ETV) list --logic)
 CORNERS  = tt_025C_3v30 ss_100C_3v00
 GDS     := build/gds/etv130_hv.gds
 SRC     := $(wildcard etv/*.py etv/tcl/*.tcl rules/* cells/*/* drc/*)

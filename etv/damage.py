@@ -1,6 +1,5 @@
 """Damaged copies of good cells and views. Each must be caught by the check named beside it;
 a damaged copy that passes its check is a defect of the check."""
-import copy
 import json
 
 from . import cdl, cells, gds, lvs, magic, rules, signoff, template, views

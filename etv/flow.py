@@ -1,7 +1,6 @@
 """Named steps, one small function each; make says the order (see Makefile), tests call them directly.
 Every step writes under build/ and only there, each worker in its own folder."""
 import json
-import pathlib
 
 from . import LIB, ROOT, cdl, cells, damage, gds, lef, lvs, magic, rules, signoff, template, views
 from . import arrays
@@ -110,7 +109,7 @@ def step_views(build=BUILD):
     """Faults between the committed views in lib/ and the regenerated ones in build/views/:
     LEF equal line for line and on the GDS pins, Liberty figures within 1 % (0.5 ps), Verilog
     specify delays likewise, datasheets equal."""
-    from . import datasheet, liberty, verilog
+    from . import liberty, verilog
     faults = []
     regenerated = step_lef(build).read_text()
     faults += views.text_diff((VIEWS / f"{LIB}.lef").read_text(), regenerated, f"lib/{LIB}.lef")

@@ -279,7 +279,7 @@ def p_nwell_ntap_enclosure(P, v, R):
 
 
 def p_nwell_ndiff_space(P, v, R):
-    d = ndiff(P, (0, 0, 600, 1000))
+    ndiff(P, (0, 0, 600, 1000))
     t = tap(P, 600 + v + R["nwell.ntap.enclosure"], 200, "n")
     P.rect("nwell", 600 + v, -400, t[2] + 400, 1400)
 
@@ -342,7 +342,7 @@ def p_hvntm_ndiff_enclosure(P, v, R):
 
 def p_hvntm_pdifftap_space(P, v, R):
     e = R["hvntm.ndiff.enclosure"]
-    d = ndiff(P, (0, 0, 600, 1000), ptap=False)
+    ndiff(P, (0, 0, 600, 1000), ptap=False)
     w, l = tap_dims(R)
     tap(P, -e - v - w, 200, "p")
 
@@ -374,7 +374,7 @@ def p_poly_gate_extension(P, v, R):
 
 
 def p_licon_size(P, v, R):
-    d = pdiff_in_nwell(P, (0, 0, 600, 600))
+    pdiff_in_nwell(P, (0, 0, 600, 600))
     c = P.rect("licon", 200, 200, 200 + v, 200 + v)
     li_on(P, c, widen=max(0, R["li.width"] - v))
 
@@ -390,7 +390,7 @@ def p_licon_space(P, v, R):
 def p_diff_licon_enclosure(P, v, R):
     s = R["licon.size"]
     right = max(R["diff.width"] - s - v, v)
-    d = pdiff_in_nwell(P, (0, 0, v + s + right, 600))
+    pdiff_in_nwell(P, (0, 0, v + s + right, 600))
     li_on(P, P.rect("licon", v, 215, v + s, 215 + s))
 
 

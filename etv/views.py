@@ -1,5 +1,4 @@
 """View checks: a committed view equals the regenerated one, and the LEF agrees with the GDS."""
-import re
 
 import klayout.db as db
 

@@ -1,7 +1,23 @@
 """Shared fixtures. Tiers run in file order: rules, probes (device), cell, block: cheap ones first."""
 import pytest
 
-from etv import flow, kit
+from etv import ROOT, flow, kit
+
+TABLE = ROOT / "rules" / "sky130.tsv"
+
+
+def edit_table(tmp_path, key, col, value):
+    """The real rule table with one column of one row changed: (path, line number of that row)."""
+    lines = TABLE.read_text().splitlines()
+    for i, line in enumerate(lines):
+        cols = line.split("\t")
+        if cols[0] == key:
+            cols[col] = value
+            lines[i] = "\t".join(cols)
+            path = tmp_path / "broken.tsv"
+            path.write_text("\n".join(lines) + "\n")
+            return path, i + 1
+    raise AssertionError(f"no row {key}")
 
 
 @pytest.fixture(scope="session")

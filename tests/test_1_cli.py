@@ -1,32 +1,16 @@
 """Tier 'rules': bad inputs give one clear error line naming the file and row, and leave build/ as it was."""
 import os
-import pathlib
 import subprocess
 import sys
 
 import pytest
+from conftest import edit_table
 
 from etv import ROOT
-
-TABLE = ROOT / "rules" / "sky130.tsv"
-
 
 def run_etv(args, **env):
     return subprocess.run([sys.executable, "-m", "etv", *args], cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, **env))
-
-
-def broken_table(tmp_path, key, col, value):
-    lines = TABLE.read_text().splitlines()
-    for i, line in enumerate(lines):
-        cols = line.split("\t")
-        if cols[0] == key:
-            cols[col] = value
-            lines[i] = "\t".join(cols)
-            path = tmp_path / "broken.tsv"
-            path.write_text("\n".join(lines) + "\n")
-            return path, i + 1
-    raise AssertionError(key)
 
 
 @pytest.mark.parametrize("key,col,value,words", [
@@ -36,7 +20,7 @@ def broken_table(tmp_path, key, col, value):
     ("licon.size", 1, "diameter", "unknown kind"),
 ])
 def test_broken_rule_table(tmp_path, key, col, value, words):
-    path, line = broken_table(tmp_path, key, col, value)
+    path, line = edit_table(tmp_path, key, col, value)
     gds = ROOT / "build" / "gds" / "etv130_hv.gds"
     before = gds.stat().st_mtime_ns if gds.exists() else None
     r = run_etv(["gds"], ETV_RULES=str(path))

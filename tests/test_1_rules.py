@@ -1,6 +1,7 @@
 """Tier 'rules' (no kit, seconds): the rule table loads and every row is well formed; each kind of bad
 input gives one clear error naming the file and the line; a failing run leaves build/ as it was."""
 import pytest
+from conftest import edit_table
 
 from etv import InputError, ROOT, cells, gds, probes, rules, template
 
@@ -33,20 +34,6 @@ def test_every_row_has_a_probe_and_every_own_deck_parameter_a_row():
 
 # --- broken tables: one error, naming the file and the line -------------------------------------
 
-def _edit(tmp_path, key, col, value):
-    """The real table with one cell changed; (path, line number of the changed row)."""
-    lines = TABLE.read_text().splitlines()
-    for i, line in enumerate(lines):
-        cols = line.split("\t")
-        if cols[0] == key:
-            cols[col] = value
-            lines[i] = "\t".join(cols)
-            path = tmp_path / "broken.tsv"
-            path.write_text("\n".join(lines) + "\n")
-            return path, i + 1
-    raise AssertionError(f"no row {key}")
-
-
 def _line_of(key):
     for i, line in enumerate(TABLE.read_text().splitlines()):
         if line.split("\t")[0] == key:
@@ -72,7 +59,7 @@ def _error(path):
     ("licon.size", 1, "diameter", "unknown kind"),
 ])
 def test_bad_cell_value(tmp_path, key, col, value, words):
-    path, line = _edit(tmp_path, key, col, value)
+    path, line = edit_table(tmp_path, key, col, value)
     msg = _error(path)
     assert msg.startswith(f"{path}:{line}:") and key in msg and words in msg, msg
 
@@ -98,7 +85,7 @@ def test_bad_header(tmp_path):
 
 
 def test_missing_column(tmp_path):
-    path, line = _edit(tmp_path, "met1.area", 4, "x")
+    path, line = edit_table(tmp_path, "met1.area", 4, "x")
     path.write_text(path.read_text().replace("83000\tx", "83000"))
     msg = _error(path)
     assert msg.startswith(f"{path}:{line}:") and "columns" in msg, msg
@@ -149,11 +136,11 @@ def test_failing_runs_leave_files_untouched(tmp_path):
     before = _snapshot(out.parent)
 
     # 1. a broken table stops the run at loading
-    path, _ = _edit(tmp_path, "li.space", 3, "-170")
+    path, _ = edit_table(tmp_path, "li.space", 3, "-170")
     with pytest.raises(InputError):
         rules.load(path)
     # 2. a table that loads but breaks the row template: stopped before any drawing is written
-    path, _ = _edit(tmp_path, "li.space", 3, "400")
+    path, _ = edit_table(tmp_path, "li.space", 3, "400")
     R2 = rules.load(path)
     with pytest.raises(InputError) as e:
         template.load(R=R2)
