@@ -10,10 +10,10 @@ TCL = pathlib.Path(__file__).parent / "tcl"
 
 def _magic(script, workdir, log, gds, top, env):
     """Run Magic on `top` of `gds`; a GDS or cell it could not read is an error, never an empty result."""
+    cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL / script)]
     gds = pathlib.Path(gds).resolve()
     if not gds.exists():
-        raise ToolError(f"{gds}: no such GDS file")
-    cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL / script)]
+        raise ToolError(f"{gds}: no such GDS file (make gds)")
     text = run(cmd, workdir, log, env=dict(env, ETV_GDS=str(gds), ETV_TOP=top))
     if f'Reading "{top}"' not in text or "couldn't be read" in text or "Cannot open" in text:
         raise ToolError(f"Magic did not read cell {top} from {gds}; see {workdir / log}")
