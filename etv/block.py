@@ -14,6 +14,7 @@ import klayout.db as db
 
 from . import LIB, ROOT, InputError, cells, kit, magic, signoff, template
 from . import lvs as lvs_mod
+from .layers import CUTS, ROUTING
 from .run import ToolError, run
 
 BLOCKS = ROOT / "blocks"
@@ -32,9 +33,6 @@ TAP_REACH_NM = 10_000      # every diffusion within this distance (along its row
 DENSITY = 0.6
 STRAP = (1.6, 9.6, 2.4)    # met4 strap width, pitch, offset (um)
 
-# GDS layer/datatype of each routing and cut layer (sky130A.map)
-ROUTE = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
-CUT = {"mcon": 67, "via": 68, "via2": 69, "via3": 70, "via4": 71}
 
 
 def um(nm):
@@ -124,10 +122,10 @@ def layer_map():
     """KLayout LEF/DEF map: wires on drawing (x/20), cuts on x/44, block pins on drawing + pin (x/16)
     with their names as text on x/16 (Magic's ports) and x/5 (KLayout's labels)."""
     lines = []
-    for name, n in ROUTE.items():
+    for name, n in ROUTING.items():
         lines += [f"{name} NET,SPNET,VIA,PIN {n} 20", f"{name} PIN {n} 16",
                   f"NAME {name}/PIN {n} 16", f"NAME {name}/PIN {n} 5"]
-    lines += [f"{name} VIA {n} 44" for name, n in CUT.items()]
+    lines += [f"{name} VIA {n} 44" for name, n in CUTS.items()]
     lines.append("DIEAREA ALL 235 4")
     return "\n".join(lines) + "\n"
 
@@ -348,7 +346,7 @@ def damaged_drc(build):
     lay = db.Layout()
     lay.read(str(p["merged"]))
     box = lay.cell(TOP).bbox()
-    lay.cell(TOP).shapes(lay.layer(ROUTE["met2"], 20)).insert(
+    lay.cell(TOP).shapes(lay.layer(ROUTING["met2"], 20)).insert(
         db.Box(box.left + 500, box.bottom + 500, box.left + 600, box.bottom + 2500))
     path = work / f"{TOP}.gds"
     lay.write(str(path))
