@@ -39,23 +39,13 @@ def libraries(build=flow.BUILD):
     return out
 
 
-def delays(lib, full, load):
-    """{(input, output): (rise, fall)} in ns at the compare slew and `load` pF."""
+def delays(lib, full, load, tables=("cell_rise", "cell_fall")):
+    """{(input, output): (rise, fall)} in ns from `tables` at the compare slew and `load` pF."""
     slew = char.config()["compare"]["slew"]
     out = {}
     for o, pin in lib["cells"][full]["pins"].items():
         for t in pin["timing"]:
-            out[(t["related_pin"], o)] = tuple(liberty.lookup(t[k], slew, load) for k in ("cell_rise", "cell_fall"))
-    return out
-
-
-def transitions(lib, full, load):
-    slew = char.config()["compare"]["slew"]
-    out = {}
-    for o, pin in lib["cells"][full]["pins"].items():
-        for t in pin["timing"]:
-            out[(t["related_pin"], o)] = tuple(liberty.lookup(t[k], slew, load)
-                                               for k in ("rise_transition", "fall_transition"))
+            out[(t["related_pin"], o)] = tuple(liberty.lookup(t[k], slew, load) for k in tables)
     return out
 
 
@@ -128,7 +118,7 @@ def page(full, libs, comparison):
     rows = []
     for c in corners:
         for load in cmp_["loads"]:
-            dl, tr = delays(libs[c], full, load), transitions(libs[c], full, load)
+            dl, tr = delays(libs[c], full, load), delays(libs[c], full, load, ("rise_transition", "fall_transition"))
             for arc in dl:
                 rows.append([c, f"{arc[0]} -> {arc[1]}", f"{load * 1000:g}", ps(dl[arc][0]), ps(dl[arc][1]),
                              ps(tr[arc][0]), ps(tr[arc][1])])

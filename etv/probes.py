@@ -347,13 +347,17 @@ def p_hvntm_pdifftap_space(P, v, R):
     tap(P, -e - v - w, 200, "p")
 
 
-def p_poly_width(P, v, R):
-    P.rect("poly", 0, 0, v, 1500)
+def bare_width(layer, length):
+    """Probe of a layer that needs no context: one bar `v` wide."""
+    return lambda P, v, R: P.rect(layer, 0, 0, v, length)
 
 
-def p_poly_space(P, v, R):
-    P.rect("poly", 0, 0, 300, 1500)
-    P.rect("poly", 300 + v, 0, 600 + v, 1500)
+def bare_space(layer, length):
+    """Probe of a layer that needs no context: two 300 nm bars `v` apart."""
+    def probe(P, v, R):
+        P.rect(layer, 0, 0, 300, length)
+        P.rect(layer, 300 + v, 0, 600 + v, length)
+    return probe
 
 
 def p_gate_length(P, v, R):
@@ -508,15 +512,6 @@ def p_implant_tap_enclosure(P, v, R):
     tap(P, 0, 0, "p", implant_enc=(v, e, e, e))
 
 
-def p_li_width(P, v, R):
-    P.rect("li", 0, 0, v, 1000)
-
-
-def p_li_space(P, v, R):
-    P.rect("li", 0, 0, 300, 1000)
-    P.rect("li", 300 + v, 0, 600 + v, 1000)
-
-
 def p_li_licon_enclosure_dir(P, v, R):
     # li flush with the contact on the left, a grid step past it on the right, v above and below
     w, l = tap_dims(R)
@@ -556,15 +551,6 @@ def p_met1_mcon_enclosure_dir(P, v, R):
     mcon_stack(P, 0, 0, m1_enc=(e, v, 300, v))
 
 
-def p_met1_width(P, v, R):
-    P.rect("met1", 0, 0, v, 1000)
-
-
-def p_met1_space(P, v, R):
-    P.rect("met1", 0, 0, 300, 1000)
-    P.rect("met1", 300 + v, 0, 600 + v, 1000)
-
-
 def p_met1_area(P, v, R):
     w = 200
     P.rect("met1", 0, 0, w, v // w)
@@ -585,7 +571,7 @@ PROBES = {
     "hvi.width": p_hvi_width, "hvi.space": p_hvi_space, "hvi.difftap.enclosure": p_hvi_difftap_enclosure,
     "hvntm.width": p_hvntm_width, "hvntm.space": p_hvntm_space,
     "hvntm.ndiff.enclosure": p_hvntm_ndiff_enclosure, "hvntm.pdifftap.space": p_hvntm_pdifftap_space,
-    "poly.width": p_poly_width, "poly.space": p_poly_space, "gate.length": p_gate_length,
+    "poly.width": bare_width("poly", 1500), "poly.space": bare_space("poly", 1500), "gate.length": p_gate_length,
     "poly.diff.space": p_poly_diff_space, "diff.gate.extension": p_diff_gate_extension,
     "poly.gate.extension": p_poly_gate_extension,
     "licon.size": p_licon_size, "licon.space": p_licon_space,
@@ -599,11 +585,11 @@ PROBES = {
     "nsdm.width": p_nsdm_width, "nsdm.space": p_nsdm_space, "psdm.width": p_psdm_width,
     "psdm.space": p_psdm_space,
     "implant.diff.enclosure": p_implant_diff_enclosure, "implant.tap.enclosure": p_implant_tap_enclosure,
-    "li.width": p_li_width, "li.space": p_li_space, "li.licon.enclosure_dir": p_li_licon_enclosure_dir,
+    "li.width": bare_width("li", 1000), "li.space": bare_space("li", 1000), "li.licon.enclosure_dir": p_li_licon_enclosure_dir,
     "li.area": p_li_area,
     "mcon.size": p_mcon_size, "mcon.space": p_mcon_space,
     "met1.mcon.enclosure": p_met1_mcon_enclosure, "met1.mcon.enclosure_dir": p_met1_mcon_enclosure_dir,
-    "met1.width": p_met1_width, "met1.space": p_met1_space, "met1.area": p_met1_area,
+    "met1.width": bare_width("met1", 1000), "met1.space": bare_space("met1", 1000), "met1.area": p_met1_area,
     "grid": p_grid,
 }
 
