@@ -47,10 +47,10 @@ def main(argv=None):
         elif a.step in ("liberty", "verilog", "datasheet", "unmet"):
             print(getattr(flow, f"step_{a.step}")())
         elif a.step == "probes":
+            from . import probes
             rows = flow.step_probes()
-            bad = [r for r in rows if r["at_clean_all"] != "y"
-                   or any(v != "y/y" for k, v in r.items() if k not in ("key", "value", "at_clean_all"))]
-            print(f"probes: {len(rows)} rules, {len(bad)} not clean")
+            bad = [v["key"] for v in probes.step_probes.last["verdicts"] if not probes.row_ok(v)]
+            print(f"probes: {len(rows)} rules, {len(bad)} failing: {' '.join(bad)}")
             return 1 if bad else 0
         elif a.step == "xor":
             equal, n = flow.step_xor()

@@ -22,18 +22,34 @@ def _magic(script, workdir, log, gds, top, env):
 
 def drc(gds, top, workdir):
     """Faults of Magic's drc(full) on `top`, flattened: a list of (why, (x0, y0, x1, y1) in nm)."""
-    text = _magic("drc.tcl", workdir, "magic_drc.log", gds, top, {})
-    faults = []
-    total = None
+    return _drc_run(gds, top, workdir, {})[top]
+
+
+def drc_cells(gds, cells, workdir):
+    """Faults of Magic's drc(full) on each of `cells` (leaf cells of `gds`) checked on its own, in one
+    Magic run: {cell: [(why, box in the cell's own nm)]}. Magic's check of a large flattened layout can
+    miss a fault that it finds in the same shapes alone, so many small cells are checked one by one."""
+    out = _drc_run(gds, cells[0], workdir, {"ETV_CELLS": " ".join(cells)})
+    if set(out) != set(cells):
+        raise ToolError(f"Magic DRC did not check {sorted(set(cells) - set(out))[:3]}...; see {workdir}/magic_drc.log")
+    return out
+
+
+def _drc_run(gds, top, workdir, env):
+    text = _magic("drc.tcl", workdir, "magic_drc.log", gds, top, env)
+    out, cell, total = {}, None, None
     for line in text.splitlines():
-        if line.startswith("ETV-DRC\t"):
+        if line.startswith("ETV-CELL\t"):
+            cell = line.split("\t")[1]
+            out[top if cell == "etv_flat" else cell] = []
+        elif line.startswith("ETV-DRC\t"):
             _, why, box = line.split("\t")
-            faults.append((why, tuple(int(v) for v in box.split())))
+            out[top if cell == "etv_flat" else cell].append((why, tuple(int(v) for v in box.split())))
         elif line.startswith("ETV-DRC-TOTAL\t"):
             total = int(line.split("\t")[1])
-    if total is None or total != len(faults):
+    if total is None or total != sum(map(len, out.values())):
         raise ToolError(f"Magic DRC did not finish on {top}; see {workdir}/magic_drc.log")
-    return faults
+    return out
 
 
 def extract(gds, top, workdir, mode="lvs"):

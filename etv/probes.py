@@ -1,8 +1,21 @@
-"""Rule probes: for every row of the rule table, a structure drawn exactly at the rule value and one
-a grid step below it (size: below and above; area: just under; grid: an off-grid vertex), each in
-a context that is otherwise legal (thick-oxide, inside hvi, like our cells). Every probe of a run goes
-into one GDS, one cell each; each KLayout deck and Magic run once over all of them, and each marker
-is given back to the probe it lies in.
+"""Rule probes: for every row of the rule table, structures drawn exactly at the rule value and one grid
+step past it, in every form the rule has, each in a context that is otherwise legal (thick-oxide, inside
+hvi, like our cells). Every probe of a run goes into one GDS, one cell each; each KLayout deck and Magic
+run once over all of them, and each marker is given back to the probe it lies in.
+
+The forms of a row (cases()):
+- every probe is drawn twice, as drawn (r0) and turned by 90 degrees (r90): a rule is met and broken
+  in both orientations;
+- width, space: at v, and one grid step below; size: also one step above;
+- enclosure: at v on all four sides, and each side one step short on its own (a probe whose rule has a
+  directional twin, e.g. licon.5a beside licon.5c, shortens left and right only: the turned copy gives
+  top and bottom);
+- enclosure_dir, extension: the pair of sides (ends) at v, and each one step short on its own;
+- area: at the least area on the grid that meets the rule (a multiple of grid^2), and one grid^2 less;
+- grid: a vertex one table grid step off the origin (on grid if the table's grid is right), and one
+  half a step off (off grid); a table grid that is too fine fails the first, one too coarse the second;
+- variants: a row whose rule covers several kinds of shape (n- and p-tap, p+ diff and p+ tap) is probed
+  in each (VARIANTS).
 
     step_probes(build) -> rows of summary()   (results also in build/probes/probes.json)
 """
@@ -69,7 +82,8 @@ class Probe:
                 b += s.bbox()
         return b
 
-    def to_cell(self, layout, name):
+    def to_cell(self, layout, name, turn=db.Trans()):
+        """The probe as a cell, every shape transformed by `turn` (a rotation about the origin)."""
         cell = layout.create_cell(name)
         if self.auto_hvi:
             # everything inside hvi, with room to spare for every enclosure by hvi
@@ -78,7 +92,7 @@ class Probe:
             g = self.g
             self.rect("hvi", (b.left - m) // g * g, (b.bottom - m) // g * g, up(b.right + m, g), up(b.top + m, g))
         for layer, s in self.shapes:
-            cell.shapes(layout.layer(*DRAWING[layer])).insert(s)
+            cell.shapes(layout.layer(*DRAWING[layer])).insert(s.transformed(turn))
         return cell
 
 
@@ -103,14 +117,15 @@ def tap_dims(R):
 
 
 def li_on(P, licon, ext=None, widen=0):
-    """li over a contact, past it along y by enough for li.5 and the li area."""
+    """li over a contact, past it along y (below, above: ext, one value or a pair) by enough for li.5
+    and the li area."""
     R = P.R
     s, h = licon[2] - licon[0], licon[3] - licon[1]
     w = s + widen
     length = -(-R["li.area"] // w)                   # li length for the least area
     need = up(max(R["li.licon.enclosure_dir"], -(-(length - h) // 2)), P.g) + P.g
-    e = need if ext is None else ext
-    return P.rect("li", licon[0], licon[1] - e, licon[2] + widen, licon[3] + e)
+    below, above = pair(need if ext is None else ext)
+    return P.rect("li", licon[0], licon[1] - below, licon[2] + widen, licon[3] + above)
 
 
 def tap(P, x, y, kind, w=None, l=None, licon_y=None, licon_x=0, implant_enc=None):
@@ -174,18 +189,25 @@ def pdiff_in_nwell(P, box, **kw):
     return d
 
 
+def pair(v):
+    """(first, second) of a value given once or as a pair."""
+    return (v, v) if isinstance(v, int) else tuple(v)
+
+
 def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True):
-    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left."""
+    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left.
+    sd (source/drain length, left and right) and endcap (bottom and top): one value or a pair."""
     R = P.R
     L = L or R["gate.length"]
     s = R["licon.size"]
     gs = R["licon.gate.space"] if gate_space is None else gate_space
     if sd is None:
         sd = max(R["diff.gate.extension"], R["diff.licon.enclosure_dir"] + s + gs) if contacts else R["diff.gate.extension"]
-    endcap = R["poly.gate.extension"] if endcap is None else endcap
-    d = ndiff(P, (x, y, x + 2 * sd + L, y + W), ptap=ptap)
-    g = (x + sd, y, x + sd + L, y + W)
-    P.rect("poly", g[0], y - endcap, g[2], y + W + endcap)
+    sl, sr = pair(sd)
+    eb, et = pair(R["poly.gate.extension"] if endcap is None else endcap)
+    d = ndiff(P, (x, y, x + sl + L + sr, y + W), ptap=ptap)
+    g = (x + sl, y, x + sl + L, y + W)
+    P.rect("poly", g[0], y - eb, g[2], y + W + et)
     if contacts:
         cy = y + (W - s) // 2 // P.g * P.g
         for cx in (g[0] - gs - s, g[2] + gs):
@@ -247,9 +269,42 @@ def p_tap_width(P, v, R):
     P.rect("psdm", *grow((10, t[3], 10 + v, t[3] + 500), R["implant.tap.enclosure"]))
 
 
-def p_tap_area(P, v, R):
-    w = R["licon.size"]
-    tap(P, 0, 0, "p", w=w, l=v // w, licon_y=R["tap.licon.enclosure_dir"])
+def area_dims(area, w_min, l_min, step_min, g, exact=True):
+    """(W, L, h): a W x L body (W >= w_min, L >= l_min) and beside it a step g wide and h long (h = 0, or
+    step_min <= h <= L: the step's ends are as far apart as the layer's least width), of area W*L + g*h
+    equal to `area` (exact=False: the least such area at or above it; None if there is none)."""
+    for total in range(area, area + (1 if exact else 400) * g * g, g * g):      # limits by count
+        for W in range(w_min, w_min + 40 * g, g):
+            for L in range(up(l_min, g), total // W + 1, g):
+                h, rest = divmod(total - W * L, g)
+                if not rest and (h == 0 or step_min <= h <= L):
+                    return W, L, h
+    return None
+
+
+def area_rect(P, layer, x, y, dims):
+    """The body and the step of area_dims() at (x, y); returns the bounding box."""
+    W, L, h = dims
+    P.rect(layer, x, y, x + W, y + L)
+    if h:
+        P.rect(layer, x + W, y, x + W + P.g, y + h)
+    return (x, y, x + W + (P.g if h else 0), y + L)
+
+
+def p_tap_area(P, v, R, kind):
+    s, e, imp = R["licon.size"], R["tap.licon.enclosure_dir"], R["implant.tap.enclosure"]
+    if v >= R["tap.area"]:
+        # at the rule the tap also holds its contact (licon.7): no tap that does is smaller than the
+        # body of one contact with its enclosure (s x (s + 2e)) and a step as long as the least tap width
+        dims = area_dims(v, s, s + 2 * e, R["tap.width"], P.g, exact=False)
+    else:
+        dims = area_dims(v, R["tap.width"], R["tap.width"], R["tap.width"], P.g)
+    t = area_rect(P, "tap", 0, 0, dims)
+    c = P.rect("licon", 0, (t[3] - s) // 2 // P.g * P.g, s, (t[3] - s) // 2 // P.g * P.g + s)
+    li_on(P, c)
+    P.rect("psdm" if kind == "p" else "nsdm", *grow(t, imp))
+    if kind == "n":
+        P.rect("nwell", *grow(t, R["nwell.ntap.enclosure"] + FAR // 4))
 
 
 def p_nwell_width(P, v, R):
@@ -340,11 +395,20 @@ def p_hvntm_ndiff_enclosure(P, v, R):
     ndiff(P, (0, 0, 600, 1000), hvntm_enc=(v, e, e, e))
 
 
-def p_hvntm_pdifftap_space(P, v, R):
+def p_hvntm_pdifftap_space(P, v, R, kind):
     e = R["hvntm.ndiff.enclosure"]
-    ndiff(P, (0, 0, 600, 1000), ptap=False)
-    w, l = tap_dims(R)
-    tap(P, -e - v - w, 200, "p")
+    if kind == "ptap":
+        ndiff(P, (0, 0, 600, 1000), ptap=False)
+        w, l = tap_dims(R)
+        tap(P, -e - v - w, 200, "p")
+        return
+    # p+ diffusion: its nwell keeps its spacing to the n+ diffusion (hvdifftap.18) and its enclosure of
+    # the p+ diffusion (hvdifftap.17), so hvntm reaches past its least enclosure towards the p+ diffusion
+    x = 600 + R["nwell.ndiff.space"] + R["nwell.pdiff.enclosure"]
+    ndiff(P, (0, 0, 600, 1000), hvntm_enc=(e, e, x - v - 600, e))
+    d = pdiff(P, (x, 0, x + 600, 1000))
+    f = R["nwell.pdiff.enclosure"] + FAR // 4
+    nwell_around(P, [d], enc=(R["nwell.pdiff.enclosure"], f, f, f))
 
 
 def bare_width(layer, length):
@@ -370,11 +434,11 @@ def p_poly_diff_space(P, v, R):
 
 
 def p_diff_gate_extension(P, v, R):
-    nmos(P, 0, 0, sd=v, contacts=False)
+    nmos(P, 0, 0, sd=v, contacts=False)       # v: (source, drain) lengths
 
 
 def p_poly_gate_extension(P, v, R):
-    nmos(P, 0, 0, endcap=v)
+    nmos(P, 0, 0, endcap=v)                   # v: (bottom, top) endcaps
 
 
 def p_licon_size(P, v, R):
@@ -399,16 +463,19 @@ def p_diff_licon_enclosure(P, v, R):
 
 
 def p_diff_licon_enclosure_dir(P, v, R):
-    # x: v on both sides; y: the least enclosure below, plenty above
+    # x: the pair (left, right); y: the least enclosure below, plenty above
     s = R["licon.size"]
     e = R["diff.licon.enclosure"]
-    pdiff_in_nwell(P, (0, 0, v + s + 200, e + s + 200))
-    li_on(P, P.rect("licon", v, e, v + s, e + s))
+    a, b = v
+    pdiff_in_nwell(P, (0, 0, a + s + b, e + s + 200))
+    li_on(P, P.rect("licon", a, e, a + s, e + s))
 
 
 def p_tap_licon_enclosure_dir(P, v, R):
+    # y: the pair (bottom, top); x: one grid step on either side
     s = R["licon.size"]
-    tap(P, 0, 0, "p", w=s + 2 * P.g, l=s + 2 * v, licon_y=v, licon_x=P.g)
+    a, b = v
+    tap(P, 0, 0, "p", w=s + 2 * P.g, l=a + s + b, licon_y=a, licon_x=P.g)
 
 
 def p_poly_licon_enclosure(P, v, R):
@@ -417,8 +484,9 @@ def p_poly_licon_enclosure(P, v, R):
 
 
 def p_poly_licon_enclosure_dir(P, v, R):
+    # x: the pair (left, right); y: the least enclosure below, twice it above
     e = R["poly.licon.enclosure"]
-    poly_contact(P, 0, 0, poly_enc=(v, e, v, 2 * e))
+    poly_contact(P, 0, 0, poly_enc=(v[0], e, v[1], 2 * e))
 
 
 def p_licon_gate_space(P, v, R):
@@ -502,18 +570,23 @@ def p_psdm_space(P, v, R):
     tap(P, a[2] + v + 2 * imp, 0, "p")
 
 
-def p_implant_diff_enclosure(P, v, R):
+def p_implant_diff_enclosure(P, v, R, kind):
     e = R["implant.diff.enclosure"]
-    ndiff(P, (0, 0, 600, 1000), nsdm_enc=(v, e, e, e))
+    if kind == "n":
+        ndiff(P, (0, 0, 600, 1000), nsdm_enc=(v, e, e, e))
+    else:
+        nwell_around(P, [pdiff(P, (0, 0, 600, 1000), psdm_enc=(v, e, e, e))])
 
 
-def p_implant_tap_enclosure(P, v, R):
+def p_implant_tap_enclosure(P, v, R, kind):
     e = R["implant.tap.enclosure"]
-    tap(P, 0, 0, "p", implant_enc=(v, e, e, e))
+    t = tap(P, 0, 0, kind, implant_enc=(v, e, e, e))
+    if kind == "n":
+        P.rect("nwell", *grow(t, R["nwell.ntap.enclosure"] + FAR // 4))
 
 
 def p_li_licon_enclosure_dir(P, v, R):
-    # li flush with the contact on the left, a grid step past it on the right, v above and below
+    # li flush with the contact on the left, a grid step past it on the right; v: (below, above)
     w, l = tap_dims(R)
     s = R["licon.size"]
     P.rect("tap", 0, 0, w, l)
@@ -525,7 +598,7 @@ def p_li_licon_enclosure_dir(P, v, R):
 
 def p_li_area(P, v, R):
     w = R["li.width"]
-    P.rect("li", 0, 0, w, v // w)
+    area_rect(P, "li", 0, 0, area_dims(v, w, w, w, P.g))
 
 
 def p_mcon_size(P, v, R):
@@ -547,17 +620,18 @@ def p_met1_mcon_enclosure(P, v, R):
 
 
 def p_met1_mcon_enclosure_dir(P, v, R):
+    # y: the pair (below, above); x: the least enclosure on the left, plenty on the right
     e = R["met1.mcon.enclosure"]
-    mcon_stack(P, 0, 0, m1_enc=(e, v, 300, v))
+    mcon_stack(P, 0, 0, m1_enc=(e, v[0], 300, v[1]))
 
 
 def p_met1_area(P, v, R):
-    w = 200
-    P.rect("met1", 0, 0, w, v // w)
+    w = R["met1.width"]
+    area_rect(P, "met1", 0, 0, area_dims(v, w, w, w, P.g))
 
 
 def p_grid(P, v, R):
-    # v is the vertex offset from the grid: 0 at the rule, off-grid below it
+    # v: the offset of two vertices from a 1 um grid line
     P.polygon("met1", [(0, 0), (0, 500), (1000 + v, 500), (1000 + v, 0)])
 
 
@@ -593,23 +667,43 @@ PROBES = {
     "grid": p_grid,
 }
 
-# the width of the shape an area probe draws (its length sets the area)
-AREA_WIDTH = {"tap.area": lambda R: R["licon.size"], "li.area": lambda R: R["li.width"],
-              "met1.area": lambda R: 200}
+# rows whose rule covers several kinds of shape: each probe function takes the kind as a fourth argument
+VARIANTS = {"tap.area": ("p", "n"), "hvntm.pdifftap.space": ("ptap", "pdiff"),
+            "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n")}
+
+TURNS = {"r0": db.Trans(0, False, 0, 0), "r90": db.Trans(1, False, 0, 0),
+         "r180": db.Trans(2, False, 0, 0), "r270": db.Trans(3, False, 0, 0)}
+# A one-sided form (the probe draws the rule's value on its left side or first end) is turned to all four
+# sides; the others need two orientations, drawn and turned by 90 degrees.
+ONE_SIDED = ("enclosure", "enclosure_dir", "extension")
 
 
-def cases(R, row):
-    """[(case, value passed to the probe)]: 'at' the rule, and 'below' (and 'above' for a size)."""
+def forms(R, row):
+    """[(form, value)] of one row: 'at' the rule, and each way to be one grid step past it."""
     v, g, kind = row["value"], R.grid, row["kind"]
     if kind == "grid":
-        return [("at", 0), ("below", g // 2 or 1)]
+        # a vertex offset by one table grid step (on the grid), and by half a step (off it)
+        return [("at", g), ("below", max(1, g // 2))]
     if kind == "area":
-        w = AREA_WIDTH[row["key"]](R)
-        length = up(-(-v // w), g)                   # least on-grid length that meets the area
-        return [("at", w * length), ("below", w * (length - g))]
+        at = up(v, g * g)                # the least area a shape on the grid can have that meets the rule
+        return [("at", at), ("below", at - g * g)]
+    if kind in ("enclosure_dir", "extension"):
+        return [("at", (v, v)), ("below", (v - g, v))]     # both sides (ends) at v; the first one short
     out = [("at", v), ("below", v - g)]
     if kind == "size":
         out.append(("above", v + g))
+    return out
+
+
+def cases(R, row):
+    """Every probe of a row: [dict(case, form, variant, turn, value)]; case names the cell."""
+    out = []
+    turns = list(TURNS) if row["kind"] in ONE_SIDED else ["r0", "r90"]
+    for variant in VARIANTS.get(row["key"], (None,)):
+        for form, value in forms(R, row):
+            for turn in turns:
+                case = "_".join(x for x in (variant, form, turn) if x)
+                out.append(dict(case=case, form=form, variant=variant, turn=turn, value=value))
     return out
 
 
@@ -617,25 +711,34 @@ def cell_name(key, case):
     return "etvprobe_" + re.sub(r"[^A-Za-z0-9]", "_", key) + "_" + case
 
 
-def build(R, path):
-    """All probes into one GDS under one top cell; returns {cell: (key, case, value, bbox in top)}."""
+def draw(R, key, c):
+    """The Probe of one case."""
+    P = Probe(R)
+    if c["variant"] is None:
+        PROBES[key](P, c["value"], R)
+    else:
+        PROBES[key](P, c["value"], R, c["variant"])
+    return P
+
+
+def build(R, path, keys=None):
+    """The probes of every row (or of `keys`) in one GDS under one top cell; returns
+    {cell: dict(key, case, form, value, bbox)}."""
     missing = [k for k in R.rows if k not in PROBES]
     if missing:
         raise KeyError(f"no probe for rule(s) {', '.join(missing)} of {R.path}")
     layout = new_layout()
     top = layout.create_cell(TOP)
     index = {}
-    for i, key in enumerate(R.rows):
-        row = R.rows[key]
-        for j, (case, v) in enumerate(cases(R, row)):
-            P = Probe(R)
-            PROBES[key](P, v, R)
-            name = cell_name(key, case)
-            cell = P.to_cell(layout, name)
+    for i, key in enumerate(keys or R.rows):
+        for j, c in enumerate(cases(R, R.rows[key])):
+            name = cell_name(key, c["case"])
+            cell = draw(R, key, c).to_cell(layout, name, TURNS[c["turn"]])
             t = db.Trans(j * PITCH, i * PITCH)
             top.insert(db.CellInstArray(cell.cell_index(), t))
             b = cell.bbox().transformed(t)
-            index[name] = dict(key=key, case=case, value=v, bbox=(b.left, b.bottom, b.right, b.top))
+            index[name] = dict(key=key, case=c["case"], form=c["form"], value=c["value"],
+                               bbox=(b.left, b.bottom, b.right, b.top))
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp.gds")
     layout.write(str(tmp))
@@ -652,7 +755,7 @@ def _locate(index, x, y, margin=1000):
 
 
 def attribute(index, kitems, mfaults):
-    """{probe cell: {deck: Counter(rule)}} from KLayout items and Magic faults."""
+    """{probe cell: {deck: Counter(rule)}} from KLayout items and Magic's faults by cell."""
     out = {name: {d: collections.Counter() for d in KDECKS + ("magic",)} for name in index}
     out[None] = {d: collections.Counter() for d in KDECKS + ("magic",)}   # markers outside every probe
     for deck, items in kitems.items():
@@ -663,21 +766,22 @@ def attribute(index, kitems, mfaults):
                 x, y = it["points"][0] if it["points"] else (None, None)
                 name = _locate(index, x, y) if x is not None else None
             out[name][deck][it["rule"]] += 1
-    for why, box in mfaults:
-        name = _locate(index, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-        out[name]["magic"][magic_rule(why)] += 1
+    for name, faults in mfaults.items():
+        for why, _ in faults:
+            out[name]["magic"][magic_rule(why)] += 1
     return out
 
 
-def run(R=None, workdir=None):
-    """Draw every probe and check it with every deck and Magic: (index, {cell: {deck: Counter}})."""
+def run(R=None, workdir=None, keys=None):
+    """Draw the probes of every row (or of `keys`) and check them with every deck and Magic:
+    (index, {cell: {deck: Counter}})."""
     R = R or rules.default()
     workdir = workdir or ROOT / "build" / "probes"
     gds = workdir / "probes.gds"
-    index = build(R, gds)
+    index = build(R, gds, keys)
     with cf.ThreadPoolExecutor(max_workers=3) as ex:     # 3 tools at once, one core each
         jobs = {d: ex.submit(kdrc.run_report, d, gds, TOP, workdir / d, R) for d in KDECKS}
-        mjob = ex.submit(magic.drc, gds, TOP, workdir / "magic")
+        mjob = ex.submit(magic.drc_cells, gds, list(index), workdir / "magic")
         kitems = {d: kdrc.parse_items(j.result()) for d, j in jobs.items()}
         mfaults = mjob.result()
     return index, attribute(index, kitems, mfaults)
@@ -686,30 +790,39 @@ def run(R=None, workdir=None):
 # --- verdicts --------------------------------------------------------------------------------
 
 def verdicts(R, index, found):
-    """Per row: {key, value, source, checks: [(deck, rule names, at_clean, caught)], at_faults}.
-    A deck's 'caught' needs every off-rule probe (below; and above for a size, except in Magic, which
-    checks only a least width) flagged by one of the rule names the row gives for that deck."""
-    by_key = collections.defaultdict(dict)
+    """Per row: {key, value, source, checks: [(deck, rule names, at_clean, caught)], at_faults, off_faults}.
+    A deck's 'at_clean' needs no probe drawn at the rule flagged by the row's rule names for that deck;
+    its 'caught' needs every off-rule probe (each form, variant and orientation) flagged by one of them,
+    except that Magic checks only a least width, so a size one step above is not asked of it."""
+    by_key = collections.defaultdict(list)
     for name, p in index.items():
-        by_key[p["key"]][p["case"]] = name
+        by_key[p["key"]].append((name, p["form"]))
     out = []
-    for key, row in R.rows.items():
+    for key in by_key:
+        row = R.rows[key]
         names = collections.defaultdict(list)
         for deck, rule in sources(row):
             names[deck].append(rule)
-        probes = by_key[key]
+        probes_ = by_key[key]
+        at = [n for n, f in probes_ if f == "at"]
         checks = []
         for deck, rs in names.items():
-            at = found[probes["at"]][deck]
-            at_clean = not any(at[r] for r in rs)
-            offs = ["below"] + (["above"] if "above" in probes and deck != "magic" else [])
-            caught = all(any(found[probes[c]][deck][r] for r in rs) for c in offs)
-            checks.append(dict(deck=deck, rules=rs, at_clean=at_clean, caught=caught))
-        at_faults = {d: dict(c) for d, c in found[probes["at"]].items() if c}
-        off_faults = {c: {d: dict(n) for d, n in found[probes[c]].items() if n} for c in probes if c != "at"}
+            at_clean = not any(found[n][deck][r] for n in at for r in rs)
+            offs = [n for n, f in probes_ if f != "at" and not (f == "above" and deck == "magic")]
+            missed = [n for n in offs if not any(found[n][deck][r] for r in rs)]
+            checks.append(dict(deck=deck, rules=rs, at_clean=at_clean, caught=not missed, missed=missed))
+        at_faults = {n: {d: dict(c) for d, c in found[n].items() if c} for n in at
+                     if any(found[n].values())}
+        off_faults = {n: {d: dict(c) for d, c in found[n].items() if c} for n, f in probes_ if f != "at"}
         out.append(dict(key=key, value=row["value"], kind=row["kind"], source=row["source"], checks=checks,
-                        at_faults=at_faults, off_faults=off_faults))
+                        probes=len(probes_), at_faults=at_faults, off_faults=off_faults))
     return out
+
+
+def row_ok(v):
+    """A row passes when every deck it names passes its at-rule probes and flags all its off-rule ones,
+    and its at-rule probes are clean in every deck and in Magic."""
+    return not v["at_faults"] and all(c["at_clean"] and c["caught"] for c in v["checks"])
 
 
 def summary(verdict_rows):
