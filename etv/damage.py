@@ -70,7 +70,7 @@ def check_drc(d, workdir):
     path = workdir / f"{top}.gds"
     workdir.mkdir(parents=True, exist_ok=True)
     build_array(between_taps(d.name), others + [d], top).write(str(path))
-    return signoff.drc_all(path, top, workdir, R)
+    return signoff.drc_all(path, top, workdir)
 
 
 def check_lvs(d, workdir):

@@ -56,7 +56,7 @@ def drc_layout(layout_rows, top, workdir):
     path = workdir / f"{top}.gds"
     workdir.mkdir(parents=True, exist_ok=True)
     arrays.build(layout_rows, ds, top).write(str(path))
-    result = signoff.drc_all(path, top, workdir, R)
+    result = signoff.drc_all(path, top, workdir)
     write_text(workdir / "drc.json", json.dumps(result, indent=1))
     return result
 

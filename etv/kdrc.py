@@ -4,26 +4,37 @@ import collections
 import re
 import xml.etree.ElementTree as ET
 
-from . import ROOT, kit, rules
+from . import ROOT, kit
 from .run import ToolError, run
 
 OWN_DECK = ROOT / "drc" / "etv130_hv.drc"
 DECKS = ("mr", "lydrc", "etv")
 THREADS = 1   # KLayout threads per deck run (callers run decks side by side)
-# our deck's parameters, each taken from one row of the rule table
-OWN_PARAMS = {
-    "hvntm_enc": "hvntm.ndiff.enclosure",
-    "hvntm_p_space": "hvntm.pdifftap.space",
-    "hv_nwell_n_space": "nwell.ndiff.space",
-    "hv_nwell_p_space": "nwell.ptap.space",
-    "hv_gate_l": "gate.length",
-    "hv_lv_nwell_space": "nwell.hv_lv.space",
-    "hv_nwell_space": "nwell.space",
-    "tap_area": "tap.area",                           # nm^2
-    "licon_size": "licon.size",
-    "diff_licon_enc_dir": "diff.licon.enclosure_dir",
-    "polylicon_pdiff_space": "polylicon.pdiff.space",
-}
+
+
+def own_limits(text=None):
+    """Our deck's limits as its LIMIT table states them: {rule name: value in um (um^2 for areas)}."""
+    text = OWN_DECK.read_text() if text is None else text
+    body = re.search(r"^LIMIT = \{\n(.*?)^\}", text, re.M | re.S)
+    if not body:
+        raise ToolError(f"{OWN_DECK}: no LIMIT table")
+    return {m[1]: float(m[2]) for m in re.finditer(r'^\s*"([^"]+)"\s*=>\s*([0-9.]+),', body[1], re.M)}
+
+
+def limit_faults(R, limits=None):
+    """Where our deck and the rule table disagree: every row that names an etv rule needs that limit in
+    the deck, and every deck limit must equal each row that names its rule in any deck."""
+    limits = own_limits() if limits is None else limits
+    faults = []
+    for key, row in R.rows.items():
+        scale = 1e6 if row["kind"] == "area" else 1e3
+        for item in row["source"].split(";"):
+            deck, _, name = (t.strip() for t in item.partition(":"))
+            if name in limits and round(limits[name] * scale) != row["value"]:
+                faults.append(f"{key} = {row['value']} but {OWN_DECK.name} has {name} = {limits[name]}")
+            elif deck == "etv" and name not in limits:
+                faults.append(f"{key} names etv: {name}, which {OWN_DECK.name} does not limit")
+    return faults
 
 
 def _lydrc_feol(workdir):
@@ -74,7 +85,7 @@ def parse_items(path):
     return out
 
 
-def run_report(deck, gds, top, workdir, R=None):
+def run_report(deck, gds, top, workdir):
     """Run one deck; the path of its report (.lyrdb)."""
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"{deck}.lyrdb"
@@ -84,20 +95,16 @@ def run_report(deck, gds, top, workdir, R=None):
            "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}"]
     if deck == "mr":
         cmd += ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={THREADS}"]
-    if deck == "etv":
-        R = R or rules.default()
-        for name, key in OWN_PARAMS.items():
-            cmd += ["-rd", f"{name}={R[key]}"]
     run(cmd, workdir, f"klayout_{deck}.log")
     if not report.exists():
         raise ToolError(f"KLayout deck {deck} wrote no report; see {workdir}/klayout_{deck}.log")
     return report
 
 
-def run_deck(deck, gds, top, workdir, R=None):
-    return parse_report(run_report(deck, gds, top, workdir, R))
+def run_deck(deck, gds, top, workdir):
+    return parse_report(run_report(deck, gds, top, workdir))
 
 
-def run_all(gds, top, workdir, R=None):
+def run_all(gds, top, workdir):
     """{deck: {rule: count}} for every deck."""
-    return {deck: run_deck(deck, gds, top, workdir, R) for deck in DECKS}
+    return {deck: run_deck(deck, gds, top, workdir) for deck in DECKS}

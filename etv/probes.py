@@ -780,7 +780,7 @@ def run(R=None, workdir=None, keys=None):
     gds = workdir / "probes.gds"
     index = build(R, gds, keys)
     with cf.ThreadPoolExecutor(max_workers=3) as ex:     # 3 tools at once, one core each
-        jobs = {d: ex.submit(kdrc.run_report, d, gds, TOP, workdir / d, R) for d in KDECKS}
+        jobs = {d: ex.submit(kdrc.run_report, d, gds, TOP, workdir / d) for d in KDECKS}
         mjob = ex.submit(magic.drc_cells, gds, list(index), workdir / "magic")
         kitems = {d: kdrc.parse_items(j.result()) for d, j in jobs.items()}
         mfaults = mjob.result()

@@ -2,11 +2,11 @@
 from . import kdrc, magic
 
 
-def drc_all(gds_path, top, workdir, R=None):
+def drc_all(gds_path, top, workdir):
     """{'magic': ['why @ box', ...], deck: {rule: count}, ...}"""
     workdir.mkdir(parents=True, exist_ok=True)
     result = {"magic": [f"{why} @ {box}" for why, box in magic.drc(gds_path, top, workdir)]}
-    result.update(kdrc.run_all(gds_path, top, workdir, R))
+    result.update(kdrc.run_all(gds_path, top, workdir))
     return result
 
 

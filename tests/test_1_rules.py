@@ -3,7 +3,7 @@ input gives one clear error naming the file and the line; a failing run leaves b
 import pytest
 from conftest import edit_table
 
-from etv import InputError, ROOT, cells, gds, probes, rules, template
+from etv import InputError, ROOT, cells, gds, kdrc, probes, rules, template
 
 TABLE = ROOT / "rules" / "sky130.tsv"
 
@@ -24,12 +24,30 @@ def test_table_loads_and_every_row_is_valid():
         assert all(name for _, name in srcs), key
 
 
-def test_every_row_has_a_probe_and_every_own_deck_parameter_a_row():
+def test_every_row_has_a_probe():
     R = rules.load(TABLE)
     assert set(R.rows) <= set(probes.PROBES), set(R.rows) - set(probes.PROBES)
-    from etv import kdrc
-    for name, key in kdrc.OWN_PARAMS.items():
-        assert key in R.rows, (name, key)
+
+
+def test_own_deck_limits_equal_the_table():
+    """drc/etv130_hv.drc states its limits itself; each equals every table row that names its rule."""
+    R = rules.load(TABLE)
+    limits = kdrc.own_limits()
+    assert kdrc.limit_faults(R, limits) == []
+    etv_rows = [k for k, r in R.rows.items() if any(d == "etv" for d, _ in probes.sources(r))]
+    assert etv_rows and all(any(n in limits for _, n in probes.sources(R.rows[k])) for k in etv_rows)
+
+
+@pytest.mark.parametrize("key", [k for k, r in rules.load(TABLE).rows.items()
+                                 if any(d == "etv" for d, _ in probes.sources(r))])
+def test_own_deck_catches_a_table_one_step_off(tmp_path, key):
+    """Each row our deck checks, one grid step (area: one grid^2) off either way: a fault naming it."""
+    R = rules.load(TABLE)
+    step = R.grid ** 2 if R.rows[key]["kind"] == "area" else R.grid
+    for value in (R[key] - step, R[key] + step):
+        path, _ = edit_table(tmp_path, key, 3, str(value))
+        faults = kdrc.limit_faults(rules.load(path))
+        assert len(faults) >= 1 and all(f.startswith(f"{key} = {value} ") for f in faults), faults
 
 
 # --- broken tables: one error, naming the file and the line -------------------------------------
