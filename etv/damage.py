@@ -142,3 +142,24 @@ def run_all(build, lef_text, gds_path):
     work.mkdir(parents=True, exist_ok=True)
     (work / "damage.json").write_text(json.dumps(out, indent=1))
     return out
+
+
+# --- one grid step off in size: netgen's 1 % tolerance lets these through, lvs.size_faults must not ---
+
+def ndiff_one_grid_wider():
+    """inv_1 with its nMOS diffusion one grid step (5 nm) wider, away from the n-p gap: W + 5 nm."""
+    d, R, T = _drawing("inv_1")
+    nd = T.band("ndiff")
+    old = next(b for b in d.boxes("diff") if (b[1], b[3]) == tuple(nd))
+    _replace(d, "diff", old, [(old[0], old[1] - R.grid, old[2], old[3])])
+    return d
+
+
+def gate_one_grid_longer():
+    """inv_1 with its gate poly one grid step (5 nm) longer, towards the drain: L + 5 nm on both devices."""
+    d, R, T = _drawing("inv_1")
+    nd = T.band("ndiff")
+    old = next(b for b in d.boxes("poly") if b[1] < nd[0])
+    _replace(d, "poly", old, [(old[0], old[1], old[2] + R.grid, old[3])])
+    return d
+

@@ -4,7 +4,7 @@ import concurrent.futures as cf
 
 import pytest
 
-from etv import cells, damage, flow, views
+from etv import cells, damage, flow, lvs, views
 
 CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
 
@@ -28,6 +28,41 @@ def test_drc_zero(drc_results, cell):
 def test_lvs(gds_lib, cell):
     ok, summary = flow.step_lvs(cell)
     assert ok, f"{cell}: {summary}"
+
+
+@pytest.mark.parametrize("make,size", [("ndiff_one_grid_wider", "W=735nm"), ("gate_one_grid_longer", "L=505nm")])
+def test_lvs_exact_on_sizes(gds_lib, tmp_path, make, size):
+    """inv_1 one grid step (5 nm) off in W or L: netgen alone (1 % tolerance) passes it, lvs.compare
+    does not, and says which device differs."""
+    d = getattr(damage, make)()
+    ok, summary = damage.check_lvs(d, tmp_path)
+    assert not ok and size in summary, summary
+    layout, schem = tmp_path / f"{d.name}.lvs.spice", tmp_path / f"{d.name}.cdl.spice"
+    assert lvs.verdict(lvs.netgen(layout, schem, d.name, tmp_path)) == (True, "match")
+
+
+CDL = """.subckt c A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB nfet W=0.73 L=0.5 m=2
+XMP Y A VPWR VPB pfet W=1.81 L=0.5 m=2
+.ends c
+"""
+
+
+@pytest.mark.parametrize("layout,faults", [
+    # Magic writes fingers as separate devices, source and drain either way round, nm exact
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.5\nX1 VGND A Y VNB nfet w=0.730 l=0.50\n"
+     "X2 Y A VPWR VPB pfet w=1.81 l=0.5\nX3 VPWR A Y VPB pfet w=1.81 l=0.5", 0),
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.5 m=2\nX2 Y A VPWR VPB pfet w=1.81 l=0.5 m=2", 0),
+    ("X0 Y A VGND VNB nfet w=0.735 l=0.5 m=2\nX2 Y A VPWR VPB pfet w=1.81 l=0.5 m=2", 2),
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.505 m=2\nX2 Y A VPWR VPB pfet w=1.81 l=0.5 m=2", 2),
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.5 m=1\nX2 Y A VPWR VPB pfet w=1.81 l=0.5 m=2", 1),
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.5 m=2\nX2 Y A VPWR VPB nfet w=1.81 l=0.5 m=2", 2),
+    ("X0 Y A VGND VNB nfet w=0.73 l=0.5 m=2\nX2 Y A VPWR VNB pfet w=1.81 l=0.5 m=2", 2),
+    ("X0 Y A VGND VNB nfet w=0.73u l=0.5 m=2\nX2 Y A VPWR VPB pfet w=1.81 l=0.5 m=2", 2),
+])
+def test_size_faults(layout, faults):
+    text = f".subckt c VGND VPWR VPB VNB A Y\n{layout}\n.ends\n"
+    assert len(lvs.size_faults(text, CDL, "c")) == faults
 
 
 def test_lef_committed_equals_regenerated(gds_lib):
