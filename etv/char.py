@@ -452,5 +452,18 @@ def check_arc(cell, corner_name, lib_text, build=flow.BUILD, checked=None):
     out = []
     for q, v in sorted(bench_.items()):
         lib_v = liberty.lookup(timing[q], slew, load)
-        out.append((q, v * 1e9, lib_v, abs(v * 1e9 - lib_v) <= max(0.05 * abs(lib_v), 0.002)))
+        out.append((q, v * 1e9, lib_v, arc_agrees(v * 1e9, lib_v)))
     return out
+
+
+ARC_REL, ARC_FLOOR_NS = 0.05, 0.002
+
+
+def arc_agrees(bench_ns, lib_ns):
+    """The re-simulated arc agrees with the Liberty: within 5 % of it or 2 ps, whichever is larger."""
+    return within(bench_ns, lib_ns, ARC_REL, ARC_FLOOR_NS)
+
+
+def within(value, ref, rel, floor=0.0):
+    """|value - ref| at most rel * |ref| or floor, whichever is larger."""
+    return abs(value - ref) <= max(rel * abs(ref), floor)

@@ -1,6 +1,7 @@
 """Damaged copies of good cells and views. Each must be caught by the check named beside it;
 a damaged copy that passes its check is a defect of the check."""
 import json
+import re
 
 from . import cdl, cells, gds, lvs, magic, rules, signoff, template, views
 from .arrays import between_taps, build as build_array
@@ -163,3 +164,28 @@ def gate_one_grid_longer():
     _replace(d, "poly", old, [(old[0], old[1], old[2] + R.grid, old[3])])
     return d
 
+
+# --- Liberty copies with one value moved (liberty.compare_views must see each) ---------------------
+
+NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
+
+
+def liberty_numbers(lib_text, anchor):
+    """[(start, end, value)] of every number in the statement after each match of the regex `anchor`
+    (up to its ';': a simple attribute's value, or a table's values when the anchor ends at 'values (')."""
+    out = []
+    for m in re.finditer(anchor, lib_text):
+        stop = lib_text.index(";", m.end())
+        out += [(n.start(), n.end(), float(n[0])) for n in NUMBER.finditer(lib_text, m.end(), stop)]
+    return out
+
+
+def table_anchor(kind):
+    """The regex up to the values of every `kind` table (cell_rise, rise_power, ...)."""
+    return rf"\b{kind} \(\"[^\"]*\"\) \{{[^}}]*?values \("
+
+
+def moved_number(lib_text, span, new):
+    """The Liberty with the number at `span` (from liberty_numbers) written as `new`."""
+    start, end, _ = span
+    return lib_text[:start] + f"{new:.6g}" + lib_text[end:]

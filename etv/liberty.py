@@ -1,5 +1,6 @@
 """Liberty: writer (one library per corner, from the characterisation results), a small parser good
 enough to read our own files back, and the view check between two versions of a file."""
+import collections
 import re
 
 from . import LIB, ROOT, flow
@@ -281,41 +282,60 @@ def lookup(tab, x1, x2):
 # --- the view check --------------------------------------------------------------------------
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+VIEW_REL, VIEW_FLOOR_NS = 0.01, 0.0005     # committed against regenerated: 1 %, delays also 0.5 ps
 
 
-def numbers(g, path=()):
-    """Every number in a parsed group, as (path, value, is_delay)."""
-    here = path + (g["type"] + ":" + ",".join(g["args"]),)
+def labels(groups):
+    """A path element for each subgroup, 'type:args'; repeated ones (e.g. the unnamed leakage_power
+    and timing groups) numbered '#k' in file order, so that none hides another."""
+    names = [g["type"] + ":" + ",".join(g["args"]) for g in groups]
+    seen = collections.Counter()
+    out = []
+    for n in names:
+        out.append(f"{n}#{seen[n]}" if names.count(n) > 1 else n)
+        seen[n] += 1
+    return out
+
+
+def values(g, path=None):
+    """Every value in a parsed group, as (path, value, is_delay): a float where the text reads as
+    numbers, else the text itself."""
+    here = path or (g["type"] + ":" + ",".join(g["args"]),)
     delay = g["type"] in DELAY_TABLES
     for k, v in sorted(g["attrs"].items()):
         try:
             yield here + (k,), float(v), delay
         except ValueError:
-            pass
+            yield here + (k,), v, delay
     for k, lists in sorted(g["complex"].items()):
         for n, args in enumerate(lists):
             for a, arg in enumerate(args):
                 try:
                     vals = floats(arg)
                 except ValueError:
+                    yield here + (f"{k}[{n}][{a}]",), arg, delay
                     continue
                 for m, v in enumerate(vals):
                     yield here + (f"{k}[{n}][{a}][{m}]",), v, delay
-    for sg in g["groups"]:
-        yield from numbers(sg, here)
+    for label, sg in zip(labels(g["groups"]), g["groups"]):
+        yield from values(sg, here + (label,))
 
 
-def compare_views(committed, fresh, rel=0.01, abs_delay=0.0005):
+def compare_views(committed, fresh, rel=VIEW_REL, abs_delay=VIEW_FLOOR_NS):
     """Differences between two Liberty texts: numbers that differ by more than `rel` (delays: or
-    more than `abs_delay` ns, whichever is larger), and numbers found in one only."""
-    a = {p: (v, d) for p, v, d in numbers(parse_tree(committed))}
-    b = {p: (v, d) for p, v, d in numbers(parse_tree(fresh))}
+    more than `abs_delay` ns, whichever is larger), texts that differ at all, and values found in
+    one only."""
+    a = {p: (v, d) for p, v, d in values(parse_tree(committed))}
+    b = {p: (v, d) for p, v, d in values(parse_tree(fresh))}
     bad = [(p, "missing in the regenerated file") for p in a if p not in b]
     bad += [(p, "not in the committed file") for p in b if p not in a]
     for p in a.keys() & b.keys():
         (va, d), (vb, _) = a[p], b[p]
-        tol = max(rel * abs(va), abs_delay if d else 0.0)
-        if abs(va - vb) > tol:
+        if isinstance(va, str) or isinstance(vb, str):
+            same = va == vb
+        else:
+            same = char.within(vb, va, rel, abs_delay if d else 0.0)
+        if not same:
             bad.append((p, f"committed {va} regenerated {vb}"))
     return sorted(bad, key=str)
 

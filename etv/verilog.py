@@ -22,6 +22,9 @@ def supplies_decl(spec):
     return [f"    {kind[lvl[s]['level']]} {s};" for s in spec["supplies"]]
 
 
+SPECIFY_NS = 0.0005        # half the printed precision: a specify delay equals the Liberty's to this
+
+
 def ns(v):
     return f"{v:.3f}"      # the timescale's precision is 1 ps
 
@@ -103,7 +106,7 @@ def check_specify(verilog_text, lib_text):
         got = spec_v.get(full, {})
         for arc, lr in sorted(want.items()):
             v = got.get(arc)
-            ok = v is not None and all(abs(a - b) <= 0.0005 for a, b in zip(v, lr))
+            ok = v is not None and all(char.within(a, b, 0, SPECIFY_NS) for a, b in zip(v, lr))
             rows.append((full, arc, v, lr, ok))
     return rows
 
@@ -158,11 +161,17 @@ def view_faults(build=flow.BUILD):
     com, new = committed_path(), view_path(build)
     if not com.exists() or not new.exists():
         return [f"{com.name}: {'committed' if not com.exists() else 'regenerated'} file missing"]
-    a, b = parse_specify(com.read_text()), parse_specify(new.read_text())
-    faults = [f"lib/{com.name}: module {m} only in one file" for m in a.keys() ^ b.keys()]
-    for m in a.keys() & b.keys():
-        for arc in a[m].keys() | b[m].keys():
+    return specify_faults(com.read_text(), new.read_text(), f"lib/{com.name}")
+
+
+def specify_faults(committed, regenerated, name, rel=liberty.VIEW_REL, floor=liberty.VIEW_FLOOR_NS):
+    """Faults between two Verilog models: a module in one only, or a specify delay (ns) moved by more
+    than `rel` of the committed one or `floor`, whichever is larger."""
+    a, b = parse_specify(committed), parse_specify(regenerated)
+    faults = [f"{name}: module {m} only in one file" for m in sorted(a.keys() ^ b.keys())]
+    for m in sorted(a.keys() & b.keys()):
+        for arc in sorted(a[m].keys() | b[m].keys()):
             x, y = a[m].get(arc), b[m].get(arc)
-            if x is None or y is None or any(abs(p - q) > max(0.01 * abs(p), 0.0005) for p, q in zip(x, y)):
-                faults.append(f"lib/{com.name}: {m} {arc}: committed {x} regenerated {y}")
+            if x is None or y is None or not all(char.within(q, p, rel, floor) for p, q in zip(x, y)):
+                faults.append(f"{name}: {m} {arc}: committed {x} regenerated {y}")
     return faults
