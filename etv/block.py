@@ -101,12 +101,27 @@ def place_route(build, work=None):
                 if line.startswith("ETV-BLOCK\t") and line.count("\t") >= 2)
     if "ETV-BLOCK\tdone" not in text or not p["def_"].exists():
         raise ToolError(f"OpenROAD did not finish {TOP}; see {work}/openroad.log")
-    errors = [line for line in text.splitlines() if line.startswith("[ERROR")]
+    errors = [line for line in text.splitlines() if line.startswith("[ERROR") and PG_FAILED not in line]
     if errors:
         raise ToolError(f"OpenROAD reported errors; see {work}/openroad.log: {errors[:3]}")
-    pg = {net: f"[INFO PSM-0040] All shapes on net {net} are connected." in text for net in ("VPWR", "VGND")}
     return {"drt_violations": int(vals["drt_violations"]), "drt_report": drt_report_count(work / "drt.rpt"),
-            "power_grid_connected": all(pg.values())}
+            "power_grid_connected": all(power_grid_verdict(text).values())}
+
+
+PG_NETS = ("VPWR", "VGND")
+PG_FAILED = "PSM-0069"        # OpenROAD: "Check connectivity failed on <net>."
+
+
+def power_grid_verdict(text):
+    """{net: connected} from OpenROAD's check_power_grid output: connected only when it says all
+    shapes of the net are connected and reports nothing unconnected or failed on it."""
+    out = {}
+    for net in PG_NETS:
+        said_ok = f"[INFO PSM-0040] All shapes on net {net} are connected." in text
+        bad = (f"[ERROR {PG_FAILED}] Check connectivity failed on {net}." in text
+               or f"Unconnected shape on net {net} " in text or f"Unconnected node on net {net} " in text)
+        out[net] = said_ok and not bad
+    return out
 
 
 def drt_report_count(path):
@@ -353,10 +368,60 @@ def damaged_drc(build):
     return magic.drc(path, TOP, work)
 
 
+PG_CUTS = (("strap", "VPWR"), ("rail", "VPWR"), ("strap", "VGND"), ("rail", "VGND"))
+
+
+def power_grid_cuts(build, cuts=PG_CUTS):
+    """OpenROAD's check_power_grid on the routed database after each cut of etv/tcl/power_grid.tcl
+    in turn, in one run under build/block/damaged_pg/: [(cut, shapes removed, {net: connected})]."""
+    p = _paths(build)
+    odb = p["work"] / f"{TOP}.odb"
+    if not odb.exists():
+        raise InputError(f"{odb}: not found; run `python3 -m etv block` first")
+    work = p["work"] / "damaged_pg"
+    text = run([kit.tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit",
+                str(TCL / "power_grid.tcl")], work, "openroad.log",
+               env={"ETV_ODB": str(odb), "ETV_CUTS": " ".join(f"{{{k} {n}}}" for k, n in cuts)})
+    if "ETV-PG\tdone" not in text:
+        raise ToolError(f"OpenROAD did not finish the power grid check; see {work}/openroad.log")
+    out = []
+    for part in text.split("ETV-PG\tcut\t")[1:]:
+        cut, removed = part.splitlines()[0].split("\t")
+        out.append((cut, int(removed), power_grid_verdict(part)))
+    return out
+
+
+def def_moved(def_text, inst, dx):
+    """The DEF with component `inst` moved dx nm along its row."""
+    m = re.search(rf"^\s*- {re.escape(inst)} \S+ .*?\( (-?\d+) -?\d+ \)", def_text, re.M)
+    if not m:
+        raise ToolError(f"no component {inst} in the DEF")
+    return def_text[:m.start(1)] + str(int(m[1]) + dx) + def_text[m.end(1):]
+
+
+def def_doubled(def_text, inst, name):
+    """The DEF with one more component: a copy of `inst`, named `name`, on top of it."""
+    m = re.search(rf"^\s*- {re.escape(inst)} .*\n", def_text, re.M)
+    if not m:
+        raise ToolError(f"no component {inst} in the DEF")
+    text = def_text[:m.end()] + m[0].replace(f"- {inst} ", f"- {name} ", 1) + def_text[m.end():]
+    n = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M)[1])
+    return re.sub(r"^COMPONENTS \d+ ;", f"COMPONENTS {n + 1} ;", text, count=1, flags=re.M)
+
+
 # --- everything --------------------------------------------------------------------------------
 
 def def_hash(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def block_ok(result):
+    """The block's verdict from its figures: no router violation (counted by the router and in its
+    report), the power grid connected, every site filled once, every diffusion within reach of a
+    tap, zero DRC, LVS clean."""
+    return (result["drt_violations"] == 0 and result["drt_report"] == 0 and result["power_grid_connected"]
+            and not result["row_faults"] and result["tap_reach_nm"] <= TAP_REACH_NM
+            and result["drc_total"] == 0 and result["lvs"]["ok"])
 
 
 def step_block(build):
@@ -375,8 +440,6 @@ def step_block(build):
         row_faults=faults, tap_reach_nm=reach, tap_reach_worst=reach_inst,
         drc=d, drc_total=signoff.drc_total(d), lvs=lv, def_sha256=def_hash(p["def_"]),
         gds=str(merged), def_=str(p["def_"]), routed_verilog=str(p["routed"]))
-    result["ok"] = (pr["drt_violations"] == 0 and pr["drt_report"] == 0 and pr["power_grid_connected"]
-                    and not faults
-                    and reach <= TAP_REACH_NM and result["drc_total"] == 0 and lv["ok"])
+    result["ok"] = block_ok(result)
     (p["work"] / "block.json").write_text(json.dumps(result, indent=1))
     return result

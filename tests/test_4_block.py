@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from etv import block, flow, kit, lvs
+from etv import ROOT, block, flow, kit, lvs, template
 from etv.kit import NoKit
 
 pytestmark = pytest.mark.block
@@ -79,6 +79,72 @@ def test_row_check_catches_a_missing_filler(build, result, tmp_path):
 
 def test_every_diffusion_near_a_tap(result):
     assert result["tap_reach_nm"] <= block.TAP_REACH_NM, result["tap_reach_worst"]
+
+
+def test_one_router_violation_fails_the_block(result):
+    """The router's report with one violation (OpenROAD's report format) fails the block; none passes."""
+    one = block.drt_report_count(ROOT / "tests" / "cases" / "drt_one_violation.rpt")
+    assert one == 1
+    assert block.block_ok(result)
+    assert not block.block_ok(dict(result, drt_report=one))
+    assert not block.block_ok(dict(result, drt_violations=1))
+
+
+def test_site_covered_twice_is_caught(build, result, tmp_path):
+    """The DEF with one more filler on top of a placed one: each of its sites covered by 2 cells."""
+    text = (build / "block" / f"{block.TOP}.def").read_text()
+    rows, comps = block.read_def(build / "block" / f"{block.TOP}.def")
+    inst = next(c[0] for c in comps if c[1] == block.FILLERS[0])
+    bad = tmp_path / "doubled.def"
+    bad.write_text(block.def_doubled(text, inst, "EXTRA_FILL"))
+    faults = block.row_fill(bad, build / "gds" / "etv130_hv.gds")
+    assert len(faults) == 2 and all("covered by 2 cells" in f for f in faults), faults
+    assert not block.block_ok(dict(result, row_faults=faults))
+
+
+def test_tap_one_site_past_its_reach(build, result, tmp_path):
+    """The first tap of the worst row moved away one site at a time: at the first step where the
+    worst diffusion-to-tap distance passes TAP_REACH_NM it passes by at most one site, and the step
+    before is within reach."""
+    site = template.default().site
+    src = build / "block" / f"{block.TOP}.def"
+    gds = build / "gds" / "etv130_hv.gds"
+    rows, comps = block.read_def(src)
+    y = next(c[3] for c in comps if c[0] == result["tap_reach_worst"])
+    tap = min((c for c in comps if c[1] == block.TAP and c[3] == y), key=lambda c: c[2])
+    reach = [result["tap_reach_nm"]]
+    path = tmp_path / "tap_moved.def"
+    for k in range(1, 40):
+        path.write_text(block.def_moved(src.read_text(), tap[0], -k * site))
+        reach.append(block.tap_reach(path, gds)[0])
+        if reach[-1] > block.TAP_REACH_NM:
+            break
+    inside, past = reach[-2], reach[-1]
+    assert inside <= block.TAP_REACH_NM < past <= block.TAP_REACH_NM + site, reach
+    assert block.block_ok(dict(result, tap_reach_nm=inside))
+    assert not block.block_ok(dict(result, tap_reach_nm=past))
+
+
+def test_power_grid_cut_is_caught(result, build):
+    """OpenROAD's check_power_grid, read back: one of the met4 straps removed leaves every shape
+    connected (the via stacks under it stay on the rails, fed by the other straps); a followpin rail
+    cut from every strap is a fault, for VPWR and for VGND."""
+    assert result["power_grid_connected"]
+    cuts = block.power_grid_cuts(build)
+    assert [(c, n > 0) for c, n, _ in cuts] == [("strap VPWR", True), ("rail VPWR", True),
+                                              ("strap VGND", True), ("rail VGND", True)]
+    verdicts = [v for _, _, v in cuts]
+    assert verdicts == [{"VPWR": True, "VGND": True}, {"VPWR": False, "VGND": True},
+                        {"VPWR": False, "VGND": True}, {"VPWR": False, "VGND": False}]
+    assert not block.block_ok(dict(result, power_grid_connected=all(verdicts[1].values())))
+
+
+def test_power_grid_verdict_reads_openroad():
+    ok = "".join(f"[INFO PSM-0040] All shapes on net {n} are connected.\n" for n in ("VPWR", "VGND"))
+    assert block.power_grid_verdict(ok) == {"VPWR": True, "VGND": True}
+    assert block.power_grid_verdict(ok.split("\n")[0]) == {"VPWR": True, "VGND": False}
+    failed = ok + "[ERROR PSM-0069] Check connectivity failed on VGND.\n"
+    assert block.power_grid_verdict(failed) == {"VPWR": True, "VGND": False}
 
 
 def test_merged_gds_magic_drc_clean(result):

@@ -48,9 +48,11 @@ filler_placement $fillers
 # the fillers come after the first global_connect: tie their supply pins too
 global_connect
 check_placement -verbose
-# every rail, strap, via and cell supply pin connected (connectivity only: no Liberty needed)
-check_power_grid -net VPWR -error_file $out_dir/pg_VPWR.rpt
-check_power_grid -net VGND -error_file $out_dir/pg_VGND.rpt
+# every rail, strap, via and cell supply pin connected (connectivity only: no Liberty needed);
+# a failed check is reported (PSM lines, read by etv/block.py), not fatal here
+foreach net {VPWR VGND} {
+    catch {check_power_grid -net $net -error_file $out_dir/pg_$net.rpt}
+}
 
 # --- routing ----------------------------------------------------------------------------------
 set_routing_layers -signal met1-met3

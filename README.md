@@ -47,4 +47,8 @@ Magic `drc(full)` is the authority; the kit's `sky130A_mr.drc` (feol, beol, offg
 of `sky130A.lydrc` with FEOL switched on, and our own deck run beside it; all must report zero, for each
 cell between tap cells and for an abutment array (every cell beside every other, both orders, flipped,
 in rows R0/MX/R0). LVS is Magic extraction + netgen (`sky130A_setup.tcl`) against the CDL, checking both
-"Circuits match uniquely" and the absence of property errors.
+"Circuits match uniquely" and the absence of property errors; netgen's set-up allows 1 % on W and L,
+so beside it every extracted device's model, W, L, m and connections must equal the CDL's exactly
+(`etv/lvs.py` `size_faults`). The block passes only with no router violation, OpenROAD's
+`check_power_grid` verdict connected on VPWR and VGND, every site filled once, every diffusion within
+`TAP_REACH_NM` of a tap, zero DRC and LVS clean (`etv/block.py` `block_ok`).
