@@ -22,6 +22,9 @@ LIMIT = {
   "licon.1"      => 0.17,     # licon size
   "licon.5c"     => 0.06,     # min. diff enclosure of licon on both sides of one direction
   "licon.9"      => 0.235,    # min. poly licon spacing to p+ diff
+  # --- 1.8 V input stage and VDDL straps
+  "hvi.5"        => 0.7,      # min. hvi spacing to nwell (coincident edges excluded)
+  "hvi.5 + nsd/psd.5" => 0.825,   # min. HV n+ diff / HV p+ tap spacing to LV nwell (Magic's rule)
 }
 
 def limit(name)
@@ -78,3 +81,16 @@ diff_licon.not_interacting(good_pairs).output("licon.5c", "licon.5c : min. diff 
 
 # licon.9: poly contact to p+ diffusion (licon.9 + psdm.5a; kit lydrc: "licon.9 not coded")
 licon.and(poly).separation(diff.and(psdm), limit("licon.9"), euclidian).output("licon.9", "licon.9 : min. poly licon spacing to p+ diff")
+
+# --- 1.8 V input stage and VDDL straps
+# An LV nwell here is an nwell with no area in hvi: hvi may abut it (hvi.5 spares coincident edges).
+nwell_off_hvi = nwell.not_overlapping(hvi)
+
+# hvi.5: hvi to LV nwell, edges that coincide (hvi abutting the nwell) left out on both sides
+hvi_free_edges = hvi.edges.not(nwell_off_hvi.edges)
+lv_nwell_free_edges = nwell_off_hvi.edges.not(hvi.edges)
+hvi_free_edges.separation(lv_nwell_free_edges, limit("hvi.5"), euclidian).output("hvi.5", "hvi.5 : min. hvi spacing to LV nwell")
+
+# hvi.5 + nsd/psd.5: HV n+ diff and HV p+ tap to LV nwell (binds where hvi abuts the nwell; Magic's rule,
+# no kit KLayout deck checks it)
+nwell_off_hvi.separation(hv_ndiff.or(hv_ptap), limit("hvi.5 + nsd/psd.5"), euclidian).output("hvi.5 + nsd/psd.5", "hvi.5 + nsd/psd.5 : min. HV n+ diff / p+ tap spacing to LV nwell")

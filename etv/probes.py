@@ -11,7 +11,9 @@ The forms of a row (cases()):
   directional twin, e.g. licon.5a beside licon.5c, shortens left and right only: the turned copy gives
   top and bottom);
 - enclosure_dir, extension: the pair of sides (ends) at v, and each one step short on its own;
-- area: at the least area on the grid that meets the rule (a multiple of grid^2), and one grid^2 less;
+- area: at the least area on the grid that meets the rule (a multiple of grid^2), and one grid^2 less
+  (layers 'A>hole': the area of a hole in A);
+- exclusion (A holds no B; value 0): none drawn, and one;
 - grid: a vertex one table grid step off the origin (on grid if the table's grid is right), and one
   half a step off (off grid); a table grid that is too fine fails the first, one too coarse the second;
 - variants: a row whose rule covers several kinds of shape (n- and p-tap, p+ diff and p+ tap) is probed
@@ -194,18 +196,19 @@ def pair(v):
     return (v, v) if isinstance(v, int) else tuple(v)
 
 
-def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True):
-    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left.
+def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True, lv=False):
+    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left; lv: a
+    1.8 V nMOS (no hvntm, its least gate length; the caller keeps it out of hvi).
     sd (source/drain length, left and right) and endcap (bottom and top): one value or a pair."""
     R = P.R
-    L = L or R["gate.length"]
+    L = L or R["gate_lv.length" if lv else "gate.length"]
     s = R["licon.size"]
     gs = R["licon.gate.space"] if gate_space is None else gate_space
     if sd is None:
         sd = max(R["diff.gate.extension"], R["diff.licon.enclosure_dir"] + s + gs) if contacts else R["diff.gate.extension"]
     sl, sr = pair(sd)
     eb, et = pair(R["poly.gate.extension"] if endcap is None else endcap)
-    d = ndiff(P, (x, y, x + sl + L + sr, y + W), ptap=ptap)
+    d = ndiff(P, (x, y, x + sl + L + sr, y + W), hvntm_enc=False if lv else None, ptap=ptap)
     g = (x + sl, y, x + sl + L, y + W)
     P.rect("poly", g[0], y - eb, g[2], y + W + et)
     if contacts:
@@ -671,6 +674,200 @@ PROBES = {
 VARIANTS = {"tap.area": ("p", "n"), "hvntm.pdifftap.space": ("ptap", "pdiff"),
             "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n")}
 
+
+# --- 1.8 V input stage and VDDL straps ------------------------------------------------------------
+# The 1.8 V probes stay out of hvi (P.auto_hvi = False): their diffusions, gates and nwells are LV, an LV
+# nwell holds its own n+ tap and an LV n+ diffusion has a p+ tap near it. The straps are via (via1)
+# between met1 and met2.
+
+WIDE = 4000     # nm: a plate well past the 3 um that makes a metal wide (met1.3b, met2.3b)
+
+
+def lv(probe):
+    """A thick-oxide probe drawn out of hvi: the same shapes, as 1.8 V ones."""
+    def probe_lv(P, v, R, *variant):
+        P.auto_hvi = False
+        probe(P, v, R, *variant)
+    return probe_lv
+
+
+def p_gate_lv_width(P, v, R):
+    P.auto_hvi = False
+    nmos(P, 0, 0, W=v, lv=True)
+
+
+def p_gate_lv_length(P, v, R):
+    P.auto_hvi = False
+    nmos(P, 0, 0, L=v, lv=True)
+
+
+def p_hvi_difftap_lv_space(P, v, R, kind):
+    # an hvi with nothing in it, v to the right of an LV p+ tap or an LV n+ diffusion (its p+ tap left)
+    P.auto_hvi = False
+    d = tap(P, 0, 0, "p") if kind == "ptap" else ndiff(P, (0, 0, 600, 1000), hvntm_enc=False)
+    P.rect("hvi", d[2] + v, d[1] - FAR, d[2] + v + 1000, d[3] + FAR)
+
+
+def p_difftap_lv_difftap_space(P, v, R, held):
+    # an HV p+ tap and an LV n+ diffusion v to its right (the tap is its latch-up tap too); the hvi edge
+    # between them is held at its enclosure of the tap (hvdifftap.22) or at its spacing to the
+    # diffusion (hvdifftap.23), and the other distance takes the rest
+    P.auto_hvi = False
+    t = tap(P, 0, 0, "p")
+    edge = t[2] + R["hvi.difftap.enclosure"] if held == "enclosure" else t[2] + v - R["hvi.difftap_lv.space"]
+    m = R["hvi.difftap.enclosure"] + FAR // 2
+    P.rect("hvi", t[0] - m, t[1] - m, edge, t[3] + m)
+    ndiff(P, (t[2] + v, t[1], t[2] + v + 600, t[3]), hvntm_enc=False, ptap=False)
+
+
+def p_nwell_lv_ntap_lv_enclosure(P, v, R):
+    # the other sides FAR past the rule: the nwell keeps its least width
+    P.auto_hvi = False
+    t = tap(P, 0, 0, "n")
+    e = R["nwell_lv.ntap_lv.enclosure"] + FAR
+    P.rect("nwell", *grow(t, (v, e, e, e)))
+
+
+def p_nwell_lv_ndiff_lv_space(P, v, R):
+    P.auto_hvi = False
+    d = ndiff(P, (0, 0, 600, 1000), hvntm_enc=False)
+    e = R["nwell_lv.ntap_lv.enclosure"] + FAR // 2
+    t = tap(P, d[2] + v + e, 200, "n")
+    P.rect("nwell", d[2] + v, t[1] - e, t[2] + e, t[3] + e)
+
+
+def lv_nwell_with_tap(P):
+    """An LV nwell around its own n+ tap at the origin; returns the nwell."""
+    t = tap(P, 0, 0, "n")
+    return P.rect("nwell", *grow(t, P.R["nwell_lv.ntap_lv.enclosure"] + FAR // 2))
+
+
+def p_hvi_nwell_lv_space(P, v, R):
+    P.auto_hvi = False
+    nw = lv_nwell_with_tap(P)
+    P.rect("hvi", nw[2] + v, nw[1], nw[2] + v + 1000, nw[3])
+
+
+def p_nwell_lv_ndiffptap_space(P, v, R, kind):
+    # hvi abuts the LV nwell (hvi.5 spares coincident edges); an HV n+ diffusion (with hvntm, its p+ tap
+    # to the right) or an HV p+ tap in it, v from the nwell
+    P.auto_hvi = False
+    nw = lv_nwell_with_tap(P)
+    x = nw[2] + v
+    if kind == "ptap":
+        d = tap(P, x, nw[1], "p")
+    else:
+        n = ndiff(P, (x, nw[1], x + 600, nw[1] + 1000), ptap=False)
+        d = bbox_of(n, tap(P, n[2] + FAR, nw[1], "p"))
+    m = R["hvi.difftap.enclosure"] + FAR // 2
+    P.rect("hvi", nw[2], min(nw[1], d[1] - m), d[2] + m, max(nw[3], d[3] + m))
+
+
+def p_nwell_difftap_lv_exclusion(P, v, R, kind):
+    # an HV nwell (in hvi, with its HV n+ tap) holding v LV p+ diffusions or n+ taps in a part of it
+    # out of hvi
+    P.auto_hvi = False
+    e = R["nwell.ntap.enclosure"] + FAR // 4
+    t = tap(P, 0, 0, "n")
+    hv = P.rect("hvi", *grow(t, e))
+    inner = [hv]
+    for i in range(v):
+        x = hv[2] + FAR + i * 2 * FAR
+        d = tap(P, x, t[1], "n") if kind == "ntap" else pdiff(P, (x, t[1], x + 600, t[3]))
+        inner.append(grow(d, e))
+    P.rect("nwell", *bbox_of(*inner))
+
+
+def via_stack(P, x, y, size=None, enc=None):
+    """A via (via1) at (x, y) under met2 over met1; enc: {metal: one value or (left, bottom, right, top)},
+    by default each metal's two-edge enclosure all round."""
+    R = P.R
+    s = size or R["via.size"]
+    c = P.rect("via", x, y, x + s, y + s)
+    for metal in ("met1", "met2"):
+        P.rect(metal, *grow(c, (enc or {}).get(metal, R[f"{metal}.via.enclosure_dir"])))
+    return c
+
+
+def p_via_size(P, v, R):
+    via_stack(P, 0, 0, size=v)
+
+
+def p_via_space(P, v, R):
+    s = R["via.size"]
+    for y in (0, s + v):
+        P.rect("via", 0, y, s, y + s)
+    for metal in ("met1", "met2"):
+        P.rect(metal, *grow((0, 0, s, 2 * s + v), R[f"{metal}.via.enclosure_dir"]))
+
+
+def via_enclosure(metal):
+    """Probe of <metal>.via.enclosure: the left side at v, the others at the two-edge enclosure."""
+    def probe(P, v, R):
+        d = R[f"{metal}.via.enclosure_dir"]
+        via_stack(P, 0, 0, enc={metal: (v, d, d, d)})
+    return probe
+
+
+def via_enclosure_dir(metal):
+    """Probe of <metal>.via.enclosure_dir: x the pair (left, right), y the least enclosure on both sides."""
+    def probe(P, v, R):
+        e = R[f"{metal}.via.enclosure"]
+        via_stack(P, 0, 0, enc={metal: (v[0], e, v[1], e)})
+    return probe
+
+
+def wide_space(layer):
+    """Probe of a wide-metal spacing: a narrow bar `v` beside a plate wider than 3 um."""
+    def probe(P, v, R):
+        P.rect(layer, 0, 0, WIDE, WIDE)
+        P.rect(layer, WIDE + v, 0, WIDE + v + 300, WIDE)
+    return probe
+
+
+def p_met2_area(P, v, R):
+    w = R["met2.width"]
+    area_rect(P, "met2", 0, 0, area_dims(v, w, w, w, P.g))
+
+
+def p_met2_hole_area(P, v, R):
+    # a met2 ring around a hole of area v; the hole's sides and its step's ends as far apart as the
+    # least met2 spacing
+    s = R["met2.space"]
+    hole = Probe(R)
+    b = area_rect(hole, "met2", 0, 0, area_dims(v, s, s, s, P.g))
+    ring = db.Region(db.Box(*grow(b, 2 * s))) - db.Region([shape for _, shape in hole.shapes])
+    P.shapes += [("met2", poly) for poly in ring.each()]
+
+
+def probe_area(P, layers):
+    """The area an area row's probe draws: of the layer's merged shapes, or of their holes ('A>hole')."""
+    layer, _, hole = layers.partition(">")
+    merged = db.Region([s for l, s in P.shapes if l == layer]).merged()
+    return merged.holes().area() if hole == "hole" else merged.area()
+
+
+PROBES.update({
+    "diff_lv.width": lv(p_diff_width), "gate_lv.width": p_gate_lv_width, "gate_lv.length": p_gate_lv_length,
+    "diff_lv.space": lv(p_diff_space), "hvi.difftap_lv.space": p_hvi_difftap_lv_space,
+    "difftap_lv.difftap.space": p_difftap_lv_difftap_space,
+    "nwell_lv.pdiff_lv.enclosure": lv(p_nwell_pdiff_enclosure), "nwell_lv.ndiff_lv.space": p_nwell_lv_ndiff_lv_space,
+    "nwell_lv.ntap_lv.enclosure": p_nwell_lv_ntap_lv_enclosure, "nwell_lv.ptap_lv.space": lv(p_nwell_ptap_space),
+    "nwell_lv.space": lv(p_nwell_space), "hvi.nwell_lv.space": p_hvi_nwell_lv_space,
+    "nwell_lv.ndiffptap.space": p_nwell_lv_ndiffptap_space,
+    "nwell.difftap_lv.exclusion": p_nwell_difftap_lv_exclusion,
+    "via.size": p_via_size, "via.space": p_via_space,
+    "met1.via.enclosure": via_enclosure("met1"), "met1.via.enclosure_dir": via_enclosure_dir("met1"),
+    "met2.via.enclosure": via_enclosure("met2"), "met2.via.enclosure_dir": via_enclosure_dir("met2"),
+    "met2.width": bare_width("met2", 1000), "met2.space": bare_space("met2", 1000),
+    "met2.wide.space": wide_space("met2"), "met2.area": p_met2_area, "met2.hole.area": p_met2_hole_area,
+    "met1.wide.space": wide_space("met1"),
+})
+VARIANTS.update({
+    "hvi.difftap_lv.space": ("ptap", "ndiff"), "difftap_lv.difftap.space": ("enclosure", "space"),
+    "nwell_lv.ndiffptap.space": ("ndiff", "ptap"), "nwell.difftap_lv.exclusion": ("pdiff", "ntap"),
+})
+
 TURNS = {"r0": db.Trans(0, False, 0, 0), "r90": db.Trans(1, False, 0, 0),
          "r180": db.Trans(2, False, 0, 0), "r270": db.Trans(3, False, 0, 0)}
 # A one-sided form (the probe draws the rule's value on its left side or first end) is turned to all four
@@ -689,6 +886,8 @@ def forms(R, row):
         return [("at", at), ("below", at - g * g)]
     if kind in ("enclosure_dir", "extension"):
         return [("at", (v, v)), ("below", (v - g, v))]     # both sides (ends) at v; the first one short
+    if kind == "exclusion":
+        return [("at", v), ("above", v + 1)]                # none of B in A, and one
     out = [("at", v), ("below", v - g)]
     if kind == "size":
         out.append(("above", v + g))
@@ -808,7 +1007,8 @@ def verdicts(R, index, found):
         checks = []
         for deck, rs in names.items():
             at_clean = not any(found[n][deck][r] for n in at for r in rs)
-            offs = [n for n, f in probes_ if f != "at" and not (f == "above" and deck == "magic")]
+            offs = [n for n, f in probes_ if f != "at" and not (f == "above" and row["kind"] == "size"
+                                                                and deck == "magic")]
             missed = [n for n in offs if not any(found[n][deck][r] for r in rs)]
             checks.append(dict(deck=deck, rules=rs, at_clean=at_clean, caught=not missed, missed=missed))
         at_faults = {n: {d: dict(c) for d, c in found[n].items() if c} for n in at

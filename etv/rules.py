@@ -5,7 +5,7 @@ import pathlib
 
 from . import ROOT, InputError
 
-KINDS = {"width", "space", "enclosure", "enclosure_dir", "extension", "size", "area", "grid"}
+KINDS = {"width", "space", "enclosure", "enclosure_dir", "extension", "size", "area", "grid", "exclusion"}
 COLUMNS = ["key", "kind", "layers", "value", "source"]
 # source column: 'deck: rule name' items separated by ';', the name as the deck prints it
 SOURCE_DECKS = ("magic", "klayout-mr", "klayout-lydrc", "etv")
@@ -99,7 +99,9 @@ def parse(text, path):
             v = int(value)
         except ValueError:
             raise InputError(f"{where}: rule '{key}': value '{value}' is not an integer (nm)") from None
-        if v <= 0:
+        if kind == "exclusion" and v != 0:
+            raise InputError(f"{where}: rule '{key}': value {v} must be 0 (an exclusion: A holds no B)")
+        if v <= 0 and kind != "exclusion":
             raise InputError(f"{where}: rule '{key}': value {v} must be positive")
         rows[key] = dict(key=key, kind=kind, layers=layers, value=v, source=source, line=n)
     if header is None:

@@ -15,7 +15,7 @@ def test_table_loads_and_every_row_is_valid():
     assert len(R.rows) >= 50
     for key, row in R.rows.items():
         assert row["kind"] in rules.KINDS, key
-        assert row["value"] > 0, key
+        assert row["value"] > 0 or (row["kind"] == "exclusion" and row["value"] == 0), key
         if row["kind"] != "area":
             assert row["value"] % R.grid == 0, key
         srcs = probes.sources(row)
@@ -72,6 +72,8 @@ def _error(path):
     ("li.space", 4, "klayout-mx: li.3", "bad source item"),
     ("li.space", 4, "magic: li.3", "names no KLayout deck"),
     ("poly.space", 3, "-210", "must be positive"),
+    ("poly.space", 3, "0", "must be positive"),
+    ("nwell.difftap_lv.exclusion", 3, "1", "must be 0"),
     ("diff.width", 3, "292", "off the 5 nm grid"),
     ("diff.width", 3, "0.29", "not an integer"),
     ("licon.size", 1, "diameter", "unknown kind"),

@@ -3,7 +3,6 @@
 context. Each deck the row names passes every at-rule probe and flags every off-rule one; every at-rule
 probe is clean in every deck and in Magic. One KLayout run per deck, one Magic run. And the gate can
 fail: a table one grid step (one grid^2 of area) off makes its row fail."""
-import klayout.db as db
 import pytest
 from conftest import edit_table
 
@@ -60,6 +59,8 @@ def test_forms(key):
     turns = {"r0", "r90", "r180", "r270"} if row["kind"] in probes.ONE_SIDED else {"r0", "r90"}
     variants = probes.VARIANTS.get(key, (None,))
     want = {"at", "below"} | ({"above"} if row["kind"] == "size" else set())
+    if row["kind"] == "exclusion":
+        want = {"at", "above"}
     got = {(c["variant"], c["form"], c["turn"]) for c in cs}
     assert got == {(v, f, t) for v in variants for f in want for t in turns}
     g, v = R.grid, row["value"]
@@ -71,15 +72,15 @@ def test_forms(key):
             assert val == (probes.up(v, g * g) if c["form"] == "at" else probes.up(v, g * g) - g * g), c
         elif row["kind"] == "grid":
             assert val == (g if c["form"] == "at" else max(1, g // 2)), c
+        elif row["kind"] == "exclusion":
+            assert val == {"at": 0, "above": 1}[c["form"]], c
         else:
             assert val == {"at": v, "below": v - g, "above": v + g}[c["form"]], c
 
 
 def _area(R, key, form, variant):
     c = next(c for c in probes.cases(R, R.rows[key]) if c["form"] == form and c["variant"] == variant)
-    P = probes.draw(R, key, c)
-    layer = R.rows[key]["layers"]
-    return db.Region([s for l, s in P.shapes if l == layer]).merged().area()
+    return probes.probe_area(probes.draw(R, key, c), R.rows[key]["layers"])
 
 
 @pytest.mark.parametrize("key", [k for k, r in rules.default().rows.items() if r["kind"] == "area"])
@@ -115,6 +116,8 @@ def _one_row(R, key, tmp_path):
     ("li.space", "165"), ("li.space", "175"),         # one grid step below and above
     ("diff.licon.enclosure_dir", "65"),
     ("grid", "1"),
+    ("met2.hole.area", "140025"), ("via.size", "155"), ("via.size", "145"),   # a hole's area; an exact size
+    ("met1.via.enclosure_dir", "90"), ("hvi.nwell_lv.space", "705"),      # the two-edge rule; our deck's hvi.5
 ])
 def test_a_wrong_table_value_fails_its_row(pdk, tmp_path, key, value):
     path, _ = edit_table(tmp_path, key, 3, value)
