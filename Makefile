@@ -10,7 +10,7 @@ CORNERS  = tt_025C_3v30 ss_100C_3v00
 GDS     := build/gds/etv130_hv.gds
 SRC     := $(wildcard etv/*.py etv/tcl/*.tcl rules/* cells/*/* drc/*)
 
-.PHONY: help setup lib gds lef cdl drc abutment lvs extract char liberty verilog datasheet \
+.PHONY: help setup lib gds lef cdl drc abutment lvs pins check extract char liberty verilog datasheet \
         views probes xor block damage unmet test clean
 
 help:
@@ -31,6 +31,11 @@ help:
 	@echo "  make drc        Magic drc(full) + KLayout decks, each cell between tap cells"
 	@echo "  make abutment   the abutment array (every cell beside every other, R0/MX/R0 rows)"
 	@echo "  make lvs        Magic extraction + netgen against the CDL, each cell"
+	@echo "  make pins       pins on drawing: the kit's pin deck and ours (etv/pins.py), each cell"
+	@echo "  make check GDS=FILE CELL=NAME"
+	@echo "                  every sign-off of one cell of any GDS (a cell edited by hand): DRC between"
+	@echo "                  taps and beside every cell, LVS, pins; results in build/check/<cell>/;"
+	@echo "                  python -m etv check --gds FILE --cell NAME exits 0 clean, 1 faults, 2 bad input"
 	@echo "  make views      committed lib/ views equal the regenerated ones; LEF pins on GDS pins"
 	@echo "  make xor        no cell equal to a kit cell (diff, poly, li1, met1)"
 	@echo "  make block      OpenROAD: 8-bit inv_1 -> inv_2 block, routed, merged, DRC + LVS"
@@ -46,7 +51,7 @@ setup: .venv/ok
 
 lib: setup
 	$(MAKE) -j$(JOBS) gds lef cdl
-	$(MAKE) -j$(JOBS) probes drc abutment lvs xor
+	$(MAKE) -j$(JOBS) probes drc abutment lvs pins xor
 	$(MAKE) -j$(JOBS) char
 	$(MAKE) liberty verilog datasheet views block damage unmet
 
@@ -68,6 +73,15 @@ abutment: $(GDS)
 lvs: $(CELLS:%=lvs-%)
 lvs-%: $(GDS)
 	$(ETV) lvs --cell $*
+
+pins: $(CELLS:%=pins-%)
+pins-%: $(GDS)
+	$(ETV) pins --cell $*
+
+# GDS=FILE on the command line names the file to check (default: the library's GDS)
+check:
+	@test -n "$(CELL)" || { echo "make check: CELL=NAME is required (and GDS=FILE)" >&2; exit 2; }
+	$(ETV) check --gds $(GDS) --cell $(CELL)
 
 extract: $(LOGIC:%=extract-%)
 extract-%: $(GDS)

@@ -1,5 +1,8 @@
-"""python -m etv <step> [--cell NAME] [--corner NAME]: run one named step of the flow."""
+"""python -m etv <step> [--cell NAME] [--corner NAME]: run one named step of the flow.
+python -m etv check --gds FILE --cell NAME [--out DIR]: every sign-off of one cell of any GDS file;
+exit 0 clean, 1 faults (one line each), 2 bad input (one error line)."""
 import argparse
+import pathlib
 import sys
 
 from . import InputError, cells, flow
@@ -13,6 +16,8 @@ def main(argv=None):
     ap.add_argument("--cell")
     ap.add_argument("--corner")
     ap.add_argument("--logic", action="store_true", help="with list: cells that have devices only")
+    ap.add_argument("--gds", type=pathlib.Path, help="with check: the GDS file holding the cell")
+    ap.add_argument("--out", type=pathlib.Path, help="with check: results folder (default build/check/<cell>)")
     a = ap.parse_args(argv)
     try:
         if a.step == "list":
@@ -40,6 +45,23 @@ def main(argv=None):
             ok, summary = flow.step_lvs(a.cell)
             print(f"{a.cell}: LVS {summary}")
             return 0 if ok else 1
+        elif a.step == "pins":
+            faults = flow.step_pins(a.cell)
+            for f in faults:
+                print(f)
+            print(f"{a.cell}: pins {len(faults)} faults")
+            return 1 if faults else 0
+        elif a.step == "check":
+            if not a.gds or not a.cell:
+                print("etv: check needs --gds FILE and --cell NAME", file=sys.stderr)
+                return 2
+            r = flow.step_check(a.gds, a.cell, a.out)
+            faults = r.faults()
+            for f in faults:
+                print(f)
+            print(f"{r.cell} in {a.gds}: " + (f"{len(faults)} faults" if faults else
+                                             "clean (DRC between taps and in the abutment array, LVS, pins)"))
+            return 1 if faults else 0
         elif a.step == "extract":
             print(flow.step_extract_rc(a.cell))
         elif a.step == "char":

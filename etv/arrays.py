@@ -51,13 +51,16 @@ def between_taps(name):
     return [[(TAP, False), (name, False), (TAP, False)]]
 
 
-def abutment_rows(names, separator=None):
+def abutment_rows(names, separator=None, beside=None):
     """Every cell beside every other, both orders, each also flipped: groups 'a b sep' with a logic
     cell as separator, a tap cell (between separators) every few groups, in three rows R0 / MX / R0;
-    each row starts at another group so that different cells face each other across the rails."""
+    each row starts at another group so that different cells face each other across the rails.
+    beside=NAME: only the pairs that hold NAME (that cell beside every cell)."""
     separator = separator or cells.cell_name("inv", 1)
     groups = []
     for a, b in itertools.product(names, repeat=2):
+        if beside and beside not in (a, b):
+            continue
         for fa, fb in ((False, False), (True, False), (False, True), (True, True)):
             groups.append([(a, fa), (b, fb), (separator, False)])
     rows = []

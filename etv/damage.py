@@ -1,9 +1,9 @@
 """Damaged copies of good cells and views. Each must be caught by the check named beside it;
 a damaged copy that passes its check is a defect of the check."""
+import concurrent.futures as cf
 import json
 
-from . import cdl, cells, gds, lvs, magic, rules, signoff, template, views
-from .arrays import between_taps, build as build_array
+from . import cells, check, gds, rules, template, views
 
 
 def _drawing(cell):
@@ -40,16 +40,35 @@ def gate_contact_removed():
     return d
 
 
+def _gap_middle(R, T):
+    """y on the grid halfway across the n-p gap."""
+    nd, pd = T.band("ndiff"), T.band("pdiff")
+    return (nd[1] + pd[0]) // 2 // R.grid * R.grid
+
+
+def _cut_output(d, R, T, gap):
+    """Cut the Y strip's li1 drawing across the n-p gap, `gap` nm; its (low, high) halves."""
+    y = next(p for p in d.pins if p["name"] == "Y")
+    x0, y0, x1, y1 = y["box"]
+    lo = _gap_middle(R, T) - gap // 2 // R.grid * R.grid
+    low, high = (x0, y0, x1, lo), (x0, lo + gap, x1, y1)
+    _replace(d, "li", y["box"], [low, high])
+    return y, low, high
+
+
 def output_split():
     """inv_2 with its output strip cut in the n-p gap: pull-down drains and pull-up drains apart."""
     d, R, T = _drawing("inv_2")
-    y = next(p for p in d.pins if p["name"] == "Y")
-    x0, y0, x1, y1 = y["box"]
-    nd, pd = T.band("ndiff"), T.band("pdiff")
-    mid = (nd[1] + pd[0]) // 2 // R.grid * R.grid
-    low, high = (x0, y0, x1, mid - R["li.space"] // 2), (x0, mid + R["li.space"] // 2, x1, y1)
-    _replace(d, "li", y["box"], [low, high])
+    y, low, high = _cut_output(d, R, T, R["li.space"])
     y["box"] = high      # the pin, and its label, stay on the pull-up half
+    return d
+
+
+def pin_cut():
+    """inv_1 with its Y strip's li1 drawing cut by li.space across the n-p gap under the intact pin
+    box (pin and label kept): Magic reads the pin purpose as li1, so only the pin checks see it."""
+    d, R, T = _drawing("inv_1")
+    _cut_output(d, R, T, R["li.space"])
     return d
 
 
@@ -62,26 +81,125 @@ def ntap_contact_removed():
     return d
 
 
-def check_drc(d, workdir):
-    """Faults of every checker on the damaged cell between tap cells."""
-    R, T = rules.default(), template.default()
-    others = [x for x in gds.drawings(R=R, T=T) if x.name != d.name]
-    top = f"{d.name}_damaged"
-    path = workdir / f"{top}.gds"
-    workdir.mkdir(parents=True, exist_ok=True)
-    build_array(between_taps(d.name), others + [d], top).write(str(path))
-    return signoff.drc_all(path, top, workdir, R)
+# --- DRC at the limit: one damaged copy of a real cell per kind of rule, drawn at a value v; at the
+# rule value the copy is clean, one grid step past it the named rule is flagged ---------------------
+
+def li_spur(v):
+    """inv_1 with an li1 spur v nm wide off the right side of its Y strip, across the n-p gap; it ends
+    half li.space (up to the grid) short of the cell's edge, so that two spurs facing each other
+    across the edge (a flipped neighbour) keep li.space."""
+    d, R, T = _drawing("inv_1")
+    x0, y0, x1, y1 = next(p for p in d.pins if p["name"] == "Y")["box"]
+    lo = _gap_middle(R, T) - v // 2 // R.grid * R.grid
+    spur = d.rect("li", x1, lo, d.width - -(-R["li.space"] // 2 // R.grid) * R.grid, lo + v)
+    assert spur[3] - spur[1] == v
+    return d
 
 
-def check_lvs(d, workdir):
-    T = template.default()
-    path = workdir / f"{d.name}.gds"
-    gds.write([d], path)
-    layout = magic.extract(path, d.name, workdir, "lvs")
-    name, drive = cells.parse_cell(d.name)
-    schem = workdir / f"{d.name}.cdl.spice"
-    schem.write_text(cdl.netlist(name, drive, T))
-    return lvs.compare(layout, schem, d.name, workdir)
+def licon_squeezed(v):
+    """inv_1 with the upper contact of the pull-down drain column moved down to v nm from the lower."""
+    d, R, T = _drawing("inv_1")
+    x0, y0, x1, y1 = next(p for p in d.pins if p["name"] == "Y")["box"]
+    nd = T.band("ndiff")
+    low, up = sorted(b for b in d.boxes("licon") if b[0] == x0 and nd[0] < b[1] < nd[1])
+    assert up[1] - low[3] >= v, (low, up)
+    _replace(d, "licon", up, [(up[0], low[3] + v, up[2], low[3] + v + R["licon.size"])])
+    return d
+
+
+def hvntm_lowered(v):
+    """inv_1 with the top edge of its hvntm band v nm above the n-diffusion."""
+    d, R, T = _drawing("inv_1")
+    (band,) = d.boxes("hvntm")
+    top = T.band("ndiff")[1] + v
+    assert top <= band[3], (top, band)
+    _replace(d, "hvntm", band, [(band[0], band[1], band[2], top)])
+    return d
+
+
+def endcap_cut(v):
+    """inv_1 with its gate poly ending v nm below the n-diffusion."""
+    d, R, T = _drawing("inv_1")
+    nd = T.band("ndiff")
+    (gate,) = [b for b in d.boxes("poly") if b[1] < nd[0] < b[3]]
+    assert nd[0] - gate[1] >= v, gate
+    _replace(d, "poly", gate, [(gate[0], nd[0] - v, gate[2], gate[3])])
+    return d
+
+
+def ptap_shortened(v):
+    """tap_1 with its p+ tap v nm long (its area licon.size x v), its contact left where it was."""
+    d, R, T = _drawing("tap_1")
+    ptap = min(d.boxes("tap"), key=lambda b: b[1])
+    assert ptap[1] + v <= ptap[3], ptap
+    _replace(d, "tap", ptap, [(ptap[0], ptap[1], ptap[2], ptap[1] + v)])
+    return d
+
+
+def shortest_tap(R):
+    """The shortest p+ tap on the grid, licon.size wide, whose area meets tap.area."""
+    return -(-R["tap.area"] // R["licon.size"] // R.grid) * R.grid
+
+
+def limits(R=None):
+    """[(case, kind, rule key, make(v), v at the rule, v one grid step past it)]."""
+    R = R or rules.default()
+    g = R.grid
+    out = [(name, R.rows[key]["kind"], key, make, R[key], R[key] - g)
+           for name, key, make in (("li_spur", "li.width", li_spur),
+                                   ("licon_squeezed", "licon.space", licon_squeezed),
+                                   ("hvntm_lowered", "hvntm.ndiff.enclosure", hvntm_lowered),
+                                   ("endcap_cut", "poly.gate.extension", endcap_cut))]
+    at = shortest_tap(R)
+    assert R["licon.size"] * at >= R["tap.area"] > R["licon.size"] * (at - g)
+    return out + [("ptap_shortened", "area", "tap.area", ptap_shortened, at, at - g)]
+
+
+def is_library(d):
+    """Whether the drawing is exactly the library's drawing of its cell."""
+    lib, _, _ = _drawing(d.name)
+    return sorted(d.shapes) == sorted(lib.shapes) and d.pins == lib.pins
+
+
+def run_limits(build, jobs=2):
+    """{case: {'past': check.Result, 'at': check.Result or 'library'}}: `check` (DRC between taps) on
+    each copy one grid step past its rule and on each copy at the rule; a copy at the rule that is
+    the library drawing itself is not run again (the library's own sign-off covers it)."""
+    work = build / "damage" / "limits"
+    runs = {}
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        for name, kind, key, make, at, past in limits():
+            runs[(name, "past")] = ex.submit(check_copy, make(past), work / name / "past", ("drc",))
+            d = make(at)
+            runs[(name, "at")] = ("library" if is_library(d)
+                                  else ex.submit(check_copy, d, work / name / "at", ("drc",)))
+        return {name: {side: (j if j == "library" else j.result()) for (n, side), j in runs.items() if n == name}
+                for name, *_ in limits()}
+
+
+def limit_verdicts(results, R=None):
+    """{'<case> past' | '<case> at': (as expected, detail)} from run_limits: one grid step past the
+    rule, every deck the rule table names for it (source column) flags the rule by its name; at the
+    rule, no fault at all."""
+    from .probes import sources
+    R = R or rules.default()
+    out = {}
+    for name, kind, key, make, at, past in limits(R):
+        r = results[name]["past"].drc["between_taps"]
+        named = sources(R.rows[key])
+        missed = [f"{deck}: {rule}" for deck, rule in named if not check.flagged(r, deck, rule)]
+        out[f"{name} past"] = (not missed, f"{kind} {key} = {past} nm{'^2' if kind == 'area' else ''}: "
+                                           + (f"missed by {missed}" if missed else f"flagged by {named}"))
+        a = results[name]["at"]
+        out[f"{name} at"] = (a == "library" or a.ok, f"{kind} {key} = {at}: "
+                             + ("the library drawing" if a == "library" else "; ".join(a.faults()) or "clean"))
+    return out
+
+
+def check_copy(d, workdir, parts):
+    """`check` (only `parts`) on the damaged drawing `d`, written alone to a GDS in workdir."""
+    path = gds.write([d], workdir / f"{d.name}.gds")
+    return check.check(path, d.name, workdir / "check", parts)
 
 
 def moved_lef_pin(lef_text, cell, pin, dx):
@@ -119,19 +237,18 @@ def run_all(build, lef_text, gds_path):
     work = build / "damage"
     out = {}
     d, rule = li_spacing_cut()
-    found = check_drc(d, work / "li_spacing_cut")
-    by = [k for k, v in found.items() if (k == "magic" and any(f"({rule})" in w for w in v))
-          or (k != "magic" and v.get(rule))]
+    found = check_copy(d, work / "li_spacing_cut", ("drc",)).drc["between_taps"]
+    by = [k for k in found if check.flagged(found, k, rule)]
     # caught when the authority (Magic) and at least one KLayout deck name the rule
     out["li_spacing_cut (DRC)"] = ("magic" in by and len(by) >= 2, f"{rule} caught by {by}")
     for name, make in (("gate_contact_removed (LVS)", gate_contact_removed),
-                       ("output_split (LVS)", output_split)):
-        ok, summary = check_lvs(make(), work / name.split()[0])
-        out[name] = (not ok, f"netgen: {summary}")
-    spec = cells.load_spec("tap")
-    ok, summary = lvs.tie_check(ntap_contact_removed(), spec["ties"], work / "ntap_contact_removed",
-                                template.default())
-    out["ntap_contact_removed (LVS)"] = (not ok, summary)
+                       ("output_split (LVS)", output_split),
+                       ("ntap_contact_removed (LVS)", ntap_contact_removed)):
+        r = check_copy(make(), work / name.split()[0], ("lvs",)).lvs
+        out[name] = (not r["ok"], f"netgen: {r['summary']}")
+    r = check_copy(pin_cut(), work / "pin_cut", ("pins",))
+    # caught when both pin checks see it: the kit's deck and ours
+    out["pin_cut (pins)"] = (bool(r.pin_deck) and bool(r.pin_faults), f"kit deck {r.pin_deck}; ours {r.pin_faults}")
     faults = views.lef_pins_on_gds(moved_lef_pin(lef_text, cells.cell_name("inv", 1), "A", 480), gds_path)
     out["lef_pin_moved (view check)"] = (bool(faults), "; ".join(faults) or "not caught")
     from . import char, liberty

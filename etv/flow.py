@@ -2,8 +2,9 @@
 Every step writes under build/ and only there, each worker in its own folder."""
 import json
 
-from . import LIB, ROOT, cdl, cells, damage, gds, lef, lvs, magic, rules, signoff, template, views
+from . import LIB, ROOT, cdl, cells, check, damage, gds, lef, magic, rules, signoff, template, views
 from . import arrays
+from .run import write_text
 
 BUILD = ROOT / "build"
 VIEWS = ROOT / "lib"           # committed views
@@ -17,15 +18,6 @@ def ctx():
 def specs_of(drawings_):
     return {d.name: (cells.load_spec(cells.parse_cell(d.name)[0]), cells.parse_cell(d.name)[1])
             for d in drawings_}
-
-
-def write_text(path, text):
-    """Write whole or not at all: a reader never sees half a file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
 
 
 # --- layout ----------------------------------------------------------------------------------
@@ -52,13 +44,7 @@ def step_cdl(build=BUILD):
 def drc_layout(layout_rows, top, workdir):
     """Magic drc(full) and the three KLayout decks on one placement: {'magic': [...], deck: {...}}."""
     R, T = ctx()
-    ds = gds.drawings(R=R, T=T)
-    path = workdir / f"{top}.gds"
-    workdir.mkdir(parents=True, exist_ok=True)
-    arrays.build(layout_rows, ds, top).write(str(path))
-    result = signoff.drc_all(path, top, workdir, R)
-    write_text(workdir / "drc.json", json.dumps(result, indent=1))
-    return result
+    return signoff.drc_placement(layout_rows, gds.drawings(R=R, T=T), top, workdir, R)
 
 
 drc_total = signoff.drc_total
@@ -78,20 +64,24 @@ def step_abutment(build=BUILD):
 
 
 def step_lvs(cell, build=BUILD, gds_path=None):
-    name, drive = cells.parse_cell(cell)
-    _, T = ctx()
-    full = cells.cell_name(name, drive)
+    R, T = ctx()
+    full = cells.cell_name(*cells.parse_cell(cell))
     work = build / full / "lvs"
-    spec = cells.load_spec(name)
-    if "ties" in spec:
-        ok, summary = lvs.tie_check(cells.draw(name, drive, *ctx()), spec["ties"], work, T)
-        write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
-        return ok, summary
-    layout = magic.extract(gds_path or GDS, full, work, "lvs")
-    schem = write_text(work / f"{full}.cdl.spice", cdl.netlist(name, drive, T))
-    ok, summary = lvs.compare(layout, schem, full, work)
+    path = gds_path or GDS
+    ok, summary = check.lvs_cell(path, gds.read_cell(path, full, R, T), work, T)
     write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
     return ok, summary
+
+
+def step_pins(cell, build=BUILD, gds_path=None):
+    """The pin checks of one library cell: faults of ours and of the kit's pin deck, one line each."""
+    full = cells.cell_name(*cells.parse_cell(cell))
+    return check.check(gds_path or GDS, full, build / full / "pins", parts=("pins",)).faults()
+
+
+def step_check(gds_path, cell, out=None):
+    """Every sign-off of one cell of any GDS file (see etv/check.py): a check.Result."""
+    return check.check(gds_path, cell, out)
 
 
 def step_extract_rc(cell, build=BUILD, gds_path=None):
@@ -102,7 +92,11 @@ def step_extract_rc(cell, build=BUILD, gds_path=None):
 
 def step_damage(build=BUILD):
     lef_text = (VIEWS / f"{LIB}.lef").read_text()
-    return damage.run_all(build, lef_text, GDS)
+    out = damage.run_all(build, lef_text, GDS)
+    # DRC at the limit: past the rule caught, at the rule clean (a copy equal to the library drawing
+    # is covered by make drc)
+    out.update({f"{k} (DRC limit)": v for k, v in damage.limit_verdicts(damage.run_limits(build)).items()})
+    return out
 
 
 def step_views(build=BUILD):

@@ -46,14 +46,19 @@ class Drawing:
         for layer, (x0, y0, x1, y1) in self.shapes:
             cell.shapes(layout.layer(*DRAWING[layer])).insert(db.Box(x0, y0, x1, y1))
         for p in self.pins:
-            x0, y0, x1, y1 = p["box"]
-            cell.shapes(layout.layer(*PIN[p["layer"]])).insert(db.Box(x0, y0, x1, y1))
-            # text on the pin purpose makes Magic's port, on the label purpose KLayout's
-            for purpose in (PIN, LABEL):
-                cell.shapes(layout.layer(*purpose[p["layer"]])).insert(
-                    db.Text(p["name"], db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+            write_pin(layout, cell, p)
         cell.shapes(layout.layer(*DRAWING["boundary"])).insert(db.Box(0, 0, self.width, self.height))
         return cell
+
+
+def write_pin(layout, cell, p):
+    """A pin's box on the pin purpose, and its name at the box's centre on the pin and label purposes."""
+    x0, y0, x1, y1 = p["box"]
+    cell.shapes(layout.layer(*PIN[p["layer"]])).insert(db.Box(x0, y0, x1, y1))
+    # text on the pin purpose makes Magic's port, on the label purpose KLayout's
+    for purpose in (PIN, LABEL):
+        cell.shapes(layout.layer(*purpose[p["layer"]])).insert(
+            db.Text(p["name"], db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 
 
 def new_layout():

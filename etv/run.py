@@ -18,3 +18,12 @@ def run(cmd, cwd, log, env=None, check=True):
         tail = "\n".join(text.splitlines()[-15:])
         raise ToolError(f"{cmd[0]} failed ({p.returncode}) in {cwd}; see {cwd / log}:\n{tail}")
     return text
+
+
+def write_text(path, text):
+    """Write whole or not at all: a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path

@@ -1,5 +1,8 @@
 """DRC sign-off of one GDS cell: Magic drc(full), the authority, and the KLayout decks beside it."""
-from . import kdrc, magic
+import json
+
+from . import arrays, kdrc, magic
+from .run import write_text
 
 
 def drc_all(gds_path, top, workdir, R=None):
@@ -12,3 +15,14 @@ def drc_all(gds_path, top, workdir, R=None):
 
 def drc_total(result):
     return len(result["magic"]) + sum(sum(v.values()) for k, v in result.items() if k != "magic")
+
+
+def drc_placement(rows, drawings_, top, workdir, R=None):
+    """drc_all on the placement `rows` (see arrays.build) of `drawings_`, written to workdir/<top>.gds;
+    the result also in workdir/drc.json."""
+    path = workdir / f"{top}.gds"
+    workdir.mkdir(parents=True, exist_ok=True)
+    arrays.build(rows, drawings_, top).write(str(path))
+    result = drc_all(path, top, workdir, R)
+    write_text(workdir / "drc.json", json.dumps(result, indent=1))
+    return result

@@ -1,7 +1,9 @@
 """Shared fixtures. Tiers run in file order: rules, probes (device), cell, block: cheap ones first."""
+import concurrent.futures as cf
+
 import pytest
 
-from etv import ROOT, flow, kit
+from etv import ROOT, cells, flow, kit
 
 TABLE = ROOT / "rules" / "sky130.tsv"
 
@@ -32,6 +34,16 @@ def pdk():
 @pytest.fixture(scope="session")
 def gds_lib(pdk):
     return flow.step_gds()
+
+
+@pytest.fixture(scope="session")
+def library_drc(gds_lib):
+    """DRC of every library cell between tap cells, and of the abutment array: {cell or 'abutment': result}."""
+    names = [cells.cell_name(n, k) for n, k in cells.all_cells()]
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {c: ex.submit(flow.step_drc, c) for c in names}
+        jobs["abutment"] = ex.submit(flow.step_abutment)
+        return {k: j.result() for k, j in jobs.items()}
 
 
 def pytest_configure(config):

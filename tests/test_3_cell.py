@@ -1,7 +1,5 @@
 """Tier 'cell': every cell DRC clean between tap cells and in the abutment array, LVS clean,
 LEF equal to the committed one and on its GDS pins; each damaged copy caught."""
-import concurrent.futures as cf
-
 import pytest
 
 from etv import cells, damage, flow, views
@@ -9,17 +7,9 @@ from etv import cells, damage, flow, views
 CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
 
 
-@pytest.fixture(scope="module")
-def drc_results(gds_lib):
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        jobs = {c: ex.submit(flow.step_drc, c) for c in CELLS}
-        jobs["abutment"] = ex.submit(flow.step_abutment)
-        return {k: j.result() for k, j in jobs.items()}
-
-
 @pytest.mark.parametrize("cell", CELLS + ["abutment"])
-def test_drc_zero(drc_results, cell):
-    r = drc_results[cell]
+def test_drc_zero(library_drc, cell):
+    r = library_drc[cell]
     assert set(r) == {"magic", "mr", "lydrc", "etv"}
     assert flow.drc_total(r) == 0, r
 

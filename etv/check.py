@@ -1,0 +1,120 @@
+"""Sign-off of one cell of any GDS file, e.g. a cell edited by hand: DRC of the cell between tap cells
+and beside every library cell in the abutment array (Magic drc(full) + the three KLayout decks; the
+cell from the file replaces the library cell of its name, the others are the library's drawings),
+LVS against the cell's CDL (the tie check for cells without devices), and the pin checks (the kit's
+pin-over-drawing deck and ours, etv/pins.py).
+
+    check(gds, cell[, out, parts]) -> Result        python -m etv check --gds FILE --cell NAME
+
+Every instance of the checked cell in the placements is the file's: the tap cells too when the cell
+is the tap, the separators of the abutment array when it is inv_1. Everything is written under out
+(default build/check/<cell>/); bad input raises InputError or NoKit before anything is written."""
+import dataclasses
+import json
+import pathlib
+
+from . import ROOT, arrays, cdl, cells, gds, kit, lvs, magic, pins, rules, signoff, template
+from .run import write_text
+
+PARTS = ("drc", "abutment", "lvs", "pins")
+
+
+@dataclasses.dataclass
+class Result:
+    cell: str
+    gds: str
+    drc: dict = dataclasses.field(default_factory=dict)   # placement -> {'magic': [...], deck: {rule: n}}
+    lvs: dict = None            # {'ok': bool, 'summary': str}
+    pin_deck: dict = None       # the kit's pin deck: {category: count}
+    pin_faults: list = None     # ours
+
+    def faults(self):
+        """Every fault, one line each."""
+        out = []
+        for place, r in self.drc.items():
+            out += [f"DRC {place} magic: {w}" for w in r["magic"]]
+            out += [f"DRC {place} {deck}: {rule} ({n})" for deck, v in r.items() if deck != "magic"
+                    for rule, n in sorted(v.items())]
+        if self.lvs is not None and not self.lvs["ok"]:
+            out.append(f"LVS: {self.lvs['summary']}")
+        out += [f"pins, kit deck: {cat} ({n})" for cat, n in sorted((self.pin_deck or {}).items())]
+        out += [f"pins: {f}" for f in self.pin_faults or []]
+        return out
+
+    @property
+    def ok(self):
+        return not self.faults()
+
+
+def flagged(drc_result, deck, rule):
+    """Whether `deck` ('magic', 'mr', 'lydrc' or 'etv') names `rule` in one DRC result."""
+    if deck == "magic":
+        return any(f"({rule}) @ " in w for w in drc_result["magic"])
+    return drc_result[deck].get(rule, 0) > 0
+
+
+def default_out(full):
+    return ROOT / "build" / "check" / full
+
+
+def check(gds_path, cell, out=None, parts=PARTS):
+    """Check cell `cell` ('inv_1' or its full name) of the GDS file `gds_path`; only `parts`."""
+    assert set(parts) <= set(PARTS), parts
+    R, T = rules.default(), template.default()
+    name, drive = cells.parse_cell(cell)          # an unknown library cell: InputError
+    full = cells.cell_name(name, drive)
+    src = gds.read_cell(gds_path, full, R, T)     # no file, no such cell, no boundary: InputError
+    gds_path = pathlib.Path(gds_path).resolve()
+    _kit_ready(parts)                             # NoKit before anything is written
+    out = out or default_out(full)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "result.json").unlink(missing_ok=True)
+    res = Result(cell=full, gds=str(gds_path))
+    if "drc" in parts or "abutment" in parts:
+        ds = [src if d.name == full else d for d in gds.drawings(R=R, T=T)]
+        if "drc" in parts:
+            res.drc["between_taps"] = signoff.drc_placement(
+                arrays.between_taps(full), ds, f"{full}_between_taps", out / "drc_between_taps", R)
+        if "abutment" in parts:
+            res.drc["abutment"] = signoff.drc_placement(
+                arrays.abutment_rows([d.name for d in ds], beside=full), ds, f"{full}_abutment",
+                out / "drc_abutment", R)
+    if "lvs" in parts:
+        # a fresh copy: the tie check labels the wells of the cell it is given
+        ok, summary = lvs_cell(gds_path, gds.read_cell(gds_path, full, R, T), out / "lvs", T)
+        res.lvs = dict(ok=ok, summary=summary)
+    if "pins" in parts:
+        res.pin_deck = pins.kit_deck(gds_path, full, out / "pins")
+        res.pin_faults = pins.faults(src.source)
+    write_text(out / "result.json", json.dumps(dict(dataclasses.asdict(res), faults=res.faults()), indent=1))
+    return res
+
+
+def lvs_cell(gds_path, src, work, T):
+    """(ok, summary): netgen against the CDL, or for a cell without devices the tie check on a copy
+    of `src` (a Drawing or a GdsCell) with its wells labelled."""
+    name, drive = cells.parse_cell(src.name)
+    spec = cells.load_spec(name)
+    if "ties" in spec:
+        return lvs.tie_check(src, spec["ties"], work, T)
+    layout = magic.extract(gds_path, src.name, work, "lvs")
+    schem = write_text(work / f"{src.name}.cdl.spice", cdl.netlist(name, drive, T))
+    return lvs.compare(layout, schem, src.name, work)
+
+
+def _kit_ready(parts):
+    kit.pdk_root()
+    if {"drc", "abutment"} & set(parts):
+        kit.magicrc()
+        kit.path("libs.tech/klayout/drc/sky130A_mr.drc")
+        kit.path("libs.tech/klayout/drc/sky130A.lydrc")
+        kit.tool("magic")
+        kit.tool("klayout")
+    if "lvs" in parts:
+        kit.magicrc()
+        kit.netgen_setup()
+        kit.tool("magic")
+        kit.tool("netgen")
+    if "pins" in parts:
+        kit.path(pins.KIT_DECK)
+        kit.tool("klayout")

@@ -1,0 +1,129 @@
+"""Tier 'cell': `check` (etv/check.py, python -m etv check) on GDS files of damaged library cells.
+
+DRC just past the limit, one damaged copy of a real cell per kind of rule, one grid step past the
+rule (flagged by every deck the rule table names for it) and at the rule (clean):
+  width      li.width               inv_1 li1 spur            Magic li.1, mr li.1 (lydrc li.1 too)
+  space      licon.space            inv_1 drain contacts      Magic licon.2, mr licon.2
+  enclosure  hvntm.ndiff.enclosure  inv_1 hvntm band lowered  etv hvntm.3 only: no kit deck, not Magic
+  extension  poly.gate.extension    inv_1 gate endcap         Magic poly.8, lydrc poly.8
+  area       tap.area               tap_1 p+ tap shortened    Magic psd.10b, etv psd.10b (no kit deck)
+Pins on drawing: the library passes both pin checks; inv_1 with its Y strip's li1 drawing cut under
+the intact pin box passes DRC and LVS and is caught by both.
+The full check (both DRC placements, LVS, pins) runs through the command line twice: on the cut
+(exit 1) and on the li1 spur at the rule (a hand edit that is clean: exit 0)."""
+import concurrent.futures as cf
+import json
+import subprocess
+import sys
+
+import pytest
+
+from etv import ROOT, cells, check, damage, flow, gds, rules
+from etv.probes import sources
+
+R = rules.default()
+CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
+LIMITS = {name: (kind, key) for name, kind, key, *_ in damage.limits(R)}
+WORK = flow.BUILD / "test_check"
+
+
+@pytest.fixture(scope="module")
+def limit_results(gds_lib):
+    return damage.run_limits(flow.BUILD)
+
+
+def test_one_limit_case_per_kind():
+    assert sorted(kind for kind, _ in LIMITS.values()) == sorted(
+        ["width", "space", "enclosure", "extension", "area"])
+
+
+@pytest.mark.parametrize("case", LIMITS)
+def test_one_grid_past_the_rule_flagged(limit_results, case):
+    kind, key = LIMITS[case]
+    r = limit_results[case]["past"].drc["between_taps"]
+    named = sources(R.rows[key])
+    assert named, key
+    for deck, rule in named:
+        assert check.flagged(r, deck, rule), f"{case}: {deck} does not flag {rule}: {r}"
+
+
+@pytest.mark.parametrize("case", LIMITS)
+def test_at_the_rule_clean(limit_results, library_drc, case):
+    a = limit_results[case]["at"]
+    if a == "library":      # the copy at the rule is the library drawing: its own DRC must be clean
+        d = next(make(at) for name, _, _, make, at, _ in damage.limits(R) if name == case)
+        assert damage.is_library(d)
+        assert flow.drc_total(library_drc[d.name]) == 0, library_drc[d.name]
+    else:
+        assert a.ok, a.faults()
+
+
+def test_a_rule_only_our_deck_checks(limit_results):
+    """hvntm.3: among the KLayout decks only drc/etv130_hv.drc checks it (and Magic does not)."""
+    key = LIMITS["hvntm_lowered"][1]
+    assert [deck for deck, _ in sources(R.rows[key])] == ["etv"]
+    r = limit_results["hvntm_lowered"]["past"].drc["between_taps"]
+    assert r["etv"] == {"hvntm.3": r["etv"]["hvntm.3"]} and r["etv"]["hvntm.3"] >= 1, r
+    assert r["magic"] == [] and r["mr"] == {} and r["lydrc"] == {}, r
+
+
+def test_limit_verdicts_all_as_expected(limit_results):
+    v = damage.limit_verdicts(limit_results, R)
+    assert len(v) == 2 * len(LIMITS)
+    assert all(ok for ok, _ in v.values()), {k: d for k, (ok, d) in v.items() if not ok}
+
+
+@pytest.fixture(scope="module")
+def library_pins(gds_lib):
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {c: ex.submit(flow.step_pins, c) for c in CELLS}
+        return {c: j.result() for c, j in jobs.items()}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_library_pins_clean(library_pins, cell):
+    assert library_pins[cell] == []
+
+
+def run_check(d, name):
+    """python -m etv check on a GDS holding drawing d alone: (exit code, stdout lines, result.json)."""
+    work = WORK / name
+    path = gds.write([d], work / f"{d.name}.gds")
+    out = work / "check"
+    p = subprocess.run([sys.executable, "-m", "etv", "check", "--gds", str(path), "--cell", d.name,
+                        "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert p.stderr == "", p.stderr
+    return p.returncode, p.stdout.splitlines(), json.loads((out / "result.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def cli_runs(gds_lib):
+    lo = R["li.width"]
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        cut = ex.submit(run_check, damage.pin_cut(), "pin_cut")
+        spur = ex.submit(run_check, damage.li_spur(lo), "li_spur_at_rule")
+        return {"pin_cut": cut.result(), "spur": spur.result()}
+
+
+def test_cut_under_pin_box_caught_only_by_the_pin_checks(cli_runs):
+    code, lines, res = cli_runs["pin_cut"]
+    assert code == 1, lines
+    # Magic reads the pin purpose as li1: DRC (both placements) and LVS see nothing
+    assert set(res["drc"]) == {"between_taps", "abutment"}
+    assert all(flow.drc_total(r) == 0 for r in res["drc"].values()), res["drc"]
+    assert res["lvs"] == {"ok": True, "summary": "match"}
+    # (a) the kit's deck: li1 pin purpose not over li1 drawing
+    assert list(res["pin_deck"]) == ["67/16: li1, pin/label not-over drawing:67/20"], res["pin_deck"]
+    # (b) ours: the Y pin box off its drawing, and two nets under it
+    assert any("pin Y: li1 pin box" in f and "off li1 drawing" in f for f in res["pin_faults"]), res
+    assert any("pin Y:" in f and "2 separate nets" in f for f in res["pin_faults"]), res
+    # every fault printed, one line each, then the count
+    assert lines[:-1] == res["faults"] and lines[-1].endswith(f"{len(res['faults'])} faults"), lines
+
+
+def test_hand_edit_at_the_rule_passes_every_check(cli_runs):
+    code, lines, res = cli_runs["spur"]
+    assert code == 0, lines
+    assert res["faults"] == [] and res["lvs"]["ok"] and res["pin_deck"] == {} and res["pin_faults"] == []
+    assert set(res["drc"]) == {"between_taps", "abutment"}
+    assert len(lines) == 1 and "clean" in lines[0], lines

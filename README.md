@@ -35,7 +35,8 @@ make test    # runs the tests (what CI runs: .ci/run)
 - `etv/` — the steps: `cells.py` (drawing), `gds.py`, `lef.py`, `cdl.py`, `magic.py` (DRC, extraction),
   `kdrc.py` (KLayout decks), `lvs.py` (netgen), `char.py`/`liberty.py`/`verilog.py`/`datasheet.py`,
   `probes.py` (rule probes), `xor.py` (not a kit cell), `block.py` (OpenROAD block), `damage.py`,
-  `views.py`; `flow.py` names the steps, `python -m etv <step>` runs one.
+  `views.py`, `pins.py` (pins on drawing), `check.py` (sign-off of any GDS); `flow.py` names the
+  steps, `python -m etv <step>` runs one.
 - `drc/etv130_hv.drc` — our KLayout deck for the thick-oxide rules the kit's decks miss or mis-check.
 - `lib/` — committed views: LEF, Liberty (tt_025C_3v30, ss_100C_3v00), Verilog, datasheets.
 - `tests/` — tiers in order: `test_1_*` rules, `test_2_*` probes, `test_3_*` cells, `test_4_*` block.
@@ -48,3 +49,23 @@ of `sky130A.lydrc` with FEOL switched on, and our own deck run beside it; all mu
 cell between tap cells and for an abutment array (every cell beside every other, both orders, flipped,
 in rows R0/MX/R0). LVS is Magic extraction + netgen (`sky130A_setup.tcl`) against the CDL, checking both
 "Circuits match uniquely" and the absence of property errors.
+
+Pins on drawing: Magic reads a pin-purpose box (li1 67/16) as li1, so a cut in a pin's drawing under
+an intact pin box passes its DRC, extraction and LVS. `make pins` runs, on every cell, the kit's
+`pin_label_purposes_overlapping_drawing.rb.drc` and our own check (`etv/pins.py`): every pin box and
+every label on drawing of its layer, and the drawing under all of a pin's boxes one net through drawing
+layers only (li1, mcon, met1, via, met2 ...).
+
+## Checking a cell edited by hand
+
+```sh
+python -m etv check --gds FILE --cell NAME     # or: make check GDS=FILE CELL=NAME
+```
+
+runs every sign-off above on cell NAME of FILE: DRC (Magic and the three KLayout decks) of the cell
+between tap cells and beside every library cell in the abutment array (the cell from FILE in place of
+the library cell of that name, the other cells from the library), LVS against the cell's CDL (the tie
+check for taps and fillers), and both pin checks. It prints each fault on one line and exits 0 when
+clean, 1 on faults, 2 on bad input (missing or unreadable file, no such cell in it, unknown library
+cell, missing kit) with one error line. Results go to `build/check/<cell>/` (`result.json` and each
+tool's folder).
