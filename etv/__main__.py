@@ -85,7 +85,7 @@ def main(argv=None):
         elif a.step == "damage":
             r = flow.step_damage()
             for k, (caught, detail) in r.items():
-                print(f"{'caught' if caught else 'MISSED'}  {k}: {detail}")
+                print(f"{'ok  ' if caught else 'FAIL'}  {k}: {detail}")
             return 0 if all(c for c, _ in r.values()) else 1
         elif a.step == "views":
             faults = flow.step_views()

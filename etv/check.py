@@ -80,8 +80,7 @@ def check(gds_path, cell, out=None, parts=PARTS):
                 arrays.abutment_rows([d.name for d in ds], beside=full), ds, f"{full}_abutment",
                 out / "drc_abutment", R)
     if "lvs" in parts:
-        # a fresh copy: the tie check labels the wells of the cell it is given
-        ok, summary = lvs_cell(gds_path, gds.read_cell(gds_path, full, R, T), out / "lvs", T)
+        ok, summary = lvs_cell(gds_path, full, out / "lvs", T)
         res.lvs = dict(ok=ok, summary=summary)
     if "pins" in parts:
         res.pin_deck = pins.kit_deck(gds_path, full, out / "pins")
@@ -90,16 +89,18 @@ def check(gds_path, cell, out=None, parts=PARTS):
     return res
 
 
-def lvs_cell(gds_path, src, work, T):
-    """(ok, summary): netgen against the CDL, or for a cell without devices the tie check on a copy
-    of `src` (a Drawing or a GdsCell) with its wells labelled."""
-    name, drive = cells.parse_cell(src.name)
+def lvs_cell(gds_path, full, work, T):
+    """(ok, summary) of cell `full` of a GDS file: netgen against the CDL, or for a cell without devices
+    the tie check on a copy with its wells labelled. The kit is looked for first (a missing kit says
+    nokit before a missing file)."""
+    kit.magicrc()
+    name, drive = cells.parse_cell(full)
     spec = cells.load_spec(name)
     if "ties" in spec:
-        return lvs.tie_check(src, spec["ties"], work, T)
-    layout = magic.extract(gds_path, src.name, work, "lvs")
-    schem = write_text(work / f"{src.name}.cdl.spice", cdl.netlist(name, drive, T))
-    return lvs.compare(layout, schem, src.name, work)
+        return lvs.tie_check(gds.read_cell(gds_path, full, T=T), spec["ties"], work, T)
+    layout = magic.extract(gds_path, full, work, "lvs")
+    schem = write_text(work / f"{full}.cdl.spice", cdl.netlist(name, drive, T))
+    return lvs.compare(layout, schem, full, work)
 
 
 def _kit_ready(parts):

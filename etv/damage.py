@@ -184,14 +184,19 @@ def limit_verdicts(results, R=None):
     from .probes import sources
     R = R or rules.default()
     out = {}
+    def value(kind, key, v):
+        if kind == "area":     # v is the p+ tap's length
+            return f"{key} {R['licon.size'] * v} nm^2 (p+ tap {v} nm long; rule {R[key]} nm^2)"
+        return f"{key} {v} nm (rule {R[key]} nm)"
+
     for name, kind, key, make, at, past in limits(R):
         r = results[name]["past"].drc["between_taps"]
         named = sources(R.rows[key])
         missed = [f"{deck}: {rule}" for deck, rule in named if not check.flagged(r, deck, rule)]
-        out[f"{name} past"] = (not missed, f"{kind} {key} = {past} nm{'^2' if kind == 'area' else ''}: "
+        out[f"{name} past"] = (not missed, f"{kind} {value(kind, key, past)}: "
                                            + (f"missed by {missed}" if missed else f"flagged by {named}"))
         a = results[name]["at"]
-        out[f"{name} at"] = (a == "library" or a.ok, f"{kind} {key} = {at}: "
+        out[f"{name} at"] = (a == "library" or a.ok, f"{kind} {value(kind, key, at)}: "
                              + ("the library drawing" if a == "library" else "; ".join(a.faults()) or "clean"))
     return out
 

@@ -64,11 +64,10 @@ def step_abutment(build=BUILD):
 
 
 def step_lvs(cell, build=BUILD, gds_path=None):
-    R, T = ctx()
+    _, T = ctx()
     full = cells.cell_name(*cells.parse_cell(cell))
     work = build / full / "lvs"
-    path = gds_path or GDS
-    ok, summary = check.lvs_cell(path, gds.read_cell(path, full, R, T), work, T)
+    ok, summary = check.lvs_cell(gds_path or GDS, full, work, T)
     write_text(work / "lvs.json", json.dumps({"cell": full, "ok": ok, "summary": summary}))
     return ok, summary
 
