@@ -53,6 +53,15 @@ def flagged(drc_result, deck, rule):
     return drc_result[deck].get(rule, 0) > 0
 
 
+def missed(drc_result, named):
+    """Of `named` [(deck, rule)] (a rule table row's source), the decks that flag none of the rules
+    named for them: [(deck, [rules])]."""
+    by_deck = {}
+    for deck, rule in named:
+        by_deck.setdefault(deck, []).append(rule)
+    return [(d, rs) for d, rs in by_deck.items() if not any(flagged(drc_result, d, r) for r in rs)]
+
+
 def default_out(full):
     return ROOT / "build" / "check" / full
 

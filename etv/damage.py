@@ -193,7 +193,7 @@ def limit_verdicts(results, R=None):
     for name, kind, key, make, at, past in limits(R):
         r = results[name]["past"].drc["between_taps"]
         named = sources(R.rows[key])
-        missed = [f"{deck}: {rule}" for deck, rule in named if not check.flagged(r, deck, rule)]
+        missed = [f"{deck}: {' or '.join(rules_)}" for deck, rules_ in check.missed(r, named)]
         out[f"{name} past"] = (not missed, f"{kind} {value(kind, key, past)}: "
                                            + (f"missed by {missed}" if missed else f"flagged by {named}"))
         a = results[name]["at"]

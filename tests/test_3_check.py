@@ -43,8 +43,7 @@ def test_one_grid_past_the_rule_flagged(limit_results, case):
     r = limit_results[case]["past"].drc["between_taps"]
     named = sources(R.rows[key])
     assert named, key
-    for deck, rule in named:
-        assert check.flagged(r, deck, rule), f"{case}: {deck} does not flag {rule}: {r}"
+    assert check.missed(r, named) == [], f"{case}: not flagged by the rules named for it: {r}"
 
 
 @pytest.mark.parametrize("case", LIMITS)
