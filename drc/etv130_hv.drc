@@ -19,10 +19,21 @@ LIMIT = {
   "hvnwell.8"    => 2.0,      # min. HV nwell spacing to LV nwell, and to HV nwell on another net
   "psd.10b"      => 0.07011,  # min. p+ tap area
   "nsd.10b"      => 0.07011,  # min. n+ tap area
+  "hvdifftap.15b" => 0.37,    # min. HV n+ diff spacing to non-abutting p+ tap
+  "hvdifftap.16" => 0.7,      # min. width of a tap butting diff inside hvi (and of its butting edge)
+  "hvntm.2 + 2 * hvntm.3" => 1.07,  # min. HV n diffusion spacing (sky130A.tech): hvntm.2 between their hvntm.3 enclosures
+  "n/psd.7"      => 0.13,     # min. nsdm (psdm) spacing to p+ (n+) diff or tap, except butting edges
+  "nwell.4"      => 1,        # least number of contacted n+ taps in each nwell
+  "licon.5b"     => 0.06,     # min. spacing of a tap's licon to the diffusion butting the tap
+  "licon.9 + psdm.5a" => 0.235,  # min. poly licon spacing to p+ diff (sky130A.tech: licon.9 past psdm.5a)
   "licon.1"      => 0.17,     # licon size
   "licon.5c"     => 0.06,     # min. diff enclosure of licon on both sides of one direction
-  "licon.9"      => 0.235,    # min. poly licon spacing to p+ diff
+  "licon.9"      => 0.11,     # min. spacing, no overlap, of poly licon to psdm
 }
+
+# Magic's hvntm generation (sky130A.tech, templayer hvntm_generate) closes gaps by growing and shrinking by
+# this much: an algorithm step of Magic's, not a rule (the rules it serves are hvntm.2 and hvntm.3)
+MAGIC_HVNTM_CLOSE = 0.345
 
 def limit(name)
   LIMIT.fetch(name) { raise "etv130_hv.drc: no limit for rule #{name}" }
@@ -38,6 +49,9 @@ hvi   = input(75, 20)
 hvntm = input(125, 20)
 licon = input(66, 44)
 
+# diff/tap butting edges: the rules that say "except the butting edge" leave these out
+butting = diff.edges.and(tap.edges)
+
 hv_nwell = nwell.interacting(hvi)
 lv_nwell = nwell.not_interacting(hvi)
 hv_ndiff = diff.and(nsdm).and(hvi).not(nwell)
@@ -47,11 +61,38 @@ gate     = diff.and(poly).and(hvi)
 
 # hvntm.3: hvntm must enclose every HV n+ diffusion
 hv_ndiff.not(hvntm).output("hvntm.3", "hvntm.3 : HV n+ diff outside hvntm")
-hvntm.enclosing(hv_ndiff, limit("hvntm.3"), euclidian).output("hvntm.3", "hvntm.3 : min. hvntm enclosure of HV n+ diff")
+# (at a p+ tap butting the diffusion hvntm stops on the butting edge: hvntm.6b)
+hvntm.enclosing(hv_ndiff, limit("hvntm.3"), euclidian).second_edges.not(butting).output("hvntm.3", "hvntm.3 : min. hvntm enclosure of HV n+ diff")
 
-# hvntm.5 / hvntm.6a: hvntm keeps clear of p+ diffusion and p+ tap
+# hvntm.5 / hvntm.6a: hvntm keeps clear of p+ diffusion and p+ tap, except along a butting edge (hvntm.6b: 0)
 hvntm.and(pdifftap).output("hvntm.5", "hvntm.5 : hvntm over p+ diff/tap")
-hvntm.separation(pdifftap, limit("hvntm.5"), euclidian).output("hvntm.5", "hvntm.5 : min. hvntm spacing to p+ diff/tap")
+hvntm.separation(pdifftap, limit("hvntm.5"), euclidian).second_edges.not(butting).output("hvntm.5", "hvntm.5 : min. hvntm spacing to p+ diff/tap")
+
+# hvntm.2 on Magic's own hvntm, which Magic checks in place of the drawn layer: each HV nMOS diffusion grown
+# by hvntm.3, gaps closed as Magic closes them, cut back hvntm.6a around p+ taps. Two nMOS diffusions (or two
+# arms of one) that stay apart must be hvntm.2 + 2 * hvntm.3 apart, across a p+ tap or not.
+gen_enc = limit("hvntm.3")
+gen_block = hv_ptap.sized(limit("hvntm.5"))
+gen_hvntm = hv_ndiff.interacting(gate).not(gen_block).sized(gen_enc).sized(MAGIC_HVNTM_CLOSE).sized(-MAGIC_HVNTM_CLOSE).not(gen_block)
+gen_hvntm.space((limit("hvntm.2 + 2 * hvntm.3") - 2 * gen_enc).round(4), euclidian).output("hvntm.2 + 2 * hvntm.3", "hvntm.2 + 2 * hvntm.3 : min. HV nMOS diffusion spacing (hvntm.2 between the hvntm Magic makes around them)")
+
+# hvdifftap.15b: HV n+ diffusion to a non-abutting p+ tap (the kit's lydrc measures n+ diff to p+ diff instead)
+hv_ndiff.separation(hv_ptap, limit("hvdifftap.15b"), euclidian).second_edges.not(butting).output("hvdifftap.15b", "hvdifftap.15b : min. HV n+ diff spacing to non-abutting p+ tap")
+
+# hvdifftap.16: a tap butting a diffusion inside hvi is at least this wide, along the butting edge too
+# (the kit's lydrc flags every butting edge that is not exactly 0.7 long; Magic checks the tap's length away from the diff)
+hv_butting = butting.and(hvi)
+tap.and(hvi).interacting(hv_butting).width(limit("hvdifftap.16"), euclidian).output("hvdifftap.16", "hvdifftap.16 : min. width of a tap butting diff")
+hv_butting.with_length(0, limit("hvdifftap.16")).output("hvdifftap.16", "hvdifftap.16 : min. length of a butting edge")
+
+# n/psd.7: an implant edge keeps clear of diff or tap of the opposite implant, except at butting edges (the
+# kit's lydrc measures n+ diff/tap to p+ diff/tap instead, which difftap.3 and difftap.7 already keep apart)
+nsdm.separation(pdifftap, limit("n/psd.7"), euclidian).second_edges.not(butting).output("n/psd.7", "n/psd.7 : min. nsdm spacing to p+ diff/tap")
+psdm.separation(diff.or(tap).and(nsdm), limit("n/psd.7"), euclidian).second_edges.not(butting).output("n/psd.7", "n/psd.7 : min. psdm spacing to n+ diff/tap")
+
+# nwell.4: every nwell holds a contacted n+ tap (Magic checks it; the kit's lydrc has it switched off)
+contacted_ntap = tap.and(nsdm).interacting(licon)
+nwell.not(nwell.interacting(contacted_ntap, limit("nwell.4").to_i)).output("nwell.4", "nwell.4 : nwell without a contacted n+ tap")
 
 # hvdifftap.18 / .20: HV nwell to HV n+ diffusion and to HV p+ tap
 hv_nwell.separation(hv_ndiff, limit("hvdifftap.18"), euclidian).output("hvdifftap.18", "hvdifftap.18 : min. HV nwell spacing to HV n+ diff")
@@ -76,5 +117,15 @@ short_edges = diff.enclosing(diff_licon, limit("licon.5c"), projection).second_e
 good_pairs = (diff_licon.edges - short_edges).width(limit("licon.1") + 1.dbu, projection).polygons
 diff_licon.not_interacting(good_pairs).output("licon.5c", "licon.5c : min. diff enclosure of licon in one direction")
 
-# licon.9: poly contact to p+ diffusion (licon.9 + psdm.5a; kit lydrc: "licon.9 not coded")
-licon.and(poly).separation(diff.and(psdm), limit("licon.9"), euclidian).output("licon.9", "licon.9 : min. poly licon spacing to p+ diff")
+# licon.5b: a tap's contact keeps clear of the diffusion butting the tap (the kit's lydrc licon.6 measures between
+# edges that face the same way and flags nothing)
+licon.and(tap).separation(diff, limit("licon.5b"), euclidian).output("licon.5b", "licon.5b : min. tap licon spacing to butting diff")
+
+# licon.9: poly contact to psdm, no overlap (kit lydrc: "licon.9 not coded")
+poly_licon = licon.and(poly)
+poly_licon.and(psdm).output("licon.9", "licon.9 : poly licon over psdm")
+poly_licon.separation(psdm, limit("licon.9"), euclidian).output("licon.9", "licon.9 : min. poly licon spacing to psdm")
+
+# licon.9 + psdm.5a: poly contact to p+ diffusion, as Magic checks it (it has no psdm: it adds the least psdm
+# enclosure of the diffusion)
+poly_licon.separation(diff.and(psdm), limit("licon.9 + psdm.5a"), euclidian).output("licon.9 + psdm.5a", "licon.9 + psdm.5a : min. poly licon spacing to p+ diff")

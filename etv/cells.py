@@ -114,10 +114,11 @@ def draw_tap(spec, drive, R, T):
     d.rect("psdm", x0 - imp, ptap[1] - imp, x0 + s + imp, ptap[3] + imp)
     c = contact_column(d, R, x0, ptap[1], ptap[3])
     d.rect("li", x0, -T.rail_li // 2, x0 + s, c[-1][3] + R["li.licon.enclosure_dir"])
-    # n+ tap high in the nwell, to VPWR, under a psdm strip that continues the row's psdm band
+    # n+ tap high in the nwell, to VPWR, under a psdm strip that continues the row's psdm band (the strip
+    # keeps n/psd.7 from the tap, and the tap's nsdm runs up to the strip)
     strip = T.height - R["psdm.width"]
     d.rect("psdm", 0, strip, d.width, T.height)
-    ny1 = min(T.height - R["nwell.ntap.enclosure"], strip - imp)
+    ny1 = min(T.height - R["nwell.ntap.enclosure"], strip - max(imp, R["implant.oppdifftap.space"]))
     ntap = d.rect("tap", x0, ny1 - tap_len, x0 + s, ny1)
     d.rect("nsdm", x0 - imp, ntap[1] - imp, x0 + s + imp, strip)
     c = contact_column(d, R, x0, ntap[1], ntap[3])

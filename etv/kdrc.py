@@ -13,7 +13,8 @@ THREADS = 1   # KLayout threads per deck run (callers run decks side by side)
 
 
 def own_limits(text=None):
-    """Our deck's limits as its LIMIT table states them: {rule name: value in um (um^2 for areas)}."""
+    """Our deck's limits as its LIMIT table states them: {rule name: value in um (um^2 for areas, a number
+    for counts)}."""
     text = OWN_DECK.read_text() if text is None else text
     body = re.search(r"^LIMIT = \{\n(.*?)^\}", text, re.M | re.S)
     if not body:
@@ -27,7 +28,7 @@ def limit_faults(R, limits=None):
     limits = own_limits() if limits is None else limits
     faults = []
     for key, row in R.rows.items():
-        scale = 1e6 if row["kind"] == "area" else 1e3
+        scale = {"area": 1e6, "count": 1}.get(row["kind"], 1e3)     # um^2 or a number, else um
         for item in row["source"].split(";"):
             deck, _, name = (t.strip() for t in item.partition(":"))
             if name in limits and round(limits[name] * scale) != row["value"]:

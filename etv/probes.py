@@ -12,6 +12,7 @@ The forms of a row (cases()):
   top and bottom);
 - enclosure_dir, extension: the pair of sides (ends) at v, and each one step short on its own;
 - area: at the least area on the grid that meets the rule (a multiple of grid^2), and one grid^2 less;
+- count (the least number of one shape in another, e.g. contacts in a tap): that many, and one fewer;
 - grid: a vertex one table grid step off the origin (on grid if the table's grid is right), and one
   half a step off (off grid); a table grid that is too fine fails the first, one too coarse the second;
 - variants: a row whose rule covers several kinds of shape (n- and p-tap, p+ diff and p+ tap) is probed
@@ -194,8 +195,10 @@ def pair(v):
     return (v, v) if isinstance(v, int) else tuple(v)
 
 
-def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True):
-    """An HV nMOS: diff, gate poly, S/D contacts (li over them), nsdm, hvntm, p+ tap to the left.
+def mos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space=None, ptap=True, kind="n",
+        hvntm_enc=None):
+    """An HV MOS: diff, gate poly, S/D contacts (li over them); kind 'n': nsdm, hvntm (hvntm_enc as ndiff
+    takes it), p+ tap to the left; kind 'p': psdm, in its nwell with its n+ tap.
     sd (source/drain length, left and right) and endcap (bottom and top): one value or a pair."""
     R = P.R
     L = L or R["gate.length"]
@@ -205,7 +208,12 @@ def nmos(P, x, y, W=500, L=None, sd=None, endcap=None, contacts=True, gate_space
         sd = max(R["diff.gate.extension"], R["diff.licon.enclosure_dir"] + s + gs) if contacts else R["diff.gate.extension"]
     sl, sr = pair(sd)
     eb, et = pair(R["poly.gate.extension"] if endcap is None else endcap)
-    d = ndiff(P, (x, y, x + sl + L + sr, y + W), ptap=ptap)
+    box = (x, y, x + sl + L + sr, y + W)
+    if kind == "n":
+        d = ndiff(P, box, hvntm_enc=hvntm_enc, ptap=ptap)
+    else:
+        d = pdiff(P, box)
+        nwell_around(P, [d])
     g = (x + sl, y, x + sl + L, y + W)
     P.rect("poly", g[0], y - eb, g[2], y + W + et)
     if contacts:
@@ -255,11 +263,12 @@ def p_diff_space(P, v, R):
 
 
 def p_difftap_space(P, v, R):
-    # p+ diffusion and the nwell's n+ tap, their implants butting between them
-    imp = R["implant.diff.enclosure"]
-    d = pdiff(P, (0, 0, 600, 1500), psdm_enc=(imp, imp, imp, imp))
-    t = tap(P, 600 + v, 500, "n", implant_enc=(v - imp, R["implant.tap.enclosure"],
-                                                R["implant.tap.enclosure"], R["implant.tap.enclosure"]))
+    # p+ diffusion and the nwell's n+ tap, their implants butting half way between them (each implant
+    # edge as far from the other's diffusion as it can be: n/psd.7)
+    imp, timp = R["implant.diff.enclosure"], R["implant.tap.enclosure"]
+    half = v // 2 // P.g * P.g
+    d = pdiff(P, (0, 0, 600, 1500), psdm_enc=(imp, imp, v - half, imp))
+    t = tap(P, 600 + v, 500, "n", implant_enc=(half, timp, timp, timp))
     nwell_around(P, [d, t], with_tap=False)
 
 
@@ -381,11 +390,13 @@ def p_hvntm_width(P, v, R):
 
 
 def p_hvntm_space(P, v, R):
-    # two nMOS, each in its own hvntm at the least enclosure (Magic makes its hvntm the same way,
-    # from transistors only)
+    # the drawn hvntm of two nMOS, v apart between them. Magic ignores the drawn layer (it makes its own
+    # around the diffusions, nmosdiff.space): the diffusions stay farther apart than that rule asks, the
+    # right one's hvntm reaching out towards the left one
     e = R["hvntm.ndiff.enclosure"]
-    a, _ = nmos(P, 0, 0, ptap=False)
-    nmos(P, a[2] + v + 2 * e, 0, ptap=False)
+    a, _ = mos(P, 0, 0, ptap=False)
+    apart = up(R["nmosdiff.space"] + 2 * e, P.g)
+    mos(P, a[2] + apart, 0, ptap=False, hvntm_enc=(apart - e - v, e, e, e))
     w, l = tap_dims(R)
     tap(P, a[2] - w // 2, -FAR - e - l, "p")    # below both: a p+ tap between them would break hvntm.5
 
@@ -425,7 +436,7 @@ def bare_space(layer, length):
 
 
 def p_gate_length(P, v, R):
-    nmos(P, 0, 0, L=v)
+    mos(P, 0, 0, L=v)
 
 
 def p_poly_diff_space(P, v, R):
@@ -434,11 +445,11 @@ def p_poly_diff_space(P, v, R):
 
 
 def p_diff_gate_extension(P, v, R):
-    nmos(P, 0, 0, sd=v, contacts=False)       # v: (source, drain) lengths
+    mos(P, 0, 0, sd=v, contacts=False)       # v: (source, drain) lengths
 
 
 def p_poly_gate_extension(P, v, R):
-    nmos(P, 0, 0, endcap=v)                   # v: (bottom, top) endcaps
+    mos(P, 0, 0, endcap=v)                   # v: (bottom, top) endcaps
 
 
 def p_licon_size(P, v, R):
@@ -490,7 +501,7 @@ def p_poly_licon_enclosure_dir(P, v, R):
 
 
 def p_licon_gate_space(P, v, R):
-    nmos(P, 0, 0, gate_space=v)
+    mos(P, 0, 0, gate_space=v)
 
 
 def p_polylicon_diff_space(P, v, R):
@@ -521,7 +532,7 @@ def p_npc_difflicon_space(P, v, R):
 
 
 def p_npc_gate_space(P, v, R):
-    d, g = nmos(P, 0, 0)
+    d, g = mos(P, 0, 0)
     s = R["licon.size"]
     n = R["npc.polylicon.enclosure"]
     cy = max(d[3] + R["polylicon.diff.space"], d[3] + v + n)
@@ -630,6 +641,198 @@ def p_met1_area(P, v, R):
     area_rect(P, "met1", 0, 0, area_dims(v, w, w, w, P.g))
 
 
+# --- HV devices, flops and implants ------------------------------------------------------------
+
+def p_gate_width(P, v, R, kind):
+    mos(P, 0, 0, W=v, kind=kind)
+
+
+def p_ndiff_ptap_space(P, v, R, variant):
+    # the p+ tap faces the n+ diffusion of a source/drain ('sd') or the channel's edge ('gate'); hvntm at its
+    # least enclosure keeps hvntm.6a to the tap at the rule
+    w, l = tap_dims(R)
+    if variant == "sd":
+        d = ndiff(P, (0, 0, 600, 1000), ptap=False)
+        tap(P, d[2] + v, 200, "p")
+    else:
+        d, g = mos(P, 0, 0)
+        tap(P, (g[0] + g[2] - w) // 2 // P.g * P.g, d[3] + v, "p")
+
+
+def p_nmosdiff_space(P, v, R):
+    # two nMOS diffusions v apart, no p+ tap between, under one drawn hvntm and one nsdm: Magic checks the
+    # hvntm it makes itself, each diffusion grown by hvntm.3 (sky130A.tech hvntm_generate), against hvntm.2.
+    # Measured: Magic merges its hvntm of diffusions up to 1.06 um apart (it closes gaps under 0.69) and flags
+    # 1.06 to 1.07, one diffusion's two arms the same as two diffusions; at 1.07 and beyond it is clean.
+    e = R["hvntm.ndiff.enclosure"]
+    a, _ = mos(P, 0, 0, ptap=False, hvntm_enc=False)
+    b, _ = mos(P, a[2] + v, 0, ptap=False, hvntm_enc=False)
+    P.rect("hvntm", *grow(bbox_of(a, b), e))
+    P.rect("nsdm", *grow(bbox_of(a, b), R["implant.diff.enclosure"]))
+    w, l = tap_dims(R)
+    tap(P, a[2] - w // 2, -FAR - e - l, "p")
+
+
+def p_nmosdiff_across_ptap_space(P, v, R):
+    # two nMOS diffusions v apart with a p+ tap half way between them (Magic cuts its hvntm back around the tap)
+    a, _ = mos(P, 0, 0, ptap=False)
+    mos(P, a[2] + v, 0, ptap=False)
+    w, l = tap_dims(R)
+    tap(P, a[2] + (v - w) // 2 // P.g * P.g, 0, "p")
+
+
+def p_polylicon_psdm_space(P, v, R, kind):
+    # the psdm around a p+ tap (p+ diffusion) reaches out towards the poly contact, well past its least
+    # enclosure: only licon.9 binds
+    reach = 300
+    if kind == "ptap":
+        timp = R["implant.tap.enclosure"]
+        t = tap(P, 0, 0, "p", implant_enc=(timp, timp, reach, timp))
+        poly_contact(P, t[2] + reach + v, t[1] + 100)
+    else:
+        imp = R["implant.diff.enclosure"]
+        d = pdiff(P, (0, 0, 600, 1000), psdm_enc=(imp, imp, reach, imp))
+        c = poly_contact(P, d[2] + reach + v, 400)
+        nwell_around(P, [d, grow(c, R["poly.licon.enclosure_dir"])], tap_side="left")
+
+
+def p_welldifftap_ptap_space(P, v, R, kind):
+    # p+ diffusion or n+ tap in its nwell, a p+ tap v to the right, the nwell at its least spacing to the p+ tap
+    # (hvdifftap.20) and its enclosure of the diffusion or tap whatever is left (hvdifftap.17/.19)
+    enc_rule = R["nwell.pdiff.enclosure"] if kind == "pdiff" else R["nwell.ntap.enclosure"]
+    enc = v - R["nwell.ptap.space"]
+    far = enc_rule + FAR // 4
+    if kind == "pdiff":
+        inner = pdiff(P, (0, 0, 600, 1000))
+        nwell_around(P, [inner], enc=(far, far, enc, far), tap_side="left")
+    else:
+        inner = tap(P, 0, 0, "n")
+        P.rect("nwell", *grow(inner, (far, far, enc, far)))
+    tap(P, inner[2] + v, inner[1], "p")
+
+
+def p_poly_tap_space(P, v, R, kind):
+    t = tap(P, 0, 0, kind)
+    P.rect("poly", t[2] + v, t[1] - 200, t[2] + v + 300, t[3] + 200)
+    if kind == "n":
+        P.rect("nwell", *grow(t, R["nwell.ntap.enclosure"] + FAR // 4))
+
+
+def butted_mos(P, kind, W=None, src=None, tap_len=None, licon_gap=None, tap_step=None, diff_step=None):
+    """A MOS whose source butts a tap of the other implant on the junction x = 0, the tap to the left of it:
+    kind 'n', an HV nMOS and a p+ tap; 'p', an HV pMOS and an n+ tap, in their nwell. The rules' values by
+    default: W the butting edge (diffusion and tap as tall), src junction to gate, tap_len the tap's length
+    away from the junction, licon_gap the tap contact to the junction; tap_step (diff_step): the tap
+    (diffusion) runs on past the junction's top end, set back this far from the junction line."""
+    R = P.R
+    s, L, gs = R["licon.size"], R["gate.length"], R["licon.gate.space"]
+    W = W or R["buttingtap.edge"]
+    tap_len = tap_len or R["buttingtap.length"] + (tap_step or 0)   # the tap running on keeps its width too
+    src = src or R["gate.buttingtap.space"]
+    licon_gap = R["taplicon.buttingdiff.space"] if licon_gap is None else licon_gap
+    imp, timp, dw = R["implant.diff.enclosure"], R["implant.tap.enclosure"], R["diff.width"]
+    d_imp, t_imp = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    run_on = 400                          # how far a stepped tap or diffusion runs on past the junction's end
+    if diff_step is not None:             # the gate keeps poly.4 to the diffusion that runs on
+        src = max(src, diff_step + dw + R["poly.diff.space"])
+    x1 = src + L + gs + s + R["diff.licon.enclosure_dir"]
+    boxes = [P.rect("tap", -tap_len, 0, 0, W), P.rect("diff", 0, 0, x1, W)]
+    P.rect(t_imp, -tap_len - timp, -timp, 0, W + timp)
+    P.rect(d_imp, 0, -imp, x1 + imp, W + imp)
+    if tap_step is not None:
+        boxes.append(P.rect("tap", -tap_len, W, -tap_step, W + run_on))
+        P.rect(t_imp, -tap_len - timp, W, -tap_step + timp, W + run_on + timp)
+    if diff_step is not None:
+        boxes.append(P.rect("diff", diff_step, W, diff_step + dw, W + run_on))
+        P.rect(d_imp, diff_step - imp, W, diff_step + dw + imp, W + run_on + imp)
+    P.rect("poly", src, -R["poly.gate.extension"], src + L, W + R["poly.gate.extension"])
+    cy = (W - s) // 2 // P.g * P.g
+    li_on(P, P.rect("licon", -licon_gap - s, cy, -licon_gap, cy + s))
+    li_on(P, P.rect("licon", src + L + gs, cy, src + L + gs + s, cy + s))
+    if kind == "n":
+        e = R["hvntm.ndiff.enclosure"]
+        P.rect("hvntm", 0, -e, x1 + e, W + e)      # up to the butting edge (hvntm.6b), not over the tap
+        if diff_step is not None:
+            P.rect("hvntm", diff_step - e, W, diff_step + dw + e, W + run_on + e)
+    else:
+        nwell_around(P, boxes, with_tap=False)     # the butting n+ tap is the nwell's tap
+
+
+def p_gate_buttingtap_space(P, v, R, kind):
+    butted_mos(P, kind, src=v)
+
+
+def p_taplicon_buttingdiff_space(P, v, R, kind):
+    butted_mos(P, kind, licon_gap=v)
+
+
+def p_buttingtap_length(P, v, R, kind):
+    butted_mos(P, kind, tap_len=v)
+
+
+def p_buttingtap_edge(P, v, R, kind):
+    butted_mos(P, kind, W=v)
+
+
+def p_buttjunction_step(P, v, R, variant):
+    # a pMOS and its butting n+ tap: the tap ('tap') or the diffusion ('diff') runs on past the junction's end,
+    # set back v from the junction line. (With an nMOS and its p+ tap the set-back is ruled by hvntm: hvntm.3
+    # around the n+ diffusion, hvntm.6a to the p+ tap, so 185 and more; Magic's own psd/nsd.5a/5b ask 125
+    # across the butted junction, under lydrc's difftap.7.)
+    butted_mos(P, "p", **{f"{variant}_step": v})
+
+
+def p_tap_licon_count(P, v, R, kind):
+    # a tap holding v contacts in a column (none: no li either)
+    s, sp, e = R["licon.size"], R["licon.space"], R["tap.licon.enclosure_dir"]
+    w, l = tap_dims(R)
+    n = max(v, 1)
+    t = P.rect("tap", 0, 0, s, max(l, n * s + (n - 1) * sp + 2 * e))
+    for i in range(v):
+        y = e + i * (s + sp)
+        li_on(P, P.rect("licon", 0, y, s, y + s))
+    P.rect("psdm" if kind == "p" else "nsdm", *grow(t, R["implant.tap.enclosure"]))
+    if kind == "n":
+        P.rect("nwell", *grow(t, R["nwell.ntap.enclosure"] + FAR // 4))
+
+
+def p_nwell_ntap_count(P, v, R):
+    # an nwell with v contacted n+ taps side by side (none: one n+ tap without its contact)
+    w, l = tap_dims(R)
+    pitch = w + R["difftap.space"] + FAR
+    taps = []
+    for i in range(max(v, 1)):
+        if i < v:
+            taps.append(tap(P, i * pitch, 0, "n"))
+        else:
+            taps.append(P.rect("tap", i * pitch, 0, i * pitch + w, l))
+            P.rect("nsdm", *grow(taps[-1], R["implant.tap.enclosure"]))
+    P.rect("nwell", *grow(bbox_of(*taps), R["nwell.ntap.enclosure"] + FAR // 4))
+
+
+def p_implant_area(P, v, R, kind):
+    # a bare implant: one that encloses a diffusion or tap by n/psd.5a/b is larger than the rule already
+    # (a contacted tap in it: about 0.28 um^2; the least HV diffusion: 0.29 um^2)
+    w = R["nsdm.width"] if kind == "n" else R["psdm.width"]
+    area_rect(P, "nsdm" if kind == "n" else "psdm", 0, 0, area_dims(v, w, w, w, P.g))
+
+
+def p_implant_oppdifftap_space(P, v, R, variant):
+    # an implant reaching out towards a diffusion or tap of the other implant, v from it
+    # ('nsdm_ptap': the nsdm of an n+ diffusion towards a p+ tap; 'psdm_ndiff' the other way; in an nwell,
+    # 'nsdm_pdiff': the nsdm of an n+ tap towards a p+ diffusion; 'psdm_ntap' the other way)
+    imp, timp = R["implant.diff.enclosure"], R["implant.tap.enclosure"]
+    apart = FAR
+    reach = apart - v
+    if variant in ("nsdm_ptap", "psdm_ndiff"):
+        d = ndiff(P, (0, 0, 600, 1000), ptap=False, nsdm_enc=(imp, imp, reach if variant == "nsdm_ptap" else imp, imp))
+        tap(P, d[2] + apart, 200, "p", implant_enc=(reach if variant == "psdm_ndiff" else timp, timp, timp, timp))
+    else:
+        d = pdiff(P, (0, 0, 600, 1000), psdm_enc=(imp, imp, reach if variant == "psdm_ntap" else imp, imp))
+        t = tap(P, d[2] + apart, 200, "n", implant_enc=(reach if variant == "nsdm_pdiff" else timp, timp, timp, timp))
+        nwell_around(P, [d, t], with_tap=False)
+
+
 def p_grid(P, v, R):
     # v: the offset of two vertices from a 1 um grid line
     P.polygon("met1", [(0, 0), (0, 500), (1000 + v, 500), (1000 + v, 0)])
@@ -665,11 +868,25 @@ PROBES = {
     "met1.mcon.enclosure": p_met1_mcon_enclosure, "met1.mcon.enclosure_dir": p_met1_mcon_enclosure_dir,
     "met1.width": bare_width("met1", 1000), "met1.space": bare_space("met1", 1000), "met1.area": p_met1_area,
     "grid": p_grid,
+    "gate.width": p_gate_width, "ndiff.ptap.space": p_ndiff_ptap_space, "nmosdiff.space": p_nmosdiff_space,
+    "nmosdiff.across_ptap.space": p_nmosdiff_across_ptap_space, "polylicon.psdm.space": p_polylicon_psdm_space,
+    "welldifftap.ptap.space": p_welldifftap_ptap_space, "poly.tap.space": p_poly_tap_space,
+    "gate.buttingtap.space": p_gate_buttingtap_space, "taplicon.buttingdiff.space": p_taplicon_buttingdiff_space,
+    "buttingtap.length": p_buttingtap_length, "buttingtap.edge": p_buttingtap_edge,
+    "buttjunction.step": p_buttjunction_step, "tap.licon.count": p_tap_licon_count,
+    "nwell.ntap.count": p_nwell_ntap_count, "implant.area": p_implant_area,
+    "implant.oppdifftap.space": p_implant_oppdifftap_space,
 }
 
 # rows whose rule covers several kinds of shape: each probe function takes the kind as a fourth argument
 VARIANTS = {"tap.area": ("p", "n"), "hvntm.pdifftap.space": ("ptap", "pdiff"),
-            "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n")}
+            "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n"),
+            "gate.width": ("n", "p"), "ndiff.ptap.space": ("sd", "gate"), "polylicon.psdm.space": ("ptap", "pdiff"),
+            "welldifftap.ptap.space": ("pdiff", "ntap"), "poly.tap.space": ("p", "n"),
+            "gate.buttingtap.space": ("n", "p"), "taplicon.buttingdiff.space": ("n", "p"),
+            "buttingtap.length": ("n", "p"), "buttingtap.edge": ("n", "p"), "buttjunction.step": ("tap", "diff"),
+            "tap.licon.count": ("p", "n"), "implant.area": ("n", "p"),
+            "implant.oppdifftap.space": ("nsdm_ptap", "psdm_ndiff", "nsdm_pdiff", "psdm_ntap")}
 
 TURNS = {"r0": db.Trans(0, False, 0, 0), "r90": db.Trans(1, False, 0, 0),
          "r180": db.Trans(2, False, 0, 0), "r270": db.Trans(3, False, 0, 0)}
@@ -687,6 +904,8 @@ def forms(R, row):
     if kind == "area":
         at = up(v, g * g)                # the least area a shape on the grid can have that meets the rule
         return [("at", at), ("below", at - g * g)]
+    if kind == "count":
+        return [("at", v), ("below", v - 1)]     # the least number of the inner shape, and one fewer
     if kind in ("enclosure_dir", "extension"):
         return [("at", (v, v)), ("below", (v - g, v))]     # both sides (ends) at v; the first one short
     out = [("at", v), ("below", v - g)]

@@ -5,7 +5,9 @@ import pathlib
 
 from . import ROOT, InputError
 
-KINDS = {"width", "space", "enclosure", "enclosure_dir", "extension", "size", "area", "grid"}
+KINDS = {"width", "space", "enclosure", "enclosure_dir", "extension", "size", "area", "grid", "count"}
+# kinds whose value is no length: area (nm^2) and count (the least number of one shape in another)
+OFF_GRID_KINDS = ("area", "count")
 COLUMNS = ["key", "kind", "layers", "value", "source"]
 # source column: 'deck: rule name' items separated by ';', the name as the deck prints it
 SOURCE_DECKS = ("magic", "klayout-mr", "klayout-lydrc", "etv")
@@ -43,6 +45,12 @@ class Rules:
     def shared_sd_length(self):
         """Diffusion between two gates with one contact column between them."""
         return 2 * self["licon.gate.space"] + self["licon.size"]
+
+    @property
+    def polylicon_pdiff_space(self):
+        """Poly contact to p+ diffusion: licon.9 (poly contact to psdm) past the psdm's least enclosure of the
+        diffusion (n/psd.5a). Magic has no psdm and checks this sum itself (row polylicon.pdiff.space)."""
+        return self["polylicon.psdm.space"] + self["implant.diff.enclosure"]
 
     @property
     def contact_pitch(self):
@@ -108,8 +116,8 @@ def parse(text, path):
         raise InputError(f"{path}: no 'grid' row")
     grid = rows["grid"]["value"]
     for r in rows.values():
-        # areas are in nm^2 and need not sit on the grid
-        if r["kind"] != "area" and r["value"] % grid:
+        # areas (nm^2) and counts need not sit on the grid
+        if r["kind"] not in OFF_GRID_KINDS and r["value"] % grid:
             raise InputError(f"{path}:{r['line']}: rule '{r['key']}': value {r['value']} is off the {grid} nm grid")
     return Rules(rows, path)
 

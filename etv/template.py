@@ -38,8 +38,8 @@ def check(t, R):
     gc = b["gate_contact"]
     tests = [
         ("row height on the met1 pitch", H % t.tracks["met1"]["pitch"] == 0),
-        ("ndiff band width >= diff.width", nd[1] - nd[0] >= R["diff.width"]),
-        ("pdiff band width >= diff.width", pd[1] - pd[0] >= R["diff.width"]),
+        ("ndiff band (the nMOS width) >= gate.width", nd[1] - nd[0] >= R["gate.width"]),
+        ("pdiff band (the pMOS width) >= gate.width", pd[1] - pd[0] >= R["gate.width"]),
         ("nwell to ndiff >= nwell.ndiff.space", nw[0] - nd[1] >= R["nwell.ndiff.space"]),
         ("nwell encloses pdiff below", pd[0] - nw[0] >= R["nwell.pdiff.enclosure"]),
         ("nwell encloses pdiff above", nw[1] - pd[1] >= R["nwell.pdiff.enclosure"]),
@@ -68,7 +68,8 @@ def check(t, R):
          2 * (nd[0] - R["poly.gate.extension"]) >= R["poly.space"]),
         ("pdiff to mirrored row's pdiff", 2 * (H - pd[1]) >= R["diff.space"]),
         ("gate contact to ndiff", gc - nd[1] >= R["polylicon.diff.space"]),
-        ("gate contact to pdiff", pd[0] - (gc + R["licon.size"]) >= R["polylicon.pdiff.space"]),
+        ("gate contact to psdm", b["psdm"][0] - (gc + R["licon.size"]) >= R["polylicon.psdm.space"]),
+        ("gate contact to pdiff", pd[0] - (gc + R["licon.size"]) >= R.polylicon_pdiff_space),
         ("npc to gate (n)", gc - R["npc.polylicon.enclosure"] - nd[1] >= R["npc.gate.space"]),
         ("npc to gate (p)", pd[0] - (gc + R["licon.size"] + R["npc.polylicon.enclosure"]) >= R["npc.gate.space"]),
         ("neighbours' diffusion spacing", 2 * t.margin >= R["diff.space"]),

@@ -16,12 +16,20 @@ def test_table_loads_and_every_row_is_valid():
     for key, row in R.rows.items():
         assert row["kind"] in rules.KINDS, key
         assert row["value"] > 0, key
-        if row["kind"] != "area":
+        if row["kind"] not in rules.OFF_GRID_KINDS:
             assert row["value"] % R.grid == 0, key
         srcs = probes.sources(row)
         assert srcs, key
         assert {d for d, _ in srcs} & {"mr", "lydrc", "etv"}, f"{key}: no KLayout deck in its source"
         assert all(name for _, name in srcs), key
+
+
+def test_magic_poly_contact_to_pdiff_is_the_sum_of_the_true_rules():
+    """Magic has no psdm: it checks poly contact to p+ diffusion at licon.9 + psdm.5a. The row it is probed by
+    and the size the template uses (derived from licon.9 and the implant enclosure) must agree."""
+    R = rules.load(TABLE)
+    assert R.polylicon_pdiff_space == R["polylicon.psdm.space"] + R["implant.diff.enclosure"]
+    assert R.polylicon_pdiff_space == R["polylicon.pdiff.space"]
 
 
 def test_every_row_has_a_probe():
@@ -41,10 +49,11 @@ def test_own_deck_limits_equal_the_table():
 @pytest.mark.parametrize("key", [k for k, r in rules.load(TABLE).rows.items()
                                  if any(d == "etv" for d, _ in probes.sources(r))])
 def test_own_deck_catches_a_table_one_step_off(tmp_path, key):
-    """Each row our deck checks, one grid step (area: one grid^2) off either way: a fault naming it."""
+    """Each row our deck checks, one grid step (area: one grid^2; count: one) off either way: a fault naming
+    it (a count of none is no rule and no table loads it)."""
     R = rules.load(TABLE)
-    step = R.grid ** 2 if R.rows[key]["kind"] == "area" else R.grid
-    for value in (R[key] - step, R[key] + step):
+    step = {"area": R.grid ** 2, "count": 1}.get(R.rows[key]["kind"], R.grid)
+    for value in [v for v in (R[key] - step, R[key] + step) if v > 0]:
         path, _ = edit_table(tmp_path, key, 3, str(value))
         faults = kdrc.limit_faults(rules.load(path))
         assert len(faults) >= 1 and all(f.startswith(f"{key} = {value} ") for f in faults), faults
@@ -75,6 +84,7 @@ def _error(path):
     ("diff.width", 3, "292", "off the 5 nm grid"),
     ("diff.width", 3, "0.29", "not an integer"),
     ("licon.size", 1, "diameter", "unknown kind"),
+    ("tap.licon.count", 3, "0", "must be positive"),
 ])
 def test_bad_cell_value(tmp_path, key, col, value, words):
     path, line = edit_table(tmp_path, key, col, value)

@@ -69,6 +69,8 @@ def test_forms(key):
             assert val == ((v, v) if c["form"] == "at" else (v - g, v)), c
         elif row["kind"] == "area":
             assert val == (probes.up(v, g * g) if c["form"] == "at" else probes.up(v, g * g) - g * g), c
+        elif row["kind"] == "count":
+            assert val == (v if c["form"] == "at" else v - 1), c
         elif row["kind"] == "grid":
             assert val == (g if c["form"] == "at" else max(1, g // 2)), c
         else:
@@ -78,8 +80,8 @@ def test_forms(key):
 def _area(R, key, form, variant):
     c = next(c for c in probes.cases(R, R.rows[key]) if c["form"] == form and c["variant"] == variant)
     P = probes.draw(R, key, c)
-    layer = R.rows[key]["layers"]
-    return db.Region([s for l, s in P.shapes if l == layer]).merged().area()
+    layers = R.rows[key]["layers"].split(",")        # an area row of several layers draws one per variant
+    return db.Region([s for l, s in P.shapes if l in layers]).merged().area()
 
 
 @pytest.mark.parametrize("key", [k for k, r in rules.default().rows.items() if r["kind"] == "area"])
@@ -115,6 +117,8 @@ def _one_row(R, key, tmp_path):
     ("li.space", "165"), ("li.space", "175"),         # one grid step below and above
     ("diff.licon.enclosure_dir", "65"),
     ("grid", "1"),
+    ("tap.licon.count", "2"), ("nwell.ntap.count", "2"),     # one more contact (tap) than the rule asks
+    ("nmosdiff.space", "1075"),
 ])
 def test_a_wrong_table_value_fails_its_row(pdk, tmp_path, key, value):
     path, _ = edit_table(tmp_path, key, 3, value)
