@@ -70,6 +70,8 @@ def test_forms(key):
             assert val == ((v, v) if c["form"] == "at" else (v - g, v)), c
         elif row["kind"] == "area":
             assert val == (probes.up(v, g * g) if c["form"] == "at" else probes.up(v, g * g) - g * g), c
+        elif row["kind"] == "count":
+            assert val == (v if c["form"] == "at" else v - 1), c
         elif row["kind"] == "grid":
             assert val == (g if c["form"] == "at" else max(1, g // 2)), c
         elif row["kind"] == "exclusion":
@@ -118,6 +120,8 @@ def _one_row(R, key, tmp_path):
     ("grid", "1"),
     ("met2.hole.area", "140025"), ("via.size", "155"), ("via.size", "145"),   # a hole's area; an exact size
     ("met1.via.enclosure_dir", "90"), ("hvi.nwell_lv.space", "705"),      # the two-edge rule; our deck's hvi.5
+    ("tap.licon.count", "2"), ("nwell.ntap.count", "2"),     # one more contact (tap) than the rule asks
+    ("nmosdiff.space", "1075"),
 ])
 def test_a_wrong_table_value_fails_its_row(pdk, tmp_path, key, value):
     path, _ = edit_table(tmp_path, key, 3, value)
