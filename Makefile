@@ -32,7 +32,7 @@ help:
 	@echo "  make abutment   the abutment array (every cell beside every other, R0/MX/R0 rows)"
 	@echo "  make lvs        Magic extraction + netgen against the CDL, each cell"
 	@echo "  make views      committed lib/ views equal the regenerated ones; LEF pins on GDS pins"
-	@echo "  make xor        no cell equal to a kit cell (diff, poly, li1, met1)"
+	@echo "  make xor        no cell a near copy of a kit cell, libs.ref and ../shared/kit-hvl (diff, poly, li1, met1)"
 	@echo "  make block      OpenROAD: 8-bit inv_1 -> inv_2 block, routed, merged, DRC + LVS"
 	@echo "  make damage     damaged copies, each caught by its check"
 	@echo "  make unmet      UNMET.md from the measured figures against the targets"

@@ -53,9 +53,15 @@ def main(argv=None):
             print(f"probes: {len(rows)} rules, {len(bad)} not clean")
             return 1 if bad else 0
         elif a.step == "xor":
-            equal, n = flow.step_xor()
-            print(f"xor: {n} kit cells compared, {len(equal)} equal: {equal}")
-            return 1 if equal or n == 0 else 0
+            r = flow.step_xor()
+            for cell, c in r["cells"].items():
+                b = c["closest"] or {}
+                print(f"{cell}: closest {b.get('kit_cell')} ({b.get('kit_source')}) ratio {b.get('ratio')} "
+                      f"{b.get('orientation', '')}")
+            n = sum(r["compared"].values())
+            print(f"xor: {n} kit cells compared {r['compared']}, {len(r['near'])} near copies "
+                  f"(ratio < {r['near_below']}): {r['near']}")
+            return 1 if r["near"] or n == 0 else 0
         elif a.step == "block":
             r = flow.step_block()
             print(f"block: ok={r['ok']} drt={r['drt_violations']} drc={r['drc_total']} lvs={r['lvs']['summary']}")

@@ -3,6 +3,8 @@ import os
 import pathlib
 import shutil
 
+from . import ROOT
+
 
 class NoKit(Exception):
     pass
@@ -23,6 +25,17 @@ def path(rel):
     p = pdk_root() / rel
     if not p.exists():
         raise NoKit(f"nokit: {p} is missing")
+    return p
+
+
+def hvl(rel="", shared=None):
+    """A file of the kit's thick-oxide library, kept as reference data in ../shared/kit-hvl beside the
+    repository (sky130_fd_sc_hvl is not installed under PDK_ROOT); read at run time, never copied."""
+    base = (shared or ROOT.parent / "shared") / "kit-hvl"
+    p = base / rel
+    if not p.exists():
+        raise NoKit(f"nokit: {p} is missing (the kit's thick-oxide library sky130_fd_sc_hvl, "
+                    f"expected in {base})")
     return p
 
 

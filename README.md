@@ -34,7 +34,7 @@ make test    # runs the tests (what CI runs: .ci/run)
 - `cells/<name>/` — each cell's data (`cell.toml`: pins, function, drives) and hand-kept CDL template.
 - `etv/` — the steps: `cells.py` (drawing), `gds.py`, `lef.py`, `cdl.py`, `magic.py` (DRC, extraction),
   `kdrc.py` (KLayout decks), `lvs.py` (netgen), `char.py`/`liberty.py`/`verilog.py`/`datasheet.py`,
-  `probes.py` (rule probes), `xor.py` (not a kit cell), `block.py` (OpenROAD block), `damage.py`,
+  `probes.py` (rule probes), `xor.py` (not a near copy of a kit cell), `block.py` (OpenROAD block), `damage.py`,
   `views.py`; `flow.py` names the steps, `python -m etv <step>` runs one.
 - `drc/etv130_hv.drc` — our KLayout deck for the thick-oxide rules the kit's decks miss or mis-check.
 - `lib/` — committed views: LEF, Liberty (tt_025C_3v30, ss_100C_3v00), Verilog, datasheets.
