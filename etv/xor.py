@@ -26,11 +26,14 @@ so every near copy is found and the closest kit cell is exact (within our candid
 Inside a pair, a placement is given up as soon as the area its layers could still share cannot bring
 it under the level that matters (best_match's `beat`).
 
-NEAR = 0.10, measured (kit against kit, every kit-hvl cell and 40 hd cells, each against every other
-kit cell): cells the kit derived from one another (a drive or a pin variant) lie at 0 to 0.09
-(e.g. hd sdfstp_1/sdfstp_2 0.045, hd dlxtp_1/dlxtn_1 0.089); two distinct hvl cells drawn in the
-same style come no closer than about 0.11-0.13 (hvl inv_2/nand2_1 0.129). A kit cell with one shape
-moved 5 nm, in any orientation, stays below 0.009. Our cells are all above 0.36 (see build/xor/xor.json).
+NEAR = 0.10, measured. Kit against kit (every kit-hvl cell and 43 hd cells, each against every kit
+cell of another name; 112 cells): the 17 whose nearest lies at 0 to 0.089 are cells the kit derived
+from one another (hd nor2b_2 = lpflow_isobufsrc_2 renamed, 0; hvl buf_8/probe_p_8 0.006; hd sdfstp_1/sdfstp_2
+0.045; hd dlxtp_1/dlxtn_1 0.089); next come 0.106 and 0.109 (hvl level-shifter and clock-gate variants),
+then distinct cells drawn in one style (hvl inv_2/nand2_1 0.129, hd inv_2/nand2_1 0.135); median 0.25.
+Damage: a kit cell with any one shape moved 5 nm, in any orientation, stays below 0.009 (every shape
+of 129 kit cells); a 0.6 x 0.6 um met1 patch gives 0.037 (hvl inv_1) to 0.053 (hd nand2_1). Our
+cells are all above 0.36 (build/xor/xor.json), 3.6 times NEAR.
 
     compare(ours_gds) -> report; step_xor(build) writes build/xor/xor.json and returns the report
 """
@@ -257,7 +260,8 @@ def compare(ours_gds, files=None):
         report["compared"][group] = report["compared"].get(group, 0) + 1
     for c in layout.each_cell():
         near, best = closest(Cell(layout, c).regions(), kits)
-        report["cells"][c.name] = dict(closest=_entry(*best) if best else None, near=[_entry(*n) for n in near])
+        report["cells"][c.name] = dict(closest=_entry(*best) if best else None,
+                                       near=[_entry(*n) for n in near])
         report["near"] += [(c.name, s, k, round(r, 4)) for r, o, s, k in near]
     return report
 
@@ -272,6 +276,7 @@ def step_xor(build=BUILD, ours=None):
     out = build / "xor"
     out.mkdir(parents=True, exist_ok=True)
     tmp = out / "xor.json.tmp"
-    tmp.write_text(json.dumps(dict(ours=str(ours), kit_files=[s for s, _ in files], layers=LAYERS, **report), indent=1))
+    tmp.write_text(json.dumps(dict(ours=str(ours), kit_files=[s for s, _ in files], layers=LAYERS, **report),
+                              indent=1))
     tmp.replace(out / "xor.json")
     return report

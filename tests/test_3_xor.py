@@ -85,7 +85,7 @@ def test_no_cell_is_a_near_copy(library_report):
     assert json.loads((ROOT / "build" / "xor" / "xor.json").read_text())["near"] == []
 
 
-def test_missing_kit_hvl_says_nokit(tmp_path):
+def test_missing_kit_hvl_says_nokit(pdk, tmp_path):
     with pytest.raises(kit.NoKit, match=f"nokit: {tmp_path}/kit-hvl/cells is missing"):
         xor.kit_gds_files(shared=tmp_path)
     (tmp_path / "kit-hvl" / "cells").mkdir(parents=True)
@@ -174,7 +174,8 @@ def test_a_kit_cell_under_our_name_is_flagged(pdk, tmp_path, source, kit_cell):
         else:   # the moved shape's own XOR, not a cell misaligned by 5 nm
             assert 0 < c["closest"]["ratio"] < xor.NEAR / 10, (name, c)
         if "turned" in name:
-            assert c["closest"]["orientation"] == name.split("turned_")[1].removeprefix("damaged_").replace("_", " ")
+            turn = name.split("turned_")[1].removeprefix("damaged_").replace("_", " ")
+            assert c["closest"]["orientation"] == turn, (name, c)
 
 
 @pytest.mark.parametrize("source,kit_cell", [HD, HVL], ids=["hd", "hvl"])
