@@ -37,7 +37,7 @@ help:
 	@echo "                  taps and beside every cell, LVS, pins; results in build/check/<cell>/;"
 	@echo "                  python -m etv check --gds FILE --cell NAME exits 0 clean, 1 faults, 2 bad input"
 	@echo "  make views      committed lib/ views equal the regenerated ones; LEF pins on GDS pins"
-	@echo "  make xor        no cell equal to a kit cell (diff, poly, li1, met1)"
+	@echo "  make xor        no cell a near copy of a kit cell, libs.ref and ../shared/kit-hvl (diff, poly, li1, met1)"
 	@echo "  make block      OpenROAD: 8-bit inv_1 -> inv_2 block, routed, merged, DRC + LVS"
 	@echo "  make damage     damaged copies, each caught by its check"
 	@echo "  make unmet      UNMET.md from the measured figures against the targets"
