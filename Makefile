@@ -27,7 +27,7 @@ help:
 	@echo "  make verilog    build/views/etv130_hv.v (specify delays from the tt Liberty)"
 	@echo "  make datasheet  build/views/datasheets/*.md"
 	@echo " checks:"
-	@echo "  make probes     every rule-table row: at-rule probe clean, one grid below caught"
+	@echo "  make probes     every rule-table row in every form: at the rule clean, one grid step past caught"
 	@echo "  make drc        Magic drc(full) + KLayout decks, each cell between tap cells"
 	@echo "  make abutment   the abutment array (every cell beside every other, R0/MX/R0 rows)"
 	@echo "  make lvs        Magic extraction + netgen against the CDL, each cell"

@@ -4,13 +4,12 @@ hvi, like our cells). Every probe of a run goes into one GDS, one cell each; eac
 run once over all of them, and each marker is given back to the probe it lies in.
 
 The forms of a row (cases()):
-- every probe is drawn twice, as drawn (r0) and turned by 90 degrees (r90): a rule is met and broken
-  in both orientations;
+- width, space, size, area, count, exclusion, grid: drawn as it is (r0) and turned by 90 degrees (r90);
 - width, space: at v, and one grid step below; size: also one step above;
-- enclosure: at v on all four sides, and each side one step short on its own (a probe whose rule has a
-  directional twin, e.g. licon.5a beside licon.5c, shortens left and right only: the turned copy gives
-  top and bottom);
-- enclosure_dir, extension: the pair of sides (ends) at v, and each one step short on its own;
+- enclosure: the probe draws its LEFT side at v (the other sides as the context allows) and one grid
+  step short, and is turned to all four orientations: every side at the rule and short on its own;
+- enclosure_dir, extension: the pair of sides (ends) at v, and the first one grid step short, turned
+  to all four orientations: each side (end) short on its own, in both directions;
 - area: at the least area on the grid that meets the rule (a multiple of grid^2), and one grid^2 less
   (layers 'A>hole': the area of a hole in A);
 - count (the least number of one shape in another, e.g. contacts in a tap): that many, and one fewer;
@@ -301,6 +300,13 @@ def area_rect(P, layer, x, y, dims):
     if h:
         P.rect(layer, x + W, y, x + W + P.g, y + h)
     return (x, y, x + W + (P.g if h else 0), y + L)
+
+
+def probe_area(P, layers):
+    """The area an area row's probe draws: of the layer's merged shapes, or of their holes ('A>hole')."""
+    names, _, hole = layers.partition(">")         # several layers (a,b): one is drawn per variant
+    merged = db.Region([s for l, s in P.shapes if l in names.split(",")]).merged()
+    return merged.holes().area() if hole == "hole" else merged.area()
 
 
 def p_tap_area(P, v, R, kind):
@@ -841,57 +847,6 @@ def p_grid(P, v, R):
     P.polygon("met1", [(0, 0), (0, 500), (1000 + v, 500), (1000 + v, 0)])
 
 
-PROBES = {
-    "diff.width": p_diff_width, "diff.space": p_diff_space, "difftap.space": p_difftap_space,
-    "tap.width": p_tap_width, "tap.area": p_tap_area,
-    "nwell.width": p_nwell_width, "nwell.space": p_nwell_space,
-    "nwell.pdiff.enclosure": p_nwell_pdiff_enclosure, "nwell.ntap.enclosure": p_nwell_ntap_enclosure,
-    "nwell.ndiff.space": p_nwell_ndiff_space, "nwell.ptap.space": p_nwell_ptap_space,
-    "nwell.hv_lv.space": p_nwell_hv_lv_space,
-    "hvi.width": p_hvi_width, "hvi.space": p_hvi_space, "hvi.difftap.enclosure": p_hvi_difftap_enclosure,
-    "hvntm.width": p_hvntm_width, "hvntm.space": p_hvntm_space,
-    "hvntm.ndiff.enclosure": p_hvntm_ndiff_enclosure, "hvntm.pdifftap.space": p_hvntm_pdifftap_space,
-    "poly.width": bare_width("poly", 1500), "poly.space": bare_space("poly", 1500), "gate.length": p_gate_length,
-    "poly.diff.space": p_poly_diff_space, "diff.gate.extension": p_diff_gate_extension,
-    "poly.gate.extension": p_poly_gate_extension,
-    "licon.size": p_licon_size, "licon.space": p_licon_space,
-    "diff.licon.enclosure": p_diff_licon_enclosure, "diff.licon.enclosure_dir": p_diff_licon_enclosure_dir,
-    "tap.licon.enclosure_dir": p_tap_licon_enclosure_dir,
-    "poly.licon.enclosure": p_poly_licon_enclosure, "poly.licon.enclosure_dir": p_poly_licon_enclosure_dir,
-    "licon.gate.space": p_licon_gate_space, "polylicon.diff.space": p_polylicon_diff_space,
-    "polylicon.pdiff.space": p_polylicon_pdiff_space,
-    "npc.polylicon.enclosure": p_npc_polylicon_enclosure, "npc.difflicon.space": p_npc_difflicon_space,
-    "npc.gate.space": p_npc_gate_space, "npc.width": p_npc_width, "npc.space": p_npc_space,
-    "nsdm.width": p_nsdm_width, "nsdm.space": p_nsdm_space, "psdm.width": p_psdm_width,
-    "psdm.space": p_psdm_space,
-    "implant.diff.enclosure": p_implant_diff_enclosure, "implant.tap.enclosure": p_implant_tap_enclosure,
-    "li.width": bare_width("li", 1000), "li.space": bare_space("li", 1000), "li.licon.enclosure_dir": p_li_licon_enclosure_dir,
-    "li.area": p_li_area,
-    "mcon.size": p_mcon_size, "mcon.space": p_mcon_space,
-    "met1.mcon.enclosure": p_met1_mcon_enclosure, "met1.mcon.enclosure_dir": p_met1_mcon_enclosure_dir,
-    "met1.width": bare_width("met1", 1000), "met1.space": bare_space("met1", 1000), "met1.area": p_met1_area,
-    "grid": p_grid,
-    "gate.width": p_gate_width, "ndiff.ptap.space": p_ndiff_ptap_space, "nmosdiff.space": p_nmosdiff_space,
-    "nmosdiff.across_ptap.space": p_nmosdiff_across_ptap_space, "polylicon.psdm.space": p_polylicon_psdm_space,
-    "welldifftap.ptap.space": p_welldifftap_ptap_space, "poly.tap.space": p_poly_tap_space,
-    "gate.buttingtap.space": p_gate_buttingtap_space, "taplicon.buttingdiff.space": p_taplicon_buttingdiff_space,
-    "buttingtap.length": p_buttingtap_length, "buttingtap.edge": p_buttingtap_edge,
-    "buttjunction.step": p_buttjunction_step, "tap.licon.count": p_tap_licon_count,
-    "nwell.ntap.count": p_nwell_ntap_count, "implant.area": p_implant_area,
-    "implant.oppdifftap.space": p_implant_oppdifftap_space,
-}
-
-# rows whose rule covers several kinds of shape: each probe function takes the kind as a fourth argument
-VARIANTS = {"tap.area": ("p", "n"), "hvntm.pdifftap.space": ("ptap", "pdiff"),
-            "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n"),
-            "gate.width": ("n", "p"), "ndiff.ptap.space": ("sd", "gate"), "polylicon.psdm.space": ("ptap", "pdiff"),
-            "welldifftap.ptap.space": ("pdiff", "ntap"), "poly.tap.space": ("p", "n"),
-            "gate.buttingtap.space": ("n", "p"), "taplicon.buttingdiff.space": ("n", "p"),
-            "buttingtap.length": ("n", "p"), "buttingtap.edge": ("n", "p"), "buttjunction.step": ("tap", "diff"),
-            "tap.licon.count": ("p", "n"), "implant.area": ("n", "p"),
-            "implant.oppdifftap.space": ("nsdm_ptap", "psdm_ndiff", "nsdm_pdiff", "psdm_ntap")}
-
-
 # --- 1.8 V input stage and VDDL straps ------------------------------------------------------------
 # The 1.8 V probes stay out of hvi (P.auto_hvi = False): their diffusions, gates and nwells are LV, an LV
 # nwell holds its own n+ tap and an LV n+ diffusion has a p+ tap near it. The straps are via (via1)
@@ -1057,14 +1012,48 @@ def p_met2_hole_area(P, v, R):
     P.shapes += [("met2", poly) for poly in ring.each()]
 
 
-def probe_area(P, layers):
-    """The area an area row's probe draws: of the layer's merged shapes, or of their holes ('A>hole')."""
-    names, _, hole = layers.partition(">")         # several layers (a,b): one is drawn per variant
-    merged = db.Region([s for l, s in P.shapes if l in names.split(",")]).merged()
-    return merged.holes().area() if hole == "hole" else merged.area()
 
+# --- the probe of each row ------------------------------------------------------------------
 
-PROBES.update({
+PROBES = {
+    "diff.width": p_diff_width, "diff.space": p_diff_space, "difftap.space": p_difftap_space,
+    "tap.width": p_tap_width, "tap.area": p_tap_area,
+    "nwell.width": p_nwell_width, "nwell.space": p_nwell_space,
+    "nwell.pdiff.enclosure": p_nwell_pdiff_enclosure, "nwell.ntap.enclosure": p_nwell_ntap_enclosure,
+    "nwell.ndiff.space": p_nwell_ndiff_space, "nwell.ptap.space": p_nwell_ptap_space,
+    "nwell.hv_lv.space": p_nwell_hv_lv_space,
+    "hvi.width": p_hvi_width, "hvi.space": p_hvi_space, "hvi.difftap.enclosure": p_hvi_difftap_enclosure,
+    "hvntm.width": p_hvntm_width, "hvntm.space": p_hvntm_space,
+    "hvntm.ndiff.enclosure": p_hvntm_ndiff_enclosure, "hvntm.pdifftap.space": p_hvntm_pdifftap_space,
+    "poly.width": bare_width("poly", 1500), "poly.space": bare_space("poly", 1500), "gate.length": p_gate_length,
+    "poly.diff.space": p_poly_diff_space, "diff.gate.extension": p_diff_gate_extension,
+    "poly.gate.extension": p_poly_gate_extension,
+    "licon.size": p_licon_size, "licon.space": p_licon_space,
+    "diff.licon.enclosure": p_diff_licon_enclosure, "diff.licon.enclosure_dir": p_diff_licon_enclosure_dir,
+    "tap.licon.enclosure_dir": p_tap_licon_enclosure_dir,
+    "poly.licon.enclosure": p_poly_licon_enclosure, "poly.licon.enclosure_dir": p_poly_licon_enclosure_dir,
+    "licon.gate.space": p_licon_gate_space, "polylicon.diff.space": p_polylicon_diff_space,
+    "polylicon.pdiff.space": p_polylicon_pdiff_space,
+    "npc.polylicon.enclosure": p_npc_polylicon_enclosure, "npc.difflicon.space": p_npc_difflicon_space,
+    "npc.gate.space": p_npc_gate_space, "npc.width": p_npc_width, "npc.space": p_npc_space,
+    "nsdm.width": p_nsdm_width, "nsdm.space": p_nsdm_space, "psdm.width": p_psdm_width,
+    "psdm.space": p_psdm_space,
+    "implant.diff.enclosure": p_implant_diff_enclosure, "implant.tap.enclosure": p_implant_tap_enclosure,
+    "li.width": bare_width("li", 1000), "li.space": bare_space("li", 1000), "li.licon.enclosure_dir": p_li_licon_enclosure_dir,
+    "li.area": p_li_area,
+    "mcon.size": p_mcon_size, "mcon.space": p_mcon_space,
+    "met1.mcon.enclosure": p_met1_mcon_enclosure, "met1.mcon.enclosure_dir": p_met1_mcon_enclosure_dir,
+    "met1.width": bare_width("met1", 1000), "met1.space": bare_space("met1", 1000), "met1.area": p_met1_area,
+    "grid": p_grid,
+    "gate.width": p_gate_width, "ndiff.ptap.space": p_ndiff_ptap_space, "nmosdiff.space": p_nmosdiff_space,
+    "nmosdiff.across_ptap.space": p_nmosdiff_across_ptap_space, "polylicon.psdm.space": p_polylicon_psdm_space,
+    "welldifftap.ptap.space": p_welldifftap_ptap_space, "poly.tap.space": p_poly_tap_space,
+    "gate.buttingtap.space": p_gate_buttingtap_space, "taplicon.buttingdiff.space": p_taplicon_buttingdiff_space,
+    "buttingtap.length": p_buttingtap_length, "buttingtap.edge": p_buttingtap_edge,
+    "buttjunction.step": p_buttjunction_step, "tap.licon.count": p_tap_licon_count,
+    "nwell.ntap.count": p_nwell_ntap_count, "implant.area": p_implant_area,
+    "implant.oppdifftap.space": p_implant_oppdifftap_space,
+    # 1.8 V input stage and VDDL straps
     "diff_lv.width": lv(p_diff_width), "gate_lv.width": p_gate_lv_width, "gate_lv.length": p_gate_lv_length,
     "diff_lv.space": lv(p_diff_space), "hvi.difftap_lv.space": p_hvi_difftap_lv_space,
     "difftap_lv.difftap.space": p_difftap_lv_difftap_space,
@@ -1079,11 +1068,23 @@ PROBES.update({
     "met2.width": bare_width("met2", 1000), "met2.space": bare_space("met2", 1000),
     "met2.wide.space": wide_space("met2"), "met2.area": p_met2_area, "met2.hole.area": p_met2_hole_area,
     "met1.wide.space": wide_space("met1"),
-})
-VARIANTS.update({
-    "hvi.difftap_lv.space": ("ptap", "ndiff"), "difftap_lv.difftap.space": ("enclosure", "space"),
-    "nwell_lv.ndiffptap.space": ("ndiff", "ptap"), "nwell.difftap_lv.exclusion": ("pdiff", "ntap"),
-})
+}
+
+# rows whose rule covers several kinds of shape: each probe function takes the kind as a fourth argument
+VARIANTS = {"tap.area": ("p", "n"), "hvntm.pdifftap.space": ("ptap", "pdiff"),
+            "implant.diff.enclosure": ("n", "p"), "implant.tap.enclosure": ("p", "n"),
+            "gate.width": ("n", "p"), "ndiff.ptap.space": ("sd", "gate"), "polylicon.psdm.space": ("ptap", "pdiff"),
+            "welldifftap.ptap.space": ("pdiff", "ntap"), "poly.tap.space": ("p", "n"),
+            "gate.buttingtap.space": ("n", "p"), "taplicon.buttingdiff.space": ("n", "p"),
+            "buttingtap.length": ("n", "p"), "buttingtap.edge": ("n", "p"), "buttjunction.step": ("tap", "diff"),
+            "tap.licon.count": ("p", "n"), "implant.area": ("n", "p"),
+            "implant.oppdifftap.space": ("nsdm_ptap", "psdm_ndiff", "nsdm_pdiff", "psdm_ntap"),
+            # 1.8 V input stage
+            "hvi.difftap_lv.space": ("ptap", "ndiff"), "difftap_lv.difftap.space": ("enclosure", "space"),
+            "nwell_lv.ndiffptap.space": ("ndiff", "ptap"), "nwell.difftap_lv.exclusion": ("pdiff", "ntap")}
+
+
+# --- forms and cases -------------------------------------------------------------------------
 
 TURNS = {"r0": db.Trans(0, False, 0, 0), "r90": db.Trans(1, False, 0, 0),
          "r180": db.Trans(2, False, 0, 0), "r270": db.Trans(3, False, 0, 0)}
