@@ -194,8 +194,9 @@ def limit_verdicts(results, R=None):
         r = results[name]["past"].drc["between_taps"]
         named = sources(R.rows[key])
         missed = [f"{deck}: {' or '.join(rules_)}" for deck, rules_ in check.missed(r, named)]
+        hits = [(deck, rule) for deck, rule in named if check.flagged(r, deck, rule)]
         out[f"{name} past"] = (not missed, f"{kind} {value(kind, key, past)}: "
-                                           + (f"missed by {missed}" if missed else f"flagged by {named}"))
+                                           + (f"missed by {missed}" if missed else f"flagged by {hits}"))
         a = results[name]["at"]
         out[f"{name} at"] = (a == "library" or a.ok, f"{kind} {value(kind, key, at)}: "
                              + ("the library drawing" if a == "library" else "; ".join(a.faults()) or "clean"))

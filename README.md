@@ -60,6 +60,29 @@ an intact pin box passes its DRC, extraction and LVS. `make pins` runs, on every
 every label on drawing of its layer, and the drawing under all of a pin's boxes one net through drawing
 layers only (li1, mcon, met1, via, met2 ...).
 
+## Rules and their probes
+
+Every row of `rules/sky130.tsv` names the decks that check it and the rule name each prints. `make
+probes` (`etv/probes.py`) draws each row in every form in an otherwise legal thick-oxide context (or a
+1.8 V one, out of hvi): at the rule value, and one grid step past it (a size also above, an area one
+grid^2 below the least area on the grid, a count one fewer, an exclusion one shape in), each side of an
+enclosure or extension short on its own in all four orientations, every other form turned by 90
+degrees, each variant of a rule (n- and p-tap, p+ diff and p+ tap, ...) on its own. A row passes when
+every probe at the rule is clean in every deck and in Magic, and every deck it names flags every
+probe past it with the named rule. Magic checks each probe cell on its own: its check of one large
+flattened layout missed an nwell.8 fault that it finds in the same shapes alone.
+
+Our deck `drc/etv130_hv.drc` checks the rules the kit's KLayout decks miss or mis-check (hvntm.3,
+hvntm.5, hvdifftap.15b/.16/.18/.20, hvpoly.13, hvnwell.8, psd/nsd.10b, licon.5b/.5c/.9, Magic's
+"licon.9 + psdm.5a", n/psd.7, nwell.4, hvi.5, Magic's "hvi.5 + nsd/psd.5" and its own-hvntm spacing
+"hvntm.2 + 2 * hvntm.3"). Its limits are written in its LIMIT table as the kit documents them, not read
+from our table; `tests/test_1_rules.py` holds each equal to every table row that names its rule, so a
+wrong value in either fails.
+
+The XOR check (`make xor`) compares every cell with every kit cell of `libs.ref` and of
+`../shared/kit-hvl` (read at run time) on diff, poly, li1 and met1 in all 8 orientations; a cell whose
+XOR area is under 10 % of the union area of any kit cell is a near copy and fails.
+
 ## Checking a cell edited by hand
 
 ```sh
