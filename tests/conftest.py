@@ -8,6 +8,21 @@ from etv import ROOT, cells, flow, kit
 TABLE = ROOT / "rules" / "sky130.tsv"
 
 
+# One cell of a row of the real table changed (key, column, new text) and the words its error must hold
+BROKEN_ROWS = [
+    ("li.space", 4, "", "missing source"),
+    ("li.space", 4, "klayout-mx: li.3", "bad source item"),
+    ("li.space", 4, "magic: li.3", "names no KLayout deck"),
+    ("poly.space", 3, "-210", "must be positive"),
+    ("poly.space", 3, "0", "must be positive"),
+    ("nwell.difftap_lv.exclusion", 3, "1", "must be 0"),
+    ("diff.width", 3, "292", "off the 5 nm grid"),
+    ("diff.width", 3, "0.29", "not an integer"),
+    ("licon.size", 1, "diameter", "unknown kind"),
+    ("tap.licon.count", 3, "0", "must be positive"),
+]
+
+
 def edit_table(tmp_path, key, col, value):
     """The real rule table with one column of one row changed: (path, line number of that row)."""
     lines = TABLE.read_text().splitlines()

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import edit_table
+from conftest import BROKEN_ROWS, edit_table
 
 from etv import ROOT, rules, template
 
@@ -13,12 +13,7 @@ def run_etv(args, **env):
                           env=dict(os.environ, **env))
 
 
-@pytest.mark.parametrize("key,col,value,words", [
-    ("li.space", 4, "", "missing source"),
-    ("poly.space", 3, "-210", "must be positive"),
-    ("diff.width", 3, "292", "off the 5 nm grid"),
-    ("licon.size", 1, "diameter", "unknown kind"),
-])
+@pytest.mark.parametrize("key,col,value,words", BROKEN_ROWS)
 def test_broken_rule_table(tmp_path, key, col, value, words):
     path, line = edit_table(tmp_path, key, col, value)
     gds = ROOT / "build" / "gds" / "etv130_hv.gds"

@@ -1,7 +1,7 @@
 """Tier 'rules' (no kit, seconds): the rule table loads and every row is well formed; each kind of bad
 input gives one clear error naming the file and the line; a failing run leaves build/ as it was."""
 import pytest
-from conftest import edit_table
+from conftest import BROKEN_ROWS, edit_table
 
 from etv import InputError, ROOT, cells, gds, kdrc, probes, rules, template
 
@@ -76,18 +76,7 @@ def _error(path):
     return msg
 
 
-@pytest.mark.parametrize("key,col,value,words", [
-    ("li.space", 4, "", "missing source"),
-    ("li.space", 4, "klayout-mx: li.3", "bad source item"),
-    ("li.space", 4, "magic: li.3", "names no KLayout deck"),
-    ("poly.space", 3, "-210", "must be positive"),
-    ("poly.space", 3, "0", "must be positive"),
-    ("nwell.difftap_lv.exclusion", 3, "1", "must be 0"),
-    ("diff.width", 3, "292", "off the 5 nm grid"),
-    ("diff.width", 3, "0.29", "not an integer"),
-    ("licon.size", 1, "diameter", "unknown kind"),
-    ("tap.licon.count", 3, "0", "must be positive"),
-])
+@pytest.mark.parametrize("key,col,value,words", BROKEN_ROWS)
 def test_bad_cell_value(tmp_path, key, col, value, words):
     path, line = edit_table(tmp_path, key, col, value)
     msg = _error(path)
