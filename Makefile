@@ -61,7 +61,7 @@ BLOCK     := $(B)/block/ok
 DAMAGE    := $(B)/damage/ok
 UNMET     := UNMET.md
 RATIO     := cells/lsup_pass/ratio-report.md
-CANDIDATES := cells/lsup_pass/candidates.md
+CANDIDATES = $(SIZED:%=cells/%/candidates.md)
 
 .PHONY: help setup lib gds lef cdl tracks kitbench shiftbench resim drc abutment lvs pins check extract char liberty verilog datasheet \
         views probes xor block damage unmet ratio candidates test clean
@@ -86,8 +86,9 @@ help:
 	@echo "  make datasheet  $(VIEWS)/datasheets/<cell>.md (ours, hvl on our bench, hvl published)"
 	@echo "  make unmet      $(UNMET) from the measured figures against the targets"
 	@echo "  make ratio      $(RATIO): lsup_pass's pass-to-bleed ratio, open loop (committed)"
-	@echo "  make candidates $(CANDIDATES): lsup_pass's candidate sizings, each drawn, DRC, LVS,"
-	@echo "                  R+C, on the shifter bench (build/lsup_pass/candidates/<name>/); the winner (committed)"
+	@echo "  make candidates cells/<name>/candidates.md of each cell drawn from candidate sizings (lsup_pass,"
+	@echo "                  lsup_cross): each candidate drawn, DRC, LVS, R+C, on the shifter bench"
+	@echo "                  (build/<name>/candidates/<c>/); the winner (committed)"
 	@echo " checks (each writes its stamp, the target, only when it passes):"
 	@echo "  make probes     every rule-table row in every form: at the rule clean, one grid step past caught"
 	@echo "                  ($(PROBES))"
@@ -185,7 +186,7 @@ $(SHIFTBENCH): $(LIBGDS) $(wildcard ../shared/kit-hvl/cells/*.gds ../shared/kit-
 	$(ETV) shiftbench
 
 datasheet: $(DATASHEETS)
-$(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.toml cells/*/reference.toml cells/*/kit.toml) $(call src,datasheet shiftbench) | $(SETUP)
+$(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.toml cells/*/reference.toml) rules/kit-shifters.toml $(call src,datasheet shiftbench) | $(SETUP)
 	$(ETV) datasheet
 
 unmet: $(UNMET)
@@ -198,9 +199,12 @@ $(RATIO): cells/lsup_pass/candidates.toml cells/lsup_pass/cell.toml cells/lsup_p
 	$(ETV) ratio
 
 candidates: $(CANDIDATES)
-$(CANDIDATES): $(DRAW) cells/lsup_pass/lsup_pass.cdl rules/corners.toml $(DECK) etv/tcl/extract.tcl etv/tcl/lvs.tcl \
+define candidates_table   # $(1): a cell drawn from candidate sizings (short name)
+cells/$(1)/candidates.md: $(DRAW) cells/$(1)/$(1).cdl rules/corners.toml $(DECK) etv/tcl/extract.tcl etv/tcl/lvs.tcl \
     $(KIT_DRC) $(KIT_LVS) $(KIT_SIM) $(call src,candidates) | $(SETUP)
-	$(ETV) candidates
+	$(ETV) candidates --cell $(1)_1
+endef
+$(foreach c,$(SIZED),$(eval $(call candidates_table,$(c))))
 
 # --- checks: each target a stamp the check writes when it passes ------------------------------
 

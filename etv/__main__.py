@@ -167,12 +167,14 @@ def run_ratio(a):
 
 def run_candidates(a):
     from . import candidates
-    path, rows, win, conds = flow.step_candidates()
-    lines = [f"{r['name']}: " + " | ".join(candidates.cells_of(r, conds, list(r["min_vddl"]))[7:]) for r in rows]
+    path, rows, win, conds = flow.step_candidates(a.cell)
+    name = cells.parse_cell(a.cell)[0]
+    lines = [f"{r['name']}: " + " | ".join(candidates.cells_of(r, conds, list(r["min_vddl"]))[1 + len(r["sizes"]):])
+             for r in rows]
     lines += [f"candidates: {path} ({len(rows)} candidates); winner {win['name'] if win else 'none'} "
               f"at {' and '.join(conds)}"]
     lines += [f"candidates: {f} (set it by hand: the table is the step's only output)"
-              for f in candidates.cell_faults(path.read_text())]
+              for f in candidates.cell_faults(name, path.read_text())]
     return 0, lines
 
 
@@ -216,8 +218,8 @@ STEPS = {s.name: s for s in [
     Step("damage", "damaged copies of cells and views, each caught by its check", run_damage, stamped=True),
     Step("ratio", "cells/lsup_pass/ratio-report.md: the pass-to-bleed ratio, open loop, at the slow "
          "condition and the lowest VDDL", run_ratio),
-    Step("candidates", "cells/lsup_pass/candidates.md: every candidate sizing drawn, DRC, LVS, R+C, on the "
-         "shifter bench; the fastest worst edge kept", run_candidates),
+    Step("candidates", "cells/<name>/candidates.md of one cell drawn from candidate sizings: every candidate "
+         "drawn, DRC, LVS, R+C, on the shifter bench; the fastest worst edge kept", run_candidates, ("cell",)),
     Step("unmet", "UNMET.md from the measured figures against the kit's", run_view),
     Step("check", "every sign-off of one cell of any GDS (--gds FILE --cell NAME [--out DIR])", run_check,
          ("gds", "cell")),
@@ -254,15 +256,16 @@ def module_sources():
 
 
 def make_vars():
-    """The Makefile's include (build/make/vars.mk): the cell and corner lists, each cell's data folder,
-    and SRC.<module>: the sources a helper module runs."""
-    from . import char
+    """The Makefile's include (build/make/vars.mk): the cell and corner lists, the cells drawn from
+    candidate sizings, each cell's data folder, and SRC.<module>: the sources a helper module runs."""
+    from . import candidates, char
     full = [(n, cells.cell_name(n, k)) for n, k in cells.all_cells()]
     lines = ["# written by python -m etv list --make (the Makefile includes it): do not edit",
              f"CELLS := {' '.join(f for _, f in full)}",
              f"LOGIC := {' '.join(char.logic_cells())}",
              f"CORNERS := {' '.join(char.corner_names())}",
-             f"TYPICAL := {char.config()['library']['typical']}"]
+             f"TYPICAL := {char.config()['library']['typical']}",
+             f"SIZED := {' '.join(candidates.sized_cells())}"]
     lines += [f"DIR.{f} := cells/{n}" for n, f in full]
     lines += [f"SRC.{m} := {' '.join(files)}" for m, files in sorted(module_sources().items())]
     return lines

@@ -224,6 +224,35 @@ def device_row(d, R, x0, y0, y1, nets, gate_ls, contact_top=None):
     return dict(cols=cols, gates=gx, contacts=contacts, x1=x1, areas=areas)
 
 
+def li_strip(d, R, cx, cs, lo=None, hi=None):
+    """An li1 strip over contact column `cs` at x `cx`, li.licon.enclosure_dir beyond its contacts and
+    reaching down to `lo` and up to `hi` where given: the box."""
+    s, le = R["licon.size"], R["li.licon.enclosure_dir"]
+    y0 = cs[0][1] - le if lo is None else min(lo, cs[0][1] - le)
+    y1 = cs[-1][3] + le if hi is None else max(hi, cs[-1][3] + le)
+    return d.rect("li", cx, y0, cx + s, y1)
+
+
+def sized_drawing(spec, drive, R, T, sname, sizing, left, right):
+    """The empty drawing (rails and wells) of a cell drawn from candidate `sname` whose plan spans
+    x `left`..`right` (nm, its pass island at 0): on the fewest sites, n diffusion hvntm's enclosure
+    from the cell's edges (a tap beside has no hvntm), every diffusion the template's margin. The
+    drive's own sizing (`sizing` None) must take the sites cell.toml states. Returns (d, shift): x in
+    the plan + shift is x in the cell."""
+    n_margin = max(T.margin, R["hvntm.ndiff.enclosure"])
+    shift = max(n_margin, T.margin - left)
+    sites = -(-(right + shift + n_margin) // T.site)
+    dv = spec["drives"][drive]
+    if sizing is None and dv.get("sites") != sites:
+        raise InputError(f"{spec['dir'] / 'cell.toml'}: drives.{drive}: candidate {sname} takes {sites} sites, "
+                         f"sites = {dv.get('sites')}")
+    d = Drawing(cell_name(spec["name"], drive), sites * T.site, T.height, R.grid)
+    d.sizing, d.sites = sname, sites
+    rails(d, R, T)
+    wells(d, T)
+    return d, shift
+
+
 def box_gap(a, b):
     """Distance between two boxes (0 when they touch or overlap), corner to corner where they are
     apart both ways."""
@@ -466,19 +495,8 @@ def draw_level_restorer(spec, drive, R, T, sizing=None):
         on_x = max(pa_x1 + dsp + end, n2_x0 + mrn_len + dsp + end)
     on_own = on_x != on_shared
     right = on_x + ON["l"] + end
-    # n diffusion keeps hvntm's enclosure from the cell's edge too (a tap cell beside has no hvntm)
-    n_margin = max(T.margin, R["hvntm.ndiff.enclosure"])
-    shift = max(n_margin, T.margin - pa_x0)
-    sites = -(-(right + shift + n_margin) // T.site)
-    dv = spec["drives"][drive]
-    if sizing is None and dv.get("sites") != sites:
-        raise InputError(f"{spec['dir'] / 'cell.toml'}: drives.{drive}: candidate {sname} takes {sites} sites, "
-                         f"sites = {dv.get('sites')}")
-    d = Drawing(cell_name(spec["name"], drive), sites * T.site, T.height, R.grid)
-    d.sizing, d.sites = sname, sites
+    d, shift = sized_drawing(spec, drive, R, T, sname, sizing, pa_x0, right)
     X = lambda v: v + shift  # noqa: E731
-    rails(d, R, T)
-    wells(d, T)
 
     # --- diffusion islands (n top-aligned at the n band's top, p at the p band's top) ---------------
     p_top = T.band("pin_span")[1] - le
@@ -550,10 +568,7 @@ def draw_level_restorer(spec, drive, R, T, sizing=None):
     m1 = T.tracks["met1"]
     y_pass = m1["offset"] + 2 * m1["pitch"] - ms // 2        # PASS's met1 track through the n band
     y_xb = gc + s // 2 - ms // 2                              # XB's met1 at the gate contacts
-    def strip(cx, cs, lo=None, hi=None):
-        y0 = cs[0][1] - le if lo is None else min(lo, cs[0][1] - le)
-        y1 = cs[-1][3] + le if hi is None else max(hi, cs[-1][3] + le)
-        return d.rect("li", cx, y0, cx + s, y1)
+    strip = lambda cx, cs, lo=None, hi=None: li_strip(d, R, cx, cs, lo, hi)  # noqa: E731
     pass_m, xb_m = [], []
     # pass island: A columns joined by a bar above them (the A pin); PASS columns to PASS's met1
     a_boxes, n_tops = [], max(c[-1][3] + le for c in p1["contacts"])
@@ -637,8 +652,186 @@ def draw_level_restorer(spec, drive, R, T, sizing=None):
     return d
 
 
-DRAW = {"tap": draw_tap, "inv": draw_inv, "fill": draw_fill, "level_restorer": draw_level_restorer}
-SIZED = {"level_restorer"}      # drawings of a candidate sizing (cells/<name>/candidates.toml)
+def draw_cross_coupled(spec, drive, R, T, sizing=None):
+    """The cross-coupled up-shifter, any candidate sizing of cells/<name>/candidates.toml (`sizing`,
+    default the drive's own):
+        n band: [A N2 A N2 .. ] (MPASS, gates on VDDL)  slot  [VGND N1 VGND .. VGND X] (MIN .., MON)
+        p band:            [VPWR N1] (MP1)  [N2 VPWR] (MP2)  [VPWR X] (MOP)
+    Every poly contact sits in the one row the psdm band leaves (the template's gate_contact): VDDL on
+    the first pass gate (under the strap's met2 track), N2 in the slot between the n islands (MP1's
+    gate comes down to it by an L-shaped poly), A on MIN's last gate, N1 on MON's gate, which runs on
+    up as MOP's; MP2's gate joins it by a poly bar under the p diffusions. MPASS's and MIN's gates are
+    joined by poly bars under the n diffusion. Routing: A on a met1 bar through the n band (the A
+    pin), over mcons on MPASS's source columns and up to its contact; N2 on an li1 bar in the gap from
+    MPASS's drain columns to the slot contact, then on met1 up to MP2's drain; N1 on an li1 bar above
+    the contact row from MP1's drain over MIN's drain columns to MON's contact; X an li1 strip.
+    The cell takes the fewest sites that fit; a sizing that cannot be drawn this way is an InputError."""
+    sname, size = sizing_of(spec, drive, sizing)
+    where = f"{candidates_path(spec)} [{sname}]"
+    IN, PS, P1, P2, ON, OP = (size[k] for k in ("in", "pass", "p1", "p2", "on", "op"))
+    for k in ("p1", "p2", "on", "op"):
+        if size[k]["m"] != 1:
+            raise InputError(f"{where}: {k} m = {size[k]['m']}: this drawing has one finger of {k}")
+    if IN["m"] % 2:
+        raise InputError(f"{where}: in m = {IN['m']}: MIN's fingers must be an even number (VGND at both ends)")
+    if IN["w"] != ON["w"]:
+        raise InputError(f"{where}: in w = {IN['w']}, on w = {ON['w']}: MIN and MON share one island, one width")
+    if ON["l"] != OP["l"]:
+        raise InputError(f"{where}: on and op share one gate: their l must be equal")
+    s, g2c, edge = R["licon.size"], R["licon.gate.space"], R["diff.licon.enclosure_dir"]
+    end = edge + s + g2c                 # diffusion edge to the first gate
+    ext, psp, pw = R["poly.gate.extension"], R["poly.space"], R["poly.width"]
+    lsp, le, lw = R["li.space"], R["li.licon.enclosure_dir"], R["li.width"]
+    pd_, pe = R["poly.licon.enclosure_dir"], R["poly.licon.enclosure"]
+    dsp, g = R["diff.space"], R.grid
+    ms, me, med = R["mcon.size"], R["met1.mcon.enclosure"], R["met1.mcon.enclosure_dir"]
+    gc = T.band("gate_contact")
+    nd, pd = T.band("ndiff"), T.band("pdiff")
+
+    # --- x plan, relative to the pass island's left edge ---------------------------------------------
+    pass_nets = ["A" if i % 2 == 0 else "N2" for i in range(PS["m"] + 1)]
+    q_nets = ["N1" if i % 2 else "VGND" for i in range(IN["m"] + 1)] + ["X"]
+    p_len = island_length(R, [PS["l"]] * PS["m"])
+    q_x0 = p_len + dsp
+    q_len = island_length(R, [IN["l"]] * IN["m"] + [ON["l"]])
+    slot = ((p_len + q_x0) // 2 - s // 2) // g * g      # the N2 contact between the n islands
+    pass_gate_r, q_gate_l = p_len - end, q_x0 + end
+    if slot - pd_ - pass_gate_r < psp or q_gate_l - (slot + s + pd_) < psp:
+        raise InputError(f"{where}: no room for the N2 contact between the n islands")
+    on_x = q_x0 + q_len - end - ON["l"]                  # MON's gate, MOP's above it
+    op_x0 = on_x - end
+    p2_len, p1_len = island_length(R, [P2["l"]]), island_length(R, [P1["l"]])
+    p2_x0 = op_x0 - dsp - p2_len
+    p1_x0 = p2_x0 - dsp - p1_len
+    d, shift = sized_drawing(spec, drive, R, T, sname, sizing, p1_x0, q_x0 + q_len)
+    X = lambda v: v + shift  # noqa: E731
+
+    # --- diffusion islands (n top-aligned at the n band's top, p at the p band's top) ---------------
+    p_top = T.band("pin_span")[1] - le
+    P = device_row(d, R, X(0), nd[1] - PS["w"], nd[1], pass_nets, [PS["l"]] * PS["m"])
+    Q = device_row(d, R, X(q_x0), nd[1] - IN["w"], nd[1], q_nets, [IN["l"]] * IN["m"] + [ON["l"]])
+    M1 = device_row(d, R, X(p1_x0), pd[1] - P1["w"], pd[1], ["VPWR", "N1"], [P1["l"]], p_top)
+    M2 = device_row(d, R, X(p2_x0), pd[1] - P2["w"], pd[1], ["N2", "VPWR"], [P2["l"]], p_top)
+    MO = device_row(d, R, X(op_x0), pd[1] - OP["w"], pd[1], ["VPWR", "X"], [OP["l"]], p_top)
+    (mon,) = Q["gates"][-1:]
+    assert MO["gates"] == [mon] and MO["cols"][1] == Q["cols"][-1]
+
+    # --- poly ---------------------------------------------------------------------------------------
+    def bar_below(gates, w):
+        """The gates of an n island joined by a poly bar under its diffusion: the bar's box."""
+        y = nd[1] - w - ext
+        return d.rect("poly", gates[0][0], y - pw, gates[-1][1], y)
+    contact_top = gc + s + pe                         # a gate that carries a contact runs up to here
+    for i, (x0, x1) in enumerate(P["gates"]):         # MPASS: gates on VDDL, the first up to its contact
+        d.rect("poly", x0, nd[1] - PS["w"] - ext, x1, contact_top if i == 0 else nd[1] + ext)
+    bar_below(P["gates"], PS["w"])
+    vddl_c = gate_contact(d, R, T, sum(P["gates"][0]) // 2)
+    min_gates = Q["gates"][:IN["m"]]                  # MIN: gates on A, the last up to its contact
+    for i, (x0, x1) in enumerate(min_gates):
+        d.rect("poly", x0, nd[1] - IN["w"] - ext, x1, contact_top if i == len(min_gates) - 1 else nd[1] + ext)
+    bar_below(min_gates, IN["w"])
+    a_c = gate_contact(d, R, T, sum(min_gates[-1]) // 2)
+    # MON and MOP: one gate from the n island up through the p island; its contact (N1) in the row
+    d.rect("poly", mon[0], nd[1] - ON["w"] - ext, mon[1], pd[1] + ext)
+    n1_c = gate_contact(d, R, T, sum(mon) // 2)
+    # MP2's gate (N1): down to a bar under the p diffusions that joins MOP's gate
+    (g2,) = M2["gates"]
+    n1_bar_top = min(pd[1] - P2["w"], pd[1] - OP["w"]) - ext
+    d.rect("poly", g2[0], n1_bar_top - pw, g2[1], pd[1] + ext)
+    n1_bar = d.rect("poly", g2[0], n1_bar_top - pw, mon[1], n1_bar_top)
+    # MP1's gate (N2): down to a connector, across to a leg down to the slot contact. The connector runs
+    # just under MP1's diffusion where it clears MP2's gate, else under the N1 bar (MP2's gate, longer,
+    # reaching towards the slot)
+    (g1,) = M1["gates"]
+    slot_c = gate_contact(d, R, T, X(slot) + s // 2)
+    leg = (slot_c[0] - pe, slot_c[2] + pe)
+    n1_poly = [n1_bar, (g2[0], n1_bar_top, g2[1], pd[1])]
+    x0, x1 = min(g1[0], leg[0]), max(g1[1], leg[1])
+    for top in (pd[1] - P1["w"] - ext, n1_bar_top - pw - psp):
+        conn = (x0, top - pw, x1, top)
+        if min(box_gap(conn, b) for b in n1_poly) >= psp:
+            break
+    else:
+        raise InputError(f"{where}: MP1's gate (N2) comes within poly.space of MP2's (N1)")
+    if conn[1] < contact_top + psp:
+        raise InputError(f"{where}: MP1's gate connector reaches down to the contact row")
+    d.rect("poly", g1[0], conn[1], g1[1], pd[1] + ext)
+    d.rect("poly", *conn)
+    d.rect("poly", leg[0], gc, leg[1], conn[3])
+    npc_around(d, R, [vddl_c, slot_c, a_c, n1_c])
+
+    # --- li1, mcon, met1 ----------------------------------------------------------------------------
+    m1 = T.tracks["met1"]
+    track = lambda k: m1["offset"] + k * m1["pitch"] - ms // 2   # noqa: E731  (an mcon's bottom on track k)
+    y_a = track(2)                                    # A's met1 through the n band
+    y_n2 = track(9)                                   # N2's met1 across the p band, under the VPWR rail
+    y_n1 = gc + s + le + lsp                          # N1's li1 bar, li.space above the contact row's pads
+    pad_lo = gc - le                                  # a gate contact's li1 pad [pad_lo, pad_hi]
+    strip = lambda cx, cs, lo=None, hi=None: li_strip(d, R, cx, cs, lo, hi)  # noqa: E731
+    # A: MPASS's source columns, mcons onto the A bar; N2: its drain columns up to the N2 bar
+    a_m, n2_x = [], []
+    for cx, cs, net in zip(P["cols"], P["contacts"], pass_nets):
+        if net == "A":
+            strip(cx, cs, lo=y_a, hi=y_a + ms)
+            a_m.append(mcon_at(d, R, cx, y_a))
+        else:
+            strip(cx, cs, hi=pad_lo + lw)
+            n2_x.append(cx)
+    if n2_x[0] < vddl_c[2] + lsp:
+        raise InputError(f"{where}: MPASS's first drain column comes within li.space of the VDDL contact")
+    d.rect("li", n2_x[0], pad_lo, slot_c[2], pad_lo + lw)             # the N2 bar, into the slot's pad
+    # VGND and N1 columns of the MIN/MON island
+    n1_x = []
+    for cx, cs, net in zip(Q["cols"], Q["contacts"], q_nets):
+        if net == "VGND":
+            d.rect("li", cx, -T.rail_li // 2, cx + s, cs[-1][3] + le)
+        elif net == "N1":
+            strip(cx, cs, hi=y_n1 + lw)
+            n1_x.append(cx)
+    if min(a_c[0] - (max(n1_x) + s), a_c[0] - (slot_c[2])) < lsp:
+        raise InputError(f"{where}: the A contact comes within li.space of an N1 column")
+    # N1: MP1's drain down to the N1 bar; the bar over MIN's drains to MON's contact pad, which rises to it
+    (m1_vpwr, m1_n1), (m1_cs_vpwr, m1_cs_n1) = M1["cols"], M1["contacts"]
+    strip(m1_n1, m1_cs_n1, lo=y_n1)
+    d.rect("li", min(m1_n1, n1_x[0]), y_n1, n1_c[2], y_n1 + lw)
+    d.rect("li", n1_c[0], pad_lo, n1_c[2], y_n1 + lw)
+    # VPWR: the p islands' source columns up to the rail
+    for cx, cs in ((m1_vpwr, m1_cs_vpwr), (M2["cols"][1], M2["contacts"][1]), (MO["cols"][0], MO["contacts"][0])):
+        d.rect("li", cx, cs[0][1] - le, cx + s, T.height + T.rail_li // 2)
+    # N2 on met1: the slot contact up to the N2 track, across to MP2's drain column
+    m2_n2, m2_cs_n2 = M2["cols"][0], M2["contacts"][0]
+    strip(m2_n2, m2_cs_n2, lo=y_n2, hi=y_n2 + ms)
+    n2_top = mcon_at(d, R, m2_n2, y_n2)
+    n2_low = mcon_at(d, R, slot_c[0], slot_c[1])
+    d.rect("met1", n2_low[0] - me, n2_low[1] - med, n2_low[2] + me, y_n2 + ms + me)
+    d.rect("met1", n2_low[0] - me, y_n2 - me, n2_top[2] + med, y_n2 + ms + me)
+    # A on met1: the bar over the source columns' mcons, on to the A contact and up to its mcon (the pin)
+    a_top = mcon_at(d, R, a_c[0], a_c[1])
+    bar = met1_bar(d, R, a_m)
+    d.shapes.remove(("met1", bar))
+    a_bar = (bar[0], bar[1], a_top[2] + me, bar[3])
+    a_rise = (a_top[0] - me, bar[1], a_top[2] + me, a_top[3] + med)
+    for b in (a_bar, a_rise):
+        d.pin("A", "met1", b, direction="INPUT")
+    # X: MON's and MOP's drain columns, one strip (the X pin)
+    xn, xc = Q["cols"][-1], Q["contacts"][-1]
+    d.pin("X", "li", (xn, xc[0][1] - le, xn + s, MO["contacts"][1][-1][3] + le), direction="OUTPUT")
+    # VDDL: a via stack from the first pass gate's contact up to the strap
+    landing = mcon_at(d, R, vddl_c[0], vddl_c[1])
+    strap, pad = vddl_strap(d, R, T, spec, landing)
+    if pad[2] + R["met1.space"] > n2_low[0] - me or pad[1] - R["met1.space"] < a_bar[3]:
+        raise InputError(f"{spec['dir'] / 'cell.toml'}: the VDDL strap's met1 pad reaches another net's met1")
+    d.marks = {"vddl_strap": strap, "n1_bar": (min(m1_n1, n1_x[0]), y_n1, n1_c[2], y_n1 + lw),
+               "n1_split": (max(n1_x) + s, n1_c[0]), "min_gates": min_gates}
+    # antenna figures: A's and X's diffusion
+    d.antenna = {"A": ("diff", sum(a for a, n in zip(P["areas"], pass_nets) if n == "A")),
+                 "X": ("diff", Q["areas"][-1] + MO["areas"][1])}
+    return d
+
+
+DRAW = {"tap": draw_tap, "inv": draw_inv, "fill": draw_fill, "level_restorer": draw_level_restorer,
+        "cross_coupled": draw_cross_coupled}
+SIZED = {"level_restorer", "cross_coupled"}      # drawings of a candidate sizing (cells/<name>/candidates.toml)
 
 
 def draw(name, drive, R, T, sizing=None):

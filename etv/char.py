@@ -564,22 +564,30 @@ def max_capacitance(arcs_, index, limit):
                for row, j in zip(rows, first) if j is not None)
 
 
+def pin_capacitance(points):
+    """An input's capacitance per edge from point()'s values over the grid: {edge: the midpoint of the
+    least and the most charge per volt}, the one value nearest every point (an inverter's is the same
+    at every point; a level shifter's input charge on its fall grows with the input slew: the
+    contention its pass device fights, resim.LIMITS bounds the spread one value can stand for)."""
+    return {e: (min(v["cin"][e] for v in points) + max(v["cin"][e] for v in points)) / 2 for e in ("rise", "fall")}
+
+
 def measure(spec, work, corner_name):
-    """Everything a run gives: the NLDM tables of every arc, the input capacitances (at the first
-    compare point), max_capacitance of every output and the leakage of every state."""
+    """Everything a run gives: the NLDM tables of every arc, the input capacitances (pin_capacitance over
+    the grid of the pin's arcs), max_capacitance of every output and the leakage of every state."""
     V = corner(corner_name)["voltage"]
-    ix, cmp_ = config()["index"], config()["compare"]
+    ix = config()["index"]
     pts = grid_points()
-    at_compare = pts.index((cmp_["slew"], cmp_["loads"][0]))
     shape = (len(ix["slew"]), len(ix["load"]))
-    res_arcs, caps = [], {}
+    res_arcs, by_pin = [], {}
     for arc, vals in zip(arcs(spec), measure_points(spec, work, corner_name, pts)):
         tables = {k: np.reshape([v[k] for v in vals], shape).tolist() for k in TABLES}
         if "by_supply" in vals[0]:
             tables["by_supply"] = {h: {k: np.reshape([v["by_supply"][h][k] for v in vals], shape).tolist()
                                        for k in TABLES[4:]} for h in vals[0]["by_supply"]}
-        caps[arc["pin"]] = vals[at_compare]["cin"]
+        by_pin.setdefault(arc["pin"], []).extend(vals)
         res_arcs.append(dict(arc, **tables))
+    caps = {pin: pin_capacitance(vals) for pin, vals in by_pin.items()}
     index = dict(slew=ix["slew"], load=ix["load"])
     limit = config()["library"]["max_transition"]
     max_cap = {o: max_capacitance([a for a in res_arcs if a["out"] == o], index, limit) for o in outputs(spec)}

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import cells, check, gds, magic, rules, template, views
+from . import candidates, cells, check, gds, magic, rules, template, views
 
 
 def _drawing(cell):
@@ -105,6 +105,67 @@ def vddl_shorted_to_vpwr():
     return d
 
 
+def cross_node_cut():
+    """lsup_cross_1 with its N1 bar (li1) cut by li.space between MIN's last drain column and MON's
+    contact: the inner node N1 split (MIN's and MP1's drains apart from the gates of MON, MOP, MP2)."""
+    d, R, T = _drawing("lsup_cross_1")
+    bar = d.marks["n1_bar"]
+    left, right = d.marks["n1_split"]
+    x = (left + right - R["li.space"]) // 2 // R.grid * R.grid
+    assert left <= x and x + R["li.space"] <= right, (left, right)
+    _replace(d, "li", bar, [(bar[0], bar[1], x, bar[3]), (x + R["li.space"], bar[1], bar[2], bar[3])])
+    return d
+
+
+def cross_input_thin():
+    """lsup_cross_1 with hvi cut away over MIN's gates (from licon.gate.space before the first to
+    licon.gate.space past the last, the n band's height and more): MIN drawn as the 1.8 V twin of the
+    thick input device, nfet_01v8, its source and drain contacts left in hvi; its drain (N1) swings to
+    VPWR. Caught by LVS (the model) and by the SOA check (its drain-source)."""
+    d, R, T = _drawing("lsup_cross_1")
+    (hvi,) = d.boxes("hvi")
+    (x0, _), (_, x1) = d.marks["min_gates"][0], d.marks["min_gates"][-1]
+    g2c, e = R["licon.gate.space"], R["hvi.difftap.enclosure"]
+    y0, y1 = T.band("ndiff")
+    hole = (x0 - g2c, y0 - e, x1 + g2c, y1 + e)
+    _replace(d, "hvi", hvi, [(hvi[0], hvi[1], hole[0], hvi[3]), (hole[2], hvi[1], hvi[2], hvi[3]),
+                             (hole[0], hvi[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], hvi[3])])
+    return d
+
+
+def cross_gates_swapped_cdl(T=None):
+    """lsup_cross_1's CDL with the cross-coupled pair's gates swapped (MP1's gate on N1, MP2's on N2:
+    each pMOS tied as a diode to its own drain): LVS of the library's drawing against it must fail.
+    The damage is on the schematic side of LVS (the drawing cannot take it: each gate's poly reaches
+    its node's contact by a path of its own)."""
+    from . import cdl
+    text = cdl.netlist("lsup_cross", 1, T or template.default())
+    out = re.sub(r"^(XMP1 N1) N2 ", r"\1 N1 ", text, flags=re.M)
+    out = re.sub(r"^(XMP2 N2) N1 ", r"\1 N2 ", out, flags=re.M)
+    assert out.count("XMP1 N1 N1 ") == 1 and out.count("XMP2 N2 N2 ") == 1, out
+    return out
+
+
+def lvs_against(d, schematic, workdir):
+    """(ok, summary) of LVS of drawing `d` (written alone to a GDS in workdir) against the CDL text
+    `schematic`."""
+    from . import lvs
+    from .run import write_text
+    path = gds.write([d], workdir / f"{d.name}.gds")
+    layout = magic.extract(path, d.name, workdir / "lvs", "lvs")
+    schem = write_text(workdir / "lvs" / f"{d.name}.cdl.spice", schematic)
+    return lvs.compare(layout, schem, d.name, workdir / "lvs")
+
+
+def soa_check(d, workdir, cond_name):
+    """The SOA faults of one pulse of a shifter drawing at condition `cond_name` and its own VDDL, on
+    its R+C extraction by our recipe in workdir (shiftbench.one_pulse)."""
+    from . import shiftbench
+    path = gds.write([d], workdir / f"{d.name}.gds")
+    net = magic.extract(path, d.name, workdir / "rc", "rc")
+    return shiftbench.one_pulse(d.name, net, cond_name, shiftbench.condition(cond_name)["vddl"], workdir)[1]
+
+
 # The pass-to-bleed ratio inverted: one narrow pass finger and one wide bleed finger, (0.42/0.5) /
 # (1.69/0.5) = 0.25 where the drawn cell has 6.1 and the open-loop sweep's threshold is ~2.07
 # (cells/lsup_pass/ratio-report.md): the bleed overpowers the pass device, PASS never falls below
@@ -132,7 +193,7 @@ def function_check(d, workdir, cond_name, vddl):
 def lowest_stated():
     """(the slow corner of the candidates' rule, the lowest VDDL the library states): where the
     ratio must hold."""
-    from . import candidates, shiftbench
+    from . import shiftbench
     return candidates.SLOW, shiftbench.config()["vddl_range"][0]
 
 
@@ -306,9 +367,16 @@ def run_all(build, lef_text, gds_path):
                        ("output_split (LVS)", output_split),
                        ("ntap_contact_removed (LVS)", ntap_contact_removed),
                        ("bleed_contact_removed (LVS)", bleed_contact_removed),
-                       ("vddl_shorted_to_vpwr (LVS)", vddl_shorted_to_vpwr)):
+                       ("vddl_shorted_to_vpwr (LVS)", vddl_shorted_to_vpwr),
+                       ("cross_node_cut (LVS)", cross_node_cut),
+                       ("cross_input_thin (LVS)", cross_input_thin)):
         r = check_copy(make(), work / name.split()[0], ("lvs",)).lvs
         out[name] = (not r["ok"], f"netgen: {r['summary']}")
+    ok, summary = lvs_against(_drawing("lsup_cross_1")[0], cross_gates_swapped_cdl(), work / "cross_gates_swapped")
+    out["cross_gates_swapped (LVS)"] = (not ok, f"netgen: {summary}")
+    faults = soa_check(cross_input_thin(), work / "cross_input_thin_soa", candidates.TYPICAL)
+    thin = [f for f in faults if "nfet_01v8" in f]
+    out["cross_input_thin (SOA)"] = (bool(thin), "; ".join(thin[:2]) or "no 1.8 V device past its limit: not caught")
     d, _ = ratio_inverted()
     faults = function_check(d, work / "ratio_inverted", *lowest_stated())
     out["ratio_inverted (extracted function check)"] = (any(f.startswith("fall:") for f in faults),

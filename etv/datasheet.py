@@ -174,10 +174,12 @@ def page(full, libs, comparison, rests, spec=None, shifters=None):
     return "\n".join(out) + "\n"
 
 
-def kit_shifters(spec):
-    """cells/<name>/kit.toml: the kit's shifters beside a level shifter, with their published figures."""
-    path = spec["dir"] / "kit.toml"
-    return tomllib.loads(path.read_text())["cells"] if path.exists() else {}
+KIT_SHIFTERS = ROOT / "rules" / "kit-shifters.toml"
+
+
+def kit_shifters():
+    """rules/kit-shifters.toml: the kit's shifters beside every level shifter, their published figures."""
+    return tomllib.loads(KIT_SHIFTERS.read_text())["cells"]
 
 
 def mv(v):
@@ -188,7 +190,7 @@ def shifter_section(full, spec, rec, bench):
     """A level shifter's proofs on the shifter bench (etv/shiftbench.py: the R+C extraction at each
     condition), ours and the kit's up-shifters on the same bench, their published figures beside; the
     sizing reports of cells/<name>/."""
-    kits = kit_shifters(spec)
+    kits = kit_shifters()
     cells_ = [full] + [k for k in kits if k in bench["cells"]]
     conds = list(bench["conditions"])
     out = ["", "## Proofs on the extracted netlist, beside the kit's up-shifters", "",
@@ -225,14 +227,20 @@ def shifter_section(full, spec, rec, bench):
         table(["cell", "class", "device", "V", "condition", "limit V"], rows)
     rows = [[k, v["sites"], f"{v['area']:g}"] + [pair(dict(zip(kitbench.EDGES, v["delays"].get(c, [None, None]))), "{:g}")
                                                  for c in char.corner_names()] for k, v in kits.items()]
-    out += ["", f"The kit's published figures (cells/{spec['name']}/kit.toml; double height; 0.2 ns, 5 fF), "
+    out += ["", "The kit's published figures (rules/kit-shifters.toml; double height; 0.2 ns, 5 fF), "
             "characterised with older models; ours: " f"{rec['sites']} sites, {rec['area']:.2f} um2, one row.", ""] + \
         table(["cell", "sites", "um2"] + [f"rise/fall ps, {c}" for c in char.corner_names()], rows)
-    out += ["", "## Sizing", "",
-            f"The pass-to-bleed ratio by the lecture's open-loop method: cells/{spec['name']}/ratio-report.md "
-            f"(`make ratio`); the candidates drawn, extracted and measured, and why this one: "
-            f"cells/{spec['name']}/candidates.md (`make candidates`)."]
-    return out
+    reports = [f"{what}: cells/{spec['name']}/{f}{make}" for f, what, make in SIZING_REPORTS
+               if (spec["dir"] / f).exists()]
+    text = "; ".join(reports)
+    return out + ["", "## Sizing", "", text[:1].upper() + text[1:] + "."]
+
+
+# a level shifter's sizing reports in its cells/<name>/ folder, those it has named in its datasheet
+SIZING_REPORTS = [("screening.md", "The topologies screened on schematics", ""),
+                  ("ratio-report.md", "the pass-to-bleed ratio by the lecture's open-loop method", " (`make ratio`)"),
+                  ("candidates.md", "the candidates drawn, extracted and measured, and why this one",
+                   " (`make candidates`)")]
 
 
 def pair(values, fmt="{:.1f}"):

@@ -200,12 +200,13 @@ def step_ratio(build=BUILD):
     return ratio.step_ratio(build)
 
 
-def step_candidates(build=BUILD):
-    """cells/lsup_pass/candidates.md: every candidate sizing drawn, DRC'd, LVS'd, extracted and benched
-    in build/lsup_pass/candidates/<name>/, and the one the rule keeps (etv/candidates.py); returns
-    (table path, rows, the winner's row or None, the rule's conditions)."""
+def step_candidates(cell, build=BUILD):
+    """cells/<name>/candidates.md of `cell` (a cell drawn from candidate sizings, e.g. lsup_pass_1):
+    every candidate sizing drawn, DRC'd, LVS'd, extracted and benched in build/<name>/candidates/<c>/,
+    and the one the rule keeps (etv/candidates.py); returns (table path, rows, the winner's row or None,
+    the rule's conditions)."""
     from . import candidates
-    return candidates.step_candidates(build)
+    return candidates.step_candidates(cells.parse_cell(cell)[0], build)
 
 
 def step_unmet(build=BUILD):

@@ -27,7 +27,8 @@ CHECK_NS = 150.0               # PASS at CHECK_NS and at SETTLE_NS within SETTLE
 SETTLED_V = 1e-4
 DC_STEP = 0.0005               # V, the inverter's DC sweep
 TOLERANCE = 0.01               # every figure of the committed report within 1 % of the regenerated one
-REPORT = candidates.DIR / "ratio-report.md"
+CELL = "lsup_pass"             # the pass-gate shifter, the one cell of a pass-to-bleed ratio
+REPORT = cells.CELLS_DIR / CELL / "ratio-report.md"
 HELD = "GBLEED"                # the bleed's gate, cut from XB and held at 0 V
 
 
@@ -76,10 +77,10 @@ def at_ratio(s, r):
 def open_loop(s, name):
     """The cell's subcircuit with the bleed's gate cut from XB onto a port of its own (HELD); PASS and
     XB brought out as ports."""
-    device, _, nodes = cells.sized_devices(cells.load_spec(candidates.CELL))["bleed"]
+    device, _, nodes = cells.sized_devices(cells.load_spec(CELL))["bleed"]
     inst = f"X{device}"             # the CDL template's instance of the device
     out = []
-    for line in candidates.subckt(s, name).splitlines():
+    for line in candidates.subckt(CELL, s, name).splitlines():
         f = line.split()
         if f and f[0] == ".subckt":
             line = f"{line} PASS {nodes[1]} {HELD}"
@@ -167,10 +168,10 @@ def measure(build=BUILD):
     sweeps [{key, members, levels}], inverters [{key, members, vm}], pairs [{sweep, inverter,
     members, vm, threshold}] (each pair of a sweep and an inverter some candidate has), candidates
     {name: {ratio, level, vm, threshold, pair}}."""
-    cands = candidates.load()
+    cands = candidates.load(CELL)
     cond, vddl = conditions()
     kit.spice_lib(), kit.tool("ngspice")
-    work = build / candidates.CELL / "ratio"
+    work = build / CELL / "ratio"
     char.ngspice(deck(cands), work)
     sweeps, own, inverters = plan(cands)
     vin, xbs = char.read_wrdata(work / "vm.txt", len(inverters))
@@ -197,7 +198,7 @@ def measure(build=BUILD):
     return dict(condition=CONDITION, section=cond["section"], temperature=cond["temperature"],
                 voltage=cond["voltage"], vddl=vddl, gmin=char.config()["sim"]["gmin"], ratios=list(RATIOS),
                 sweeps=out_sweeps, inverters=out_invs, pairs=pairs, candidates=out_cands,
-                drawn=cells.load_spec(candidates.CELL)["drives"][candidates.DRIVE]["sizing"])
+                drawn=cells.load_spec(CELL)["drives"][candidates.DRIVE]["sizing"])
 
 
 # --- the report -------------------------------------------------------------------------------
@@ -257,7 +258,7 @@ def render(res):
     drawn = res["candidates"].get(res["drawn"])
     if drawn:
         margin = "" if drawn["threshold"] is None else f", {drawn['ratio'] / drawn['threshold']:.4g} times its threshold"
-        out += ["", f"The library's {candidates.full_name()} is drawn with {res['drawn']} (cell.toml, the winner of "
+        out += ["", f"The library's {candidates.full_name(CELL)} is drawn with {res['drawn']} (cell.toml, the winner of "
                 f"cells/lsup_pass/candidates.md):", f"ratio {drawn['ratio']:.4g}{margin}."]
     return "\n".join(out) + "\n"
 

@@ -616,6 +616,12 @@ def function_faults(cell, netlist, cond_name, vddl, out):
     """The extracted function check: one pulse of A (0..`vddl`) at condition `cond_name` with the
     first load, on the flip run's step, in out/function/: the flip faults (flip_faults; [] when X
     follows A both ways)."""
+    return one_pulse(cell, netlist, cond_name, vddl, out)[0]
+
+
+def one_pulse(cell, netlist, cond_name, vddl, out):
+    """One pulse of A (0..`vddl`) at condition `cond_name` with the first load, on the flip run's
+    step, in out/function/: (flip faults, SOA faults of that run: soa_worst against [shifter].soa)."""
     pmap, devs, _ = prepare(cell, netlist)
     cond = condition(cond_name)
     work = out / "function"
@@ -625,7 +631,8 @@ def function_faults(cell, netlist, cond_name, vddl, out):
     with Spice(deck(cond_name), work) as spice:
         run = Run(spice, devices(net.read_text(), cell), {p: r for r, p in pmap.items()}, cond)
         spice.do(*run.save_lines())
-        return run.pulse("function", vddl, config()["loads"][0], config()["flip_max_step"])[1]
+        flips = run.pulse("function", vddl, config()["loads"][0], config()["flip_max_step"])[1]
+    return flips, soa_worst(run.devs, run.seen, config()["soa"])[1]
 
 
 def prepare(cell, netlist, pins=None):

@@ -36,9 +36,10 @@ def rows(comparison):
 
 def shifter_rows(bench, targets, areas, vddl_range):
     """(cell, figure, target, measured) of every level shifter figure not met. `bench`: the shifter
-    bench's result (its 'cells', ours those with 'library'); `targets`: {cell: cell.toml [targets]};
-    `areas`: {cell: um2}; `vddl_range`: [low, high] V, the range each cell must flip over at every
-    condition (its lowest flipping VDDL at most `low`; the bench checks `high` first)."""
+    bench's result (its 'cells', ours those with 'library'); `targets`: {cell: cell.toml [targets]}
+    (a min_vddl_V table: the lowest flipping VDDL each named condition must reach); `areas`: {cell:
+    um2}; `vddl_range`: [low, high] V, the range each cell must flip over at every condition (its
+    lowest flipping VDDL at most `low`; the bench checks `high` first)."""
     out = []
     low, high = vddl_range
     for cell, res in bench["cells"].items():
@@ -62,9 +63,12 @@ def shifter_rows(bench, targets, areas, vddl_range):
                     out.append((cell, f"{cond} static I(VPWR), {state}", f"<= {limit:g} pA", f"{s['vpwr_pA']:.3g} pA"))
         for cond, r in res["conditions"].items():
             v = r["min_vddl"]["value"]
+            got = f"flips only at VDDL >= {v:.3f} V" if v is not None else f"no flip up to {high:g} V"
             if v is None or v > low:
-                got = f"flips only at VDDL >= {v:.3f} V" if v is not None else f"no flip up to {high:g} V"
                 out.append((cell, f"{cond} VDDL range", f"{low:g}-{high:g} V", got))
+            limit = t.get("min_vddl_V", {}).get(cond)
+            if limit is not None and (v is None or v > limit):
+                out.append((cell, f"{cond} lowest VDDL that flips", f"<= {limit:g} V", got))
     return out
 
 

@@ -124,6 +124,46 @@ endmodule
 `endcelldefine
 
 `celldefine
+module etv130_hv__lsup_cross_1 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VDDL
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    inout VDDL;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+    supply1 VDDL;
+`endif
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VDDL === 1'b1 && VGND === 1'b0;
+    assign X = powered ? (A) : 1'bx;
+`else
+    assign X = A;
+`endif
+    specify
+        (A => X) = (0.343, 0.365);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module etv130_hv__lsup_pass_1 (
     X,
     A

@@ -1,8 +1,9 @@
-"""lsup_pass's candidate sizings, cheaply (no kit tool runs): the one reader of candidates.toml (each
-limit just past fails, just inside passes), the devices from cell.toml [devices] as the CDL template
-names them, and the committed table cells/lsup_pass/candidates.md: it parses, its winner is the one the
-rule picks from its own rows (a table edited so that another row is faster fails; just slower
-passes), cell.toml's drive is drawn with that winner, and its rows are the candidates of today's file."""
+"""The candidate sizings of the cells drawn from them (lsup_pass, lsup_cross), cheaply (no kit tool
+runs): the one reader of candidates.toml (each limit just past fails, just inside passes, on
+lsup_pass's), the devices from cell.toml [devices] as the CDL template names them, and each committed
+table cells/<cell>/candidates.md: it parses, its winner is the one the rule picks from its own rows (a
+table edited so that another row is faster fails; just slower passes), cell.toml's drive is drawn
+with that winner, and its rows are the candidates of today's file."""
 import re
 
 import pytest
@@ -10,7 +11,13 @@ import pytest
 from etv import InputError, candidates, cdl, cells, rules, template
 
 R, T = rules.default(), template.default()
-SPEC = cells.load_spec(candidates.CELL)
+SIZED = candidates.sized_cells()
+LIMITS_CELL = "lsup_pass"           # the reader's limits, on one cell's devices
+SPEC = cells.load_spec(LIMITS_CELL)
+
+
+def test_sized_cells():
+    assert SIZED == ["lsup_cross", "lsup_pass"]
 
 
 # --- the candidates file: each limit just past fails, just inside passes ------------------------
@@ -57,12 +64,16 @@ def test_candidate_file_broken(tmp_path):
         cells.load_candidates(SPEC, path)
 
 
-def test_devices_from_cell_data_as_the_template_names_them():
+@pytest.mark.parametrize("cell", SIZED)
+def test_devices_from_cell_data_as_the_template_names_them(cell):
     """Each device of cell.toml [devices] is the CDL template's line X<device> d g s b {kind}
-    W={<key>_w} L={<key>_l} m={<key>_m}, its key the device's name without M, lower case."""
-    text = (SPEC["dir"] / SPEC["cdl"]).read_text()
-    devs = cells.sized_devices(SPEC)
-    assert tuple(devs) == candidates.DEVICES
+    W={<key>_w} L={<key>_l} m={<key>_m}, its key the device's name without M, lower case; every
+    candidate holds exactly those devices."""
+    spec = cells.load_spec(cell)
+    text = (spec["dir"] / spec["cdl"]).read_text()
+    devs = cells.sized_devices(spec)
+    assert tuple(devs) == candidates.devices(cell)
+    assert all(tuple(size) == tuple(devs) for size in candidates.load(cell).values())
     for key, (name, kind, nodes) in devs.items():
         line = f"X{name} {' '.join(nodes)} {{{kind}}} W={{{key}_w}} L={{{key}_l}} m={{{key}_m}}"
         assert line in text.splitlines(), line
@@ -71,53 +82,66 @@ def test_devices_from_cell_data_as_the_template_names_them():
 def test_cdl_of_a_sizing_is_the_candidates():
     """The CDL filled from a candidate's name and from its sizing itself are one text; a sweep's
     fractional finger count is written as it is; models from cell.toml [devices]."""
-    name, size = next(iter(candidates.load().items()))
-    by_name = cdl.netlist(candidates.CELL, candidates.DRIVE, T, sizing=name)
-    assert candidates.subckt(size, cells.cell_name(candidates.CELL, candidates.DRIVE)) == by_name
+    cell = LIMITS_CELL
+    name, size = next(iter(candidates.load(cell).items()))
+    by_name = cdl.netlist(cell, candidates.DRIVE, T, sizing=name)
+    assert candidates.subckt(cell, size, cells.cell_name(cell, candidates.DRIVE)) == by_name
     assert f" {SPEC['devices']['nfet']} W=0.85 L=0.5 m=3" in by_name
-    swept = candidates.subckt(dict(size, **{"pass": dict(size["pass"], m=2.5)}), "sweep")
+    swept = candidates.subckt(cell, dict(size, **{"pass": dict(size["pass"], m=2.5)}), "sweep")
     assert ".subckt sweep " in swept and "XMPASS PASS VDDL A VNB" in swept and " m=2.5" in swept
 
 
 # --- the committed table ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def table():
-    text = candidates.TABLE.read_text()
-    rows, winner, conds = candidates.parse(text)
-    return text, rows, winner, conds
+@pytest.fixture(scope="module", params=SIZED)
+def table(request):
+    """(text, rows, stated winner, conditions, cell, path) of a cell's committed table."""
+    cell = request.param
+    path = candidates.table_path(cell)
+    text = path.read_text()
+    rows, winner, conds = candidates.parse(text, path)
+    return text, rows, winner, conds, cell, path
 
 
 def test_table_parses_and_renders_back(table):
     """The table read back and written again is the same text: every figure is in its rows."""
-    text, rows, winner, conds = table
+    text, rows, winner, conds, cell, _ = table
     assert rows and winner in [r["name"] for r in rows]
     assert conds == list(candidates.shiftbench.config()["conditions"])
-    assert candidates.render(rows) == text
+    assert candidates.render(cell, rows) == text
 
 
 def test_table_is_consistent(table):
-    assert candidates.table_faults(table[0]) == []
+    assert candidates.table_faults(table[0], table[5]) == []
 
 
 def test_cell_data_draws_the_winner(table):
     """cell.toml's drive names the winner and its sites; its drawing is the winner's candidate drawing
     (so the library's extraction is the candidate's)."""
-    text, rows, winner, _ = table
-    assert candidates.cell_faults(text) == []
-    own = cells.draw(candidates.CELL, candidates.DRIVE, R, T)
-    cand = cells.draw(candidates.CELL, candidates.DRIVE, R, T, sizing=winner)
+    text, rows, winner, _, cell, _ = table
+    assert candidates.cell_faults(cell, text) == []
+    own = cells.draw(cell, candidates.DRIVE, R, T)
+    cand = cells.draw(cell, candidates.DRIVE, R, T, sizing=winner)
     assert own.shapes == cand.shapes and own.pins == cand.pins and own.width == cand.width
+
+
+def test_cell_data_of_another_winner_fails(table):
+    """cell.toml naming a candidate the table does not make the winner is one fault naming both."""
+    text, rows, winner, _, cell, _ = table
+    other = next(r["name"] for r in rows if r["name"] != winner)
+    bad = text.replace(f"Winner: **{winner}**", f"Winner: **{other}**")
+    faults = candidates.cell_faults(cell, bad)
+    assert len(faults) == 1 and f"the table's winner is {other}" in faults[0], faults
 
 
 def test_table_rows_are_todays_candidates(table):
     """One row per candidate of candidates.toml, in its order, with its sizes and its drawing's sites."""
-    rows = table[1]
-    cands = candidates.load()
+    rows, cell = table[1], table[4]
+    cands = candidates.load(cell)
     assert [r["name"] for r in rows] == list(cands)
     for r in rows:
         assert r["sizes"] == cands[r["name"]]
-        d = cells.draw(candidates.CELL, candidates.DRIVE, R, T, sizing=r["name"])
+        d = cells.draw(cell, candidates.DRIVE, R, T, sizing=r["name"])
         assert r["sites"] == d.sites and r["area_um2"] == round(d.width * d.height / 1e6, 2)
 
 
@@ -130,7 +154,7 @@ def edited(text, rows, name, **changes):
     is consistent with itself under the rule its new rows make); the stated winner kept."""
     new_rows = made(rows, name, **changes)
     conds = candidates.choose(new_rows)[1]
-    cond_names = candidates.parse(text)[2]
+    cond_names = candidates.parse(text, "table")[2]
     r = next(r for r in new_rows if r["name"] == name)
     row = "| " + " | ".join(candidates.cells_of(r, conds, cond_names)) + " |\n"
     return "".join(row if x.startswith(f"| {name} |") else x for x in text.splitlines(keepends=True))
@@ -144,45 +168,61 @@ def at(row, conds, ps):
 def test_another_row_made_faster_fails(table):
     """A qualifying row (or one made to qualify) edited to a worst edge 0.1 ps under the winner's:
     the table no longer names the fastest; at 0.1 ps over the winner's it does."""
-    text, rows, winner, _ = table
+    text, rows, winner, _, _, path = table
     win, conds = candidates.choose(rows)
     best = candidates.worst_edge(win, conds)[0]
     other = next(r for r in rows if r["name"] != winner)
-    fix = dict(drc=0, lvs=True, soa_ok=True, flips=dict(other["flips"], **{c: True for c in conds}))
+    fix = dict(drc=0, lvs=True, soa_ok=True, flips=dict(other["flips"], **{c: True for c in conds}), cin=win["cin"])
     for delta, caught in ((-0.1, True), (0.1, False)):
         bad = edited(text, rows, other["name"], edges=at(other, conds, round(best + delta, 1)), **fix)
-        faults = candidates.table_faults(bad)
+        faults = candidates.table_faults(bad, path)
         assert bool(faults) == caught, (delta, faults)
         if caught:
-            assert faults == [f"{candidates.TABLE}: the table names {winner} the winner; its rows make it "
+            assert faults == [f"{path}: the table names {winner} the winner; its rows make it "
                               f"{other['name']} (rule at {' and '.join(conds)})"]
 
 
 def test_a_row_edited_alone_fails(table):
     """A figure changed without its derived cells (the worst edge column) is caught on its line: the
     first row's edges at the condition of its worst edge, 1 ns slower."""
-    text, rows, winner, _ = table
+    text, rows, winner, _, _, path = table
     r = rows[0]
     c = candidates.worst_edge(r, candidates.choose(rows)[1])[1]
     old = " / ".join(candidates.ps_text(r["edges"][c][e]) for e in candidates.EDGES)
     new = " / ".join(candidates.ps_text(None if v is None else v + 1000) for v in r["edges"][c].values())
     bad = text.replace(f"| {old} |", f"| {new} |", 1)
     assert bad != text
-    faults = candidates.table_faults(bad)
+    faults = candidates.table_faults(bad, path)
     assert faults and all("differs from its figures" in f or "names" in f for f in faults), faults
 
 
 # --- the rule on rows made up from the table's ---------------------------------------------------
 
 def test_rule_skips_a_failing_row(table):
-    """The winner with a DRC fault, an LVS mismatch, an SOA fault, or no flip at the slow condition is
-    not chosen again."""
+    """The winner with a DRC fault, an LVS mismatch, an SOA fault, no flip at the slow condition, or an
+    input capacitance spread past CIN_SPREAD (or not measured) is not chosen again."""
     rows, winner = table[1], table[2]
     w = next(r for r in rows if r["name"] == winner)
+    wide = {c: {e: [lo, lo * candidates.CIN_SPREAD * 1.001] for e, (lo, hi) in v.items()} for c, v in w["cin"].items()}
     for change in (dict(drc=1), dict(lvs=False), dict(soa_ok=False),
-                   dict(flips=dict(w["flips"], **{candidates.SLOW: False}))):
+                   dict(flips=dict(w["flips"], **{candidates.SLOW: False})), dict(cin=wide), dict(cin=None)):
         got, conds = candidates.choose(made(rows, winner, **change))
         assert got is None or got["name"] != winner, change
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (1.001, False)])
+def test_input_capacitance_spread_limit(factor, ok):
+    """A row's input C spread at CIN_SPREAD qualifies, 0.1 % past it does not; the limit is where the
+    midpoint of the least and the most sits at resim's capacitance limit of both."""
+    lim = candidates.resim.LIMITS["fall_capacitance"][0]
+    mid = (1 + candidates.CIN_SPREAD) / 2
+    assert (mid - 1) / mid == pytest.approx(lim) and (candidates.CIN_SPREAD - mid) / mid == pytest.approx(lim)
+    cin = {c: {"rise": [10.0, 10.0], "fall": [20.0, 20.0 * candidates.CIN_SPREAD * factor]}
+           for c in (candidates.TYPICAL, candidates.SLOW)}
+    conds = (candidates.TYPICAL, candidates.SLOW)
+    r = dict(drc=0, lvs=True, soa_ok=True, flips={c: True for c in conds}, edges={c: {"rise": 1.0, "fall": 1.0} for c in conds},
+             cin=cin)
+    assert candidates.why_not(r, conds) == ([] if ok else ["input C spread"])
 
 
 def test_rule_falls_back_to_typical_when_none_flips_slow(table):
@@ -194,7 +234,7 @@ def test_rule_falls_back_to_typical_when_none_flips_slow(table):
     ok = [r for r in rows if not candidates.why_not(r, conds)]
     assert got["name"] == min(ok, key=lambda r: candidates.worst_edge(r, conds)[0])["name"]
     last = rows[-1]
-    back = made(rows, last["name"], drc=0, lvs=True, soa_ok=True,
+    back = made(rows, last["name"], drc=0, lvs=True, soa_ok=True, cin=got["cin"],
                 flips={c: True for c in last["flips"]},
                 edges={c: {e: 1.0 for e in v} for c, v in last["edges"].items()})
     got, conds = candidates.choose(back)

@@ -241,7 +241,8 @@ def cli(args, capsys):
 KIT_STEPS = [["drc", "--cell", "inv_1"], ["lvs", "--cell", "inv_1"], ["pins", "--cell", "tap_1"],
              ["extract", "--cell", "inv_2"], ["char", "--cell", "inv_1", "--corner", "tt_025C_3v30"],
              ["probes"], ["probes", "--rule", "li.space"], ["xor"], ["block"], ["damage"], ["abutment"],
-             ["liberty"], ["liberty", "--corner", "ss_100C_3v00"], ["shiftbench"], ["ratio"], ["candidates"]]
+             ["liberty"], ["liberty", "--corner", "ss_100C_3v00"], ["shiftbench"], ["ratio"],
+             ["candidates", "--cell", "lsup_pass_1"], ["candidates", "--cell", "lsup_cross_1"]]
 
 
 def listing(folder):
@@ -255,7 +256,7 @@ def test_no_kit_touches_nothing(tmp_path, monkeypatch, capsys, pdk_root):
     from etv import __main__
     gds_file = library_cell_gds(tmp_path, "inv_1")
     committed = [ROOT / "UNMET.md", ROOT / "cells" / "lsup_pass" / "ratio-report.md",
-                 ROOT / "cells" / "lsup_pass" / "candidates.md"]     # reports steps write
+                 ROOT / "cells" / "lsup_pass" / "candidates.md", ROOT / "cells" / "lsup_cross" / "candidates.md"]
     before = listing(ROOT / "build"), [p.stat().st_mtime_ns for p in committed]
     if pdk_root:
         monkeypatch.setenv("PDK_ROOT", pdk_root)
@@ -445,23 +446,28 @@ def test_ratio_target_is_incremental(made):
 
 
 def test_candidates_target_is_incremental(made):
-    """make candidates: the committed table is its target; nothing to do once made, each input touched
-    re-runs it (the candidates, the cell data, the checks' decks, the bench's conditions, the code), and
-    a change elsewhere does not (another cell's CDL, the Liberty code)."""
+    """make candidates: each cell's committed table is its target; nothing to do once made, each input
+    touched re-runs the tables that read it (a cell's CDL template: its own; what any drawing reads,
+    every cell's data and candidates among it, the checks' decks, the bench's conditions, the code:
+    both), and a change elsewhere does not (another cell's CDL, the datasheet code)."""
     copy, _ = made
+    both = {"candidates lsup_pass_1", "candidates lsup_cross_1"}
     assert make(copy, "-t", "candidates").returncode == 0
     assert would_run(copy, "candidates") == set()
-    for touched in ("cells/lsup_pass/candidates.toml", "cells/lsup_pass/cell.toml", "cells/lsup_pass/lsup_pass.cdl",
-                    "cells/tap/cell.toml", "rules/sky130.tsv", "rules/template.toml", "rules/corners.toml",
-                    "drc/etv130_hv.drc", "etv/tcl/extract.tcl", "etv/candidates.py", "etv/shiftbench.py",
-                    "etv/check.py", "etv/magic.py"):
+    own = {f"cells/{c}/{c}.cdl": {f"candidates {c}_1"} for c in ("lsup_pass", "lsup_cross")}
+    shared = {f: both for f in ("cells/lsup_pass/candidates.toml", "cells/lsup_cross/candidates.toml",
+                                "cells/lsup_pass/cell.toml", "cells/lsup_cross/cell.toml",
+                                "cells/tap/cell.toml", "rules/sky130.tsv", "rules/template.toml", "rules/corners.toml",
+                                "drc/etv130_hv.drc", "etv/tcl/extract.tcl", "etv/candidates.py", "etv/shiftbench.py",
+                                "etv/check.py", "etv/magic.py")}
+    for touched, reruns in {**own, **shared}.items():
         os.utime(copy / touched)
         try:
-            assert would_run(copy, "candidates") == {"candidates"}, touched
+            assert would_run(copy, "candidates") == reruns, touched
         finally:
             assert make(copy, "-t", "lib", "ratio", "candidates").returncode == 0
         assert would_run(copy, "candidates") == set()
-    for untouched in ("cells/inv/inv.cdl", "etv/liberty.py"):
+    for untouched in ("cells/inv/inv.cdl", "etv/datasheet.py"):
         os.utime(copy / untouched)
         assert would_run(copy, "candidates") == set(), untouched
     assert make(copy, "-t", "lib").returncode == 0

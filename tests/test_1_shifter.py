@@ -116,37 +116,79 @@ def test_lef_vddl_pin():
     assert block.count(" RECT ") == 1
 
 
-def test_sites_and_area():
+@pytest.mark.parametrize("name,drive", SHIFTERS)
+def test_sites_and_area(name, drive):
     """Drive 1 takes the sites its cell data states, the fewest that fit, within the 35 um2 target."""
-    d = drawing()
-    spec = cells.load_spec(NAME)
-    assert d.width == spec["drives"][DRIVE]["sites"] * T.site
-    assert d.width * d.height <= 35e6
+    d = drawing(name, drive)
+    spec = cells.load_spec(name)
+    assert d.width == spec["drives"][drive]["sites"] * T.site
+    assert d.width * d.height <= spec["targets"]["area_um2"] * 1e6
 
 
-def test_candidate_sites_stated():
+@pytest.mark.parametrize("name,drive", SHIFTERS)
+def test_candidate_sites_stated(name, drive):
     """A candidate drawn as the drive's own must take the sites cell.toml states: one clear error."""
-    spec = cells.load_spec(NAME)
-    spec["drives"][DRIVE] = dict(spec["drives"][DRIVE], sites=spec["drives"][DRIVE]["sites"] - 1)
-    own = spec["drives"][DRIVE]["sizing"]
+    spec = cells.load_spec(name)
+    spec["drives"][drive] = dict(spec["drives"][drive], sites=spec["drives"][drive]["sites"] - 1)
+    own = spec["drives"][drive]["sizing"]
     with pytest.raises(InputError, match=rf"cell.toml: drives.1: candidate {own} takes \d+ sites"):
-        cells.draw_level_restorer(spec, DRIVE, R, T)
+        cells.DRAW[spec["draw"]](spec, drive, R, T)
 
 
-def test_candidate_unknown():
+@pytest.mark.parametrize("name,drive", SHIFTERS)
+def test_candidate_unknown(name, drive):
     with pytest.raises(InputError, match="no candidate 'c999'"):
-        cells.draw(NAME, DRIVE, R, T, sizing="c999")
+        cells.draw(name, drive, R, T, sizing="c999")
 
 
-def test_every_candidate_draws():
+@pytest.mark.parametrize("name,drive", SHIFTERS)
+def test_every_candidate_draws(name, drive):
     """Every candidate of candidates.toml draws (the size step draws each), on whole sites, its
     CDL filled from the same candidate."""
-    spec = cells.load_spec(NAME)
-    for name in cells.load_candidates(spec):
-        d = cells.draw(NAME, DRIVE, R, T, sizing=name)
-        assert d.sizing == name and d.width == d.sites * T.site
-        text = cdl.netlist(NAME, DRIVE, T, sizing=name)
+    spec = cells.load_spec(name)
+    for cand in cells.load_candidates(spec):
+        d = cells.draw(name, drive, R, T, sizing=cand)
+        assert d.sizing == cand and d.width == d.sites * T.site
+        text = cdl.netlist(name, drive, T, sizing=cand)
         assert vddl.pmos_faults(text, d.name) == [] and vddl.device_faults(text, d.name, R) == []
+
+
+# --- the cross-coupled drawing: a sizing it cannot draw is one clear error; just inside draws -------
+
+CROSS = "lsup_cross"
+
+
+def cross_size(**changes):
+    """lsup_cross_1's own sizing with devices changed: {device: {w, l, m}}."""
+    size = {k: dict(v) for k, v in cells.sizing_of(cells.load_spec(CROSS), DRIVE)[1].items()}
+    for dev, v in changes.items():
+        size[dev].update(v)
+    return size
+
+
+@pytest.mark.parametrize("changes,words", [
+    ({"in": {"m": 3}}, "MIN's fingers must be an even number"),
+    ({"on": {"w": 845}}, "MIN and MON share one island, one width"),
+    ({"op": {"l": 505}}, "on and op share one gate: their l must be equal"),
+    ({"p1": {"m": 2}}, "this drawing has one finger of p1"),
+    ({"op": {"m": 2}}, "this drawing has one finger of op"),
+])
+def test_cross_sizing_it_cannot_draw(changes, words):
+    with pytest.raises(InputError, match=re.escape(words)):
+        cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**changes))
+
+
+@pytest.mark.parametrize("changes", [{"in": {"m": 4}}, {"on": {"w": 850}}, {"op": {"l": 500}},
+                                     {"p1": {"m": 1}}, {"pass": {"m": 1}}, {"pass": {"m": 6}}])
+def test_cross_sizing_just_inside_draws(changes):
+    d = cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**changes))
+    assert d.sizing == "given" and d.width == d.sites * T.site
+
+
+def test_cross_sites_follow_the_pass_fingers():
+    """Each MPASS finger (source and drain column shared) adds one gate pitch: 780 nm at L 500."""
+    widths = [cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**{"pass": {"m": m}})).width for m in (4, 5)]
+    assert widths == [14 * T.site, 16 * T.site]
 
 
 def test_candidate_too_wide(tmp_path, monkeypatch):

@@ -89,3 +89,20 @@ def test_render_lists_shifter_rows():
     text = unmet.render([], r)
     assert f"| {CELL} | area | <= 35 um2 | 40.00 um2 |" in text and "No row" not in text
     assert "No row: every figure is met." in unmet.render([], [])
+
+
+@pytest.mark.parametrize("cond", ["tt", "ss", "cold"])
+def test_min_vddl_target_just_past(cond):
+    """A cell with a min_vddl_V target (issue 8: 0.9 V at every condition): a lowest flipping VDDL one
+    mV above it is a row naming the condition, at it no row; a cell without the table has none."""
+    targets = {CELL: dict(TARGETS[CELL], min_vddl_V={"tt": 0.9, "ss": 0.9, "cold": 0.9})}
+    for value, row in ((0.901, True), (0.90, False), (None, True)):
+        b = bench()
+        for c in ("tt", "ss", "cold"):
+            b["cells"][CELL]["conditions"][c]["min_vddl"]["value"] = 0.85
+        b["cells"][CELL]["conditions"][cond]["min_vddl"]["value"] = value
+        got = [r for r in unmet.shifter_rows(b, targets, {CELL: 30.0}, RANGE) if "lowest VDDL" in r[1]]
+        assert [(r[1], r[2]) for r in got] == ([(f"{cond} lowest VDDL that flips", "<= 0.9 V")] if row else []), got
+        if value is not None and row:
+            assert got[0][3] == "flips only at VDDL >= 0.901 V"
+        assert not [r for r in rows(b) if "lowest VDDL" in r[1]]

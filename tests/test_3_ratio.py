@@ -69,9 +69,9 @@ def test_changed_words_fail():
 def test_open_loop_cuts_only_the_bleed_gate():
     """The open-loop subcircuit is the CDL template with the bleed's gate moved from XB to the held
     port, every other device as the template has it."""
-    s = candidates.load()
+    s = candidates.load(ratio.CELL)
     first = next(iter(s.values()))
-    closed = candidates.subckt(first, "cell").splitlines()
+    closed = candidates.subckt(ratio.CELL, first, "cell").splitlines()
     opened = ratio.open_loop(first, "cell").splitlines()
     diff = [(a, b) for a, b in zip(closed, opened) if a != b]
     assert len(closed) == len(opened) and len(diff) == 2, diff

@@ -2,7 +2,7 @@
 the damaged copies LVS must catch (the undamaged copy through the same path passes)."""
 import pytest
 
-from etv import cells, damage, magic, rules, template, vddl
+from etv import candidates, cdl, cells, damage, magic, rules, template, vddl
 
 R, T = rules.default(), template.default()
 SHIFTERS = [cells.cell_name(n, k) for n, k in cells.all_cells() if cells.is_level_shifter(cells.load_spec(n))]
@@ -24,7 +24,8 @@ def test_undamaged_copy_passes(pdk, tmp_path):
     assert damage.check_copy(d, tmp_path, ("lvs",)).lvs["ok"]
 
 
-@pytest.mark.parametrize("make", [damage.bleed_contact_removed, damage.vddl_shorted_to_vpwr])
+@pytest.mark.parametrize("make", [damage.bleed_contact_removed, damage.vddl_shorted_to_vpwr,
+                                  damage.cross_node_cut, damage.cross_input_thin])
 def test_damaged_caught_by_lvs(pdk, make, tmp_path):
     r = damage.check_copy(make(), tmp_path, ("lvs",)).lvs
     assert not r["ok"], r
@@ -80,3 +81,28 @@ def test_ratio_inverted_is_inverted():
     bad = dict(own, **damage.RATIO_INVERTED)
     ratio = lambda s: (s["pass"]["m"] * s["pass"]["w"] / s["pass"]["l"]) / (s["bleed"]["m"] * s["bleed"]["w"] / s["bleed"]["l"])
     assert ratio(bad) < 1 < ratio(own)
+
+
+# --- the cross-coupled shifter's damaged copies: the undamaged cell through the same paths passes ----
+
+def test_cross_undamaged_passes_lvs_and_soa(pdk, tmp_path):
+    d = cells.draw("lsup_cross", 1, R, T)
+    assert damage.check_copy(d, tmp_path / "lvs", ("lvs",)).lvs["ok"]
+    assert damage.soa_check(d, tmp_path / "soa", candidates.TYPICAL) == []
+
+
+def test_cross_gates_swapped_caught(pdk, tmp_path):
+    """The library drawing against the CDL with MP1's and MP2's gates swapped: no match; against its
+    own CDL through the same path: match."""
+    d = cells.draw("lsup_cross", 1, R, T)
+    assert damage.lvs_against(d, damage.cross_gates_swapped_cdl(), tmp_path / "swapped")[0] is False
+    assert damage.lvs_against(d, cdl.netlist("lsup_cross", 1, T), tmp_path / "own") == (True, "match")
+
+
+def test_cross_input_thin_caught_by_soa(pdk, tmp_path):
+    """MIN drawn as the 1.8 V twin: the SOA check names both of its fingers, each past 3 V between
+    drain and source (N1 swings to VPWR), and no thick device."""
+    faults = damage.soa_check(damage.cross_input_thin(), tmp_path, candidates.TYPICAL)
+    assert len(faults) == 2 and all("(sky130_fd_pr__nfet_01v8)" in f for f in faults), faults
+    volts = [float(f.split(" sees ")[1].split()[0]) for f in faults]
+    assert all(v > 3.0 for v in volts) and all(" d-s " in f or " s-d " in f for f in faults), faults

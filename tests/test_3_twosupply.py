@@ -1,6 +1,7 @@
 """Two supplies: characterisation, Liberty, the independent re-simulation, Verilog and the datasheet of
-a level shifter, on the pass-gate up-shifter etv130_hv__lsup_pass_1 (A on VDDL, X on VPWR), its cell
-data cells/lsup_pass/cell.toml and its R+C extraction, characterised in build/ as the library is."""
+a level shifter, on each of ours (the pass-gate lsup_pass_1 and the cross-coupled lsup_cross_1: A on
+VDDL, X on VPWR), its cell data cells/<name>/cell.toml and its R+C extraction, characterised in build/
+as the library is."""
 import concurrent.futures
 import json
 import re
@@ -13,16 +14,17 @@ from etv import InputError, cells, char, damage, datasheet, flow, liberty, resim
 from etv.run import ToolError
 
 CORNERS = char.corner_names()
-CELL = "etv130_hv__lsup_pass_1"
+SHIFTERS = [cells.cell_name(n, k) for n, k in cells.all_cells() if cells.is_level_shifter(cells.load_spec(n))]
 
 
-def case_spec():
-    return cells.load_spec("lsup_pass")
+@pytest.fixture(scope="module", params=SHIFTERS)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return case_spec()
+def spec(cell):
+    return cells.load_spec(cells.parse_cell(cell)[0])
 
 
 @pytest.fixture(scope="module")
@@ -31,33 +33,33 @@ def build(gds_lib):
 
 
 @pytest.fixture(scope="module")
-def net(build):
-    return char.netlist(CELL, build)
+def net(cell, build):
+    return char.netlist(cell, build)
 
 
 @pytest.fixture(scope="module")
-def results(pdk, build, net):
+def results(pdk, cell, build, net):
     """The shifter characterised at every corner in build/ (the library's runs; made if missing or
     stale), two runs at a time."""
     with concurrent.futures.ThreadPoolExecutor(2) as ex:
-        done = list(ex.map(lambda k: next(r for r in char.results(k, build) if r["cell"] == CELL), CORNERS))
+        done = list(ex.map(lambda k: next(r for r in char.results(k, build) if r["cell"] == cell), CORNERS))
     return dict(zip(CORNERS, done))
 
 
 @pytest.fixture(scope="module")
-def lib_texts(results):
+def lib_texts(cell, results):
     """{corner: a Liberty library of the shifter alone}."""
     return {k: liberty.write_liberty(k, [results[k]]) for k in CORNERS}
 
 
 @pytest.fixture(scope="module")
-def benches(resim_benches):
+def benches(cell, resim_benches):
     """The independent bench of the shifter at every corner (conftest: the library's, once a session)."""
-    return {k: resim_benches[(CELL, k)] for k in CORNERS}
+    return {k: resim_benches[(cell, k)] for k in CORNERS}
 
 
-def compare_all(benches, texts, spec):
-    return [r for k in CORNERS for r in resim.compare(CELL, k, texts[k], benches[k], spec=spec)]
+def compare_all(cell, benches, texts, spec):
+    return [r for k in CORNERS for r in resim.compare(cell, k, texts[k], benches[k], spec=spec)]
 
 
 # --- supplies and the cell data --------------------------------------------------------------------
@@ -105,28 +107,28 @@ def test_related_power_checked(spec, related, words):
         char.related_power(dict(spec, related_power=related), list(related)[0])
 
 
-def test_given_netlist_missing(pdk, spec, tmp_path):
+def test_given_netlist_missing(cell, pdk, spec, tmp_path):
     with pytest.raises(InputError, match="no such netlist file"):
-        char.simulate(CELL, CORNERS[0], tmp_path / "run", net=tmp_path / "none.spice", spec=spec)
+        char.simulate(cell, CORNERS[0], tmp_path / "run", net=tmp_path / "none.spice", spec=spec)
 
 
-def test_given_spec_names_its_drive(spec):
+def test_given_spec_names_its_drive(cell, spec):
     with pytest.raises(InputError, match="not a drive of the given cell data"):
-        char.spec_of("lsup_pass_2", spec)
-    assert char.spec_of("lsup_pass_1", spec)[2] == CELL
+        char.spec_of(f"{spec['name']}_2", spec)
+    assert char.spec_of(f"{spec['name']}_1", spec)[2] == cell
 
 
 # --- characterisation -------------------------------------------------------------------------------
 
-def deck_lines(build, corner):
-    return (char.run_dir(CELL, corner, build, case_spec()) / "deck.sp").read_text().splitlines()
+def deck_lines(cell, build, corner):
+    return (char.run_dir(cell, corner, build, spec) / "deck.sp").read_text().splitlines()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_input_swings_to_vddl(results, build, corner):
+def test_input_swings_to_vddl(cell, results, build, corner):
     """In the deck A's sources reach VDDL (never VPWR), VDDL's source is at VDDL; each vector's op is
     run again lowered by VDDL, where VDDL's source and a high A sit at 0 V."""
-    lines = deck_lines(build, corner)
+    lines = deck_lines(cell, build, corner)
     vddl, vpwr = (char.supply_level(s, corner) for s in ("VDDL", "VPWR"))
     assert f"v_vddl vddl 0 {vddl:.9g}" in lines and f"v_vpwr vpwr 0 {vpwr:.9g}" in lines
     a_levels = {float(v) for x in lines if x.startswith("alter @v_a[pwl]")
@@ -138,15 +140,15 @@ def test_input_swings_to_vddl(results, build, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_thresholds_of_each_pin(results, build, corner):
+def test_thresholds_of_each_pin(cell, results, build, corner):
     """The compare point's delays and transitions, measured again here from the run's waveform:
     input at 50 % of VDDL, output at 50 % and 20-80 % of VPWR."""
-    res, spec = results[corner], case_spec()
+    res, spec = results[corner], spec
     vddl, vpwr = (char.supply_level(s, corner) for s in ("VDDL", "VPWR"))
     slew, load = char.config()["compare"]["slew"], char.config()["compare"]["loads"][0]
     n = char.grid_points().index((slew, load))
     i, j = char.config()["index"]["slew"].index(slew), char.config()["index"]["load"].index(load)
-    work = char.run_dir(CELL, corner, build, spec)
+    work = char.run_dir(cell, corner, build, spec)
     t, (va, vx, *_) = char.read_wrdata(work / f"tran_0_{n}.txt", 3 + len(char.vdd_supplies(spec)))
     r0, f0 = (x * 1e-9 for x in char.edges(slew, load, char.settle_base(spec), char.settle_per_pf(spec))[:2])
     assert va.max() == pytest.approx(vddl, abs=1e-9) and np.interp(f0, t, vx) == pytest.approx(vpwr, rel=1e-3)
@@ -172,7 +174,7 @@ def test_power_per_supply(results, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_leakage_per_state_and_supply(results, shift_bench, corner):
+def test_leakage_per_state_and_supply(cell, results, shift_bench, corner):
     """Per state: each supply group's power its currents times its level, the state's total their
     sum; VDDL (gates only) draws no current at rest; VPWR by Kirchhoff agrees with the shifter bench's
     exact read (VPWR at 0 V; read at 3.3 V the 16-site rail is 0.04 pA off); X at the VPWR rail A asks for."""
@@ -184,7 +186,7 @@ def test_leakage_per_state_and_supply(results, shift_bench, corner):
         assert x["by_supply"]["VDDL"] == cur["VDDL"] * char.supply_level("VDDL", corner) * 1e-3
         assert x["value"] == pytest.approx(sum(x["by_supply"].values()), rel=1e-9)
         assert cur["VDDL"] == 0.0 and x["by_supply"]["VPWR"] > 0
-        exact = shift_bench["cells"][CELL]["conditions"][corner]["static"][f"A={x['vector']['A']}"]["current_pA"]
+        exact = shift_bench["cells"][cell]["conditions"][corner]["static"][f"A={x['vector']['A']}"]["current_pA"]
         assert abs(cur["VPWR"] - exact["VPWR"]) <= 0.005 + 1e-4 * abs(exact["VPWR"]), (x["vector"], exact)
         assert abs(x["outputs"]["X"] - vpwr * x["vector"]["A"]) < 0.01 * vpwr
     assert res["levels"] == {"VPWR": vpwr, "VDDL": char.supply_level("VDDL", corner)}
@@ -201,16 +203,20 @@ def test_settled_at_its_limit(spec, off, rising, ok):
     if ok:
         char.settled(t, v, 3.3, rising, 2e-9, spec, CORNERS[0], (0.2, 0.005))
     else:
-        with pytest.raises(ToolError, match="not within 1 % of its rail: settle_base 30.0 ns and settle_per_pf 150.0 ns/pF are too short"):
+        words = f"not within 1 % of its rail: settle_base {char.settle_base(spec)} ns and settle_per_pf " \
+                f"{char.settle_per_pf(spec)} ns/pF are too short"
+        with pytest.raises(ToolError, match=re.escape(words)):
             char.settled(t, v, 3.3, rising, 2e-9, spec, CORNERS[0], (0.2, 0.005))
 
 
-def test_settle_too_short_refused(pdk, spec, net, tmp_path):
-    """The shifter at ss with the inverters' 2 ns to settle: its rise (16 ns) has not ended when the
-    input falls, and the measurement says so instead of reading a wrong edge."""
+def test_settle_too_short_refused(pdk, tmp_path):
+    """The pass-gate shifter at ss with the inverters' 2 ns to settle: its rise (16 ns) has not ended
+    when the input falls, and the measurement says so instead of reading a wrong edge."""
+    slow = "etv130_hv__lsup_pass_1"
+    spec = cells.load_spec("lsup_pass")
     short = dict(spec, char={"settle_base": char.config()["sim"]["settle_base"]})
     corner, point = "ss_100C_3v00", (char.config()["compare"]["slew"], char.config()["compare"]["loads"][0])
-    char.simulate(CELL, corner, tmp_path, points=[point], net=net, spec=short)
+    char.simulate(slow, corner, tmp_path, points=[point], net=char.netlist(slow), spec=short)
     with pytest.raises(ToolError, match="too short"):
         char.measure_points(short, tmp_path, corner, [point])
 
@@ -218,7 +224,7 @@ def test_settle_too_short_refused(pdk, spec, net, tmp_path):
 # --- Liberty ----------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_two_supplies(results, lib_texts, corner):
+def test_liberty_two_supplies(cell, results, lib_texts, corner):
     lib = liberty.parse_liberty(lib_texts[corner])
     vddl, vpwr = (char.supply_level(s, corner) for s in ("VDDL", "VPWR"))
     tree = lib["tree"]
@@ -226,7 +232,7 @@ def test_liberty_two_supplies(results, lib_texts, corner):
             for a in tree.attributes if a.name == "voltage_map"}
     assert vmap["VDDL"] == vddl and vmap["VPWR"] == vpwr
     assert f"VPWR {vpwr:g} V, VDDL {vddl:g} V at this corner" in lib_texts[corner].split("*/")[0]
-    c = lib["cells"][CELL]
+    c = lib["cells"][cell]
     assert c["pg_pins"]["VDDL"] == {"pg_type": "primary_power", "voltage_name": "VDDL"}
     assert c["pg_pins"]["VPWR"]["related_bias_pin"] == "VPB"
     a, x = c["pins"]["A"]["attrs"], c["pins"]["X"]["attrs"]
@@ -236,7 +242,7 @@ def test_liberty_two_supplies(results, lib_texts, corner):
     assert (c["attrs"]["is_level_shifter"], c["attrs"]["level_shifter_type"]) == ("true", "LH")
     ranges = {a.name: [liberty.scalar(v) for v in a.value] for g in tree.get_groups("cell") for a in g.attributes
               if a.name.endswith("voltage_range")}
-    assert ranges == {"input_voltage_range": case_spec()["vddl_range"],
+    assert ranges == {"input_voltage_range": spec["vddl_range"],
                       "output_voltage_range": [min(char.supply_level("VPWR", k) for k in CORNERS),
                                                max(char.supply_level("VPWR", k) for k in CORNERS)]}
     res = results[corner]
@@ -319,7 +325,7 @@ def test_view_check_related_pg_pin(lib_texts):
 def test_resim_every_entry_within_limits(benches, lib_texts, spec):
     """Every entry type of the shifter at the seeded points off the grid, each supply's power and
     leakage on rows of their own, every row within its limit."""
-    rows = compare_all(benches, lib_texts, spec)
+    rows = compare_all(cell, benches, lib_texts, spec)
     for k in CORNERS:
         mine = [r for r in rows if r.corner == k]
         assert {r.entry for r in mine} == set(resim.ENTRIES)
@@ -332,14 +338,14 @@ def test_resim_every_entry_within_limits(benches, lib_texts, spec):
     assert not bad, "\n".join(bad)
 
 
-def test_resim_static_copies_per_supply(benches, lib_texts, spec):
+def test_resim_static_copies_per_supply(cell, benches, lib_texts, spec):
     """The static bench reads each supply group in a copy of its own, lowered by that group's level:
     VDDL's copy has its VDDL source at 0 V."""
     k = CORNERS[0]
     res = benches[k]
     assert res["plan"]["groups"] == {"VPWR": ["VPWR", "VPB"], "VDDL": ["VDDL"]}
     assert res["plan"]["levels"] == {"A": char.supply_level("VDDL", k), "X": char.supply_level("VPWR", k)}
-    lines, _ = resim.static_deck(spec, CELL, ["A", "X", "VPWR", "VGND", "VPB", "VNB", "VDDL"], "x", k, res["plan"])
+    lines, _ = resim.static_deck(spec, cell, ["A", "X", "VPWR", "VGND", "VPB", "VNB", "VDDL"], "x", k, res["plan"])
     assert "v_dc0g1_VDDL dc0g1_vddl 0 0" in lines and "v_dc0_VPWR dc0_vpwr 0 0" in lines
 
 
@@ -353,7 +359,7 @@ def test_resim_catches_damage(benches, lib_texts, spec, name):
     make, entries = DAMAGES[name]
     texts = {k: make(t) for k, t in lib_texts.items()}
     assert texts != lib_texts
-    bad = [r for r in compare_all(benches, texts, spec) if not r.ok]
+    bad = [r for r in compare_all(cell, benches, texts, spec) if not r.ok]
     assert {r.corner for r in bad} == set(CORNERS) and {r.entry for r in bad} <= entries, \
         [resim.line(r) for r in bad]
 
@@ -361,11 +367,11 @@ def test_resim_catches_damage(benches, lib_texts, spec, name):
 # --- Verilog ----------------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def model(lib_texts, spec, build):
+def model(cell, lib_texts, spec, build):
     """The shifter's module from the typical corner's Liberty, alone in a file."""
     lib = liberty.parse_liberty(lib_texts[char.config()["library"]["typical"]])
     path = build / "shifter.v"
-    path.write_text("`timescale 1ns / 1ps\n" + "\n".join(verilog.module(CELL, spec, lib)))
+    path.write_text("`timescale 1ns / 1ps\n" + "\n".join(verilog.module(cell, spec, lib)))
     return path
 
 
@@ -376,21 +382,21 @@ def test_verilog_power_pins(model):
     assert "    supply1 VDDL;" in text
 
 
-def test_verilog_truth_table_with_supplies(model, spec, build):
+def test_verilog_truth_table_with_supplies(cell, model, spec, build):
     """Through iverilog under USE_POWER_PINS: X follows A while VPWR and VDDL are on, x while either
     (or both) is off; without power pins X follows A."""
-    rows = verilog.truth_table(CELL, build, model, power=True, spec=spec)
+    rows = verilog.truth_table(cell, build, model, power=True, spec=spec)
     assert len(rows) == 8
     for vec, got in rows:
         want = vec["A"] if vec["VPWR"] and vec["VDDL"] else "x"
         assert got == {"X": want}, (vec, got)
-    assert verilog.truth_table(CELL, build, model, spec=spec) == [({"A": 0}, {"X": 0}), ({"A": 1}, {"X": 1})]
+    assert verilog.truth_table(cell, build, model, spec=spec) == [({"A": 0}, {"X": 0}), ({"A": 1}, {"X": 1})]
 
 
-def test_verilog_function_and_power_checks(model, lib_texts, spec, build, tmp_path):
+def test_verilog_function_and_power_checks(cell, model, lib_texts, spec, build, tmp_path):
     """The Liberty function check and the power check on the model: clean; the function flipped in
     the model without power pins, or VDDL left out of the power-aware model, each caught."""
-    specs = {CELL: spec}
+    specs = {cell: spec}
     libs = {k: t for k, t in lib_texts.items()}
     assert verilog.function_faults(model, libs, build, specs=specs) == []
     assert verilog.power_faults(model, build, specs=specs) == []
@@ -398,7 +404,7 @@ def test_verilog_function_and_power_checks(model, lib_texts, spec, build, tmp_pa
     flipped = tmp_path / "flipped.v"
     flipped.write_text(text.replace("`else\n    assign X = A;", "`else\n    assign X = ~A;"))
     bad = verilog.function_faults(flipped, libs, build, specs=specs)
-    assert len(bad) == len(CORNERS) and all("lsup_pass_1/X against" in f for f in bad), bad
+    assert len(bad) == len(CORNERS) and all(f"{spec['name']}_1/X against" in f for f in bad), bad
     no_vddl = tmp_path / "no_vddl.v"
     no_vddl.write_text(text.replace(" && VDDL === 1'b1", ""))
     bad = verilog.power_faults(no_vddl, build, specs=specs)
@@ -414,16 +420,16 @@ def test_verilog_statement_must_assign_each_output(spec, statement):
 
 # --- datasheet --------------------------------------------------------------------------------------
 
-def test_datasheet_two_supplies(results, lib_texts, spec):
+def test_datasheet_two_supplies(cell, results, lib_texts, spec):
     libs = {k: liberty.parse_liberty(t) for k, t in lib_texts.items()}
-    rests = {k: {CELL: results[k]["leakage"]} for k in CORNERS}
-    text = datasheet.page(CELL, libs, [], rests, spec)
+    rests = {k: {cell: results[k]["leakage"]} for k in CORNERS}
+    text = datasheet.page(cell, libs, [], rests, spec)
     section = text.split("## Supplies\n")[1].split("\n## ")[0]
     assert "X swings 0 to VPWR; A swings 0 to VDDL" in section and "type LH" in section
     for k in CORNERS:
         assert f"| {k} | {char.supply_level('VPWR', k):.2f} | {char.supply_level('VDDL', k):.2f} |" in section
-    lo, hi = case_spec()["vddl_range"]
-    assert f"VDDL range stated: {lo:.2f}-{hi:.2f} V" in section and "cells/lsup_pass/cell.toml vddl_range" in section
+    lo, hi = spec["vddl_range"]
+    assert f"VDDL range stated: {lo:.2f}-{hi:.2f} V" in section and f"cells/{spec['name']}/cell.toml vddl_range" in section
     leak = text.split("## Leakage\n")[1]
     assert "| I(VPWR) when !A pA | I(VPWR) when A pA | I(VDDL) when !A pA | I(VDDL) when A pA |" in leak
     for k in CORNERS:
@@ -433,13 +439,13 @@ def test_datasheet_two_supplies(results, lib_texts, spec):
                              for h in ("VPWR", "VDDL") for s in results[k]["leakage"]]
 
 
-def test_result_names_the_extraction(results, build):
+def test_result_names_the_extraction(cell, results, build):
     """The run simulated the cell's R+C extraction, kept beside its result."""
     for k in CORNERS:
-        work = char.run_dir(CELL, k, build, case_spec())
-        name = char.netlist(CELL, build).name
+        work = char.run_dir(cell, k, build, spec)
+        name = char.netlist(cell, build).name
         assert (work / name).exists() and f".include {name}" in (work / "deck.sp").read_text()
-        assert json.loads((work / "result.json").read_text())["cell"] == CELL
+        assert json.loads((work / "result.json").read_text())["cell"] == cell
 
 
 # --- the Liberty against the shifter bench, a second deck of its own ---------------------------------
@@ -447,75 +453,75 @@ def test_result_names_the_extraction(results, build):
 BENCH_LIMIT = (0.05, 2.0)    # 5 % or 2 ps, as resim.LIMITS for delays
 
 
-def bench_vs_liberty(lib_text, bench, corner):
+def bench_vs_liberty(cell, lib_text, bench, corner):
     """[(edge, bench ps, Liberty ps)] at the bench's slew and first load, for our shifter at `corner`."""
     from etv import shiftbench
-    cond = bench["cells"][CELL]["conditions"][corner]
+    cond = bench["cells"][cell]["conditions"][corner]
     load_name, load = next(iter(cond["loads"])), shiftbench.config()["loads"][0]
     lib = liberty.parse_liberty(lib_text)
-    t = lib["cells"][CELL]["pins"]["X"]["timing"][0]
+    t = lib["cells"][cell]["pins"]["X"]["timing"][0]
     lib_ps = {e: liberty.lookup(t[f"cell_{e}"], bench["slew"], load) * 1000 for e in ("rise", "fall")}
     return [(e, cond["loads"][load_name]["delays"][e], lib_ps[e]) for e in ("rise", "fall")]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_delays_equal_the_shifter_bench(lib_texts, shift_bench, corner):
+def test_liberty_delays_equal_the_shifter_bench(cell, lib_texts, shift_bench, corner):
     """The Liberty's cell_rise / cell_fall at 0.2 ns and 5 fF against the shifter bench (etv/shiftbench.py,
     its own deck, sources and measurement) on the same extraction, at the same VDDL: within 5 % or 2 ps."""
-    assert shift_bench["cells"][CELL]["conditions"][corner]["vddl"] == char.supply_level("VDDL", corner)
-    for edge, got, want in bench_vs_liberty(lib_texts[corner], shift_bench, corner):
+    assert shift_bench["cells"][cell]["conditions"][corner]["vddl"] == char.supply_level("VDDL", corner)
+    for edge, got, want in bench_vs_liberty(cell, lib_texts[corner], shift_bench, corner):
         assert got is not None, f"{corner} {edge}: the cell does not flip on the shifter bench"
         assert char.within(got, want, *BENCH_LIMIT), f"{corner} {edge}: bench {got} ps, Liberty {want:.1f} ps"
 
 
-def test_bench_vs_liberty_catches_swapped_edges(lib_texts, shift_bench):
+def test_bench_vs_liberty_catches_swapped_edges(cell, lib_texts, shift_bench):
     """The same comparison with the bench's rise and fall swapped fails (the cell's edges differ by more
     than the limit), so the check above cannot pass blind."""
     corner = CORNERS[0]
-    rows = bench_vs_liberty(lib_texts[corner], shift_bench, corner)
+    rows = bench_vs_liberty(cell, lib_texts[corner], shift_bench, corner)
     (_, r_got, r_want), (_, f_got, f_want) = rows
     assert not (char.within(f_got, r_want, *BENCH_LIMIT) and char.within(r_got, f_want, *BENCH_LIMIT))
 
 
-def test_datasheet_proofs_are_the_bench(shift_bench):
+def test_datasheet_proofs_are_the_bench(cell, shift_bench):
     """The datasheet's proof tables print the shifter bench's figures: each cell's delays at every
     condition, and a figure changed in a copy of the result shows changed."""
     import copy
-    spec, rec = case_spec(), char.cell_record(CELL)
-    text = "\n".join(datasheet.shifter_section(CELL, spec, rec, shift_bench))
+    spec, rec = spec, char.cell_record(cell)
+    text = "\n".join(datasheet.shifter_section(cell, spec, rec, shift_bench))
     for c, x in shift_bench["cells"].items():
         for cond, r in x["conditions"].items():
             for load, y in r.get("loads", {}).items():
                 cell = datasheet.pair(y["delays"])
                 assert f"| {c} | {cond} |" in text and cell in text, (c, cond, load, cell)
     moved = copy.deepcopy(shift_bench)
-    d = moved["cells"][CELL]["conditions"][CORNERS[0]]["loads"]
+    d = moved["cells"][cell]["conditions"][CORNERS[0]]["loads"]
     first = next(iter(d))
     if d[first]["delays"]["rise"] is not None:
         d[first]["delays"]["rise"] += 1.0
-        assert "\n".join(datasheet.shifter_section(CELL, spec, rec, moved)) != text
+        assert "\n".join(datasheet.shifter_section(cell, spec, rec, moved)) != text
 
 
-def stated_range(bench):
+def stated_range(cell, bench):
     """[low, high] V the cell's Liberty may state: its lowest flipping VDDL over the Liberty's corners,
     up to 10 mV, to the bisection's high."""
     import math
-    conds = bench["cells"][CELL]["conditions"]
+    conds = bench["cells"][cell]["conditions"]
     lows = [conds[c]["min_vddl"]["value"] for c in CORNERS]
     if None in lows:
         return None
     return [math.ceil(max(lows) * 100 - 1e-9) / 100, bench["bisection"]["high"]]
 
 
-def test_vddl_range_is_the_measured_one(shift_bench, spec):
+def test_vddl_range_is_the_measured_one(cell, shift_bench, spec):
     """cell.toml vddl_range (the Liberty's input_voltage_range) is the range the bench measured."""
-    assert spec["vddl_range"] == stated_range(shift_bench)
+    assert spec["vddl_range"] == stated_range(cell, shift_bench)
 
 
-def test_vddl_range_check_sees_a_moved_minimum(shift_bench):
+def test_vddl_range_check_sees_a_moved_minimum(cell, shift_bench):
     """The minimum VDDL at one corner moved 10 mV up moves the range the test wants."""
     import copy
     moved = copy.deepcopy(shift_bench)
     for c in CORNERS:
-        moved["cells"][CELL]["conditions"][c]["min_vddl"]["value"] += 0.01
-    assert stated_range(moved) != stated_range(shift_bench)
+        moved["cells"][cell]["conditions"][c]["min_vddl"]["value"] += 0.01
+    assert stated_range(cell, moved) != stated_range(cell, shift_bench)

@@ -11,6 +11,7 @@ Cell names are `etv130_hv__<cell>_<drive>`.
 | `inv_1`, `inv_2` | 3, 5 | 3.3 V inverter, one and two fingers |
 | `fill_2`, `fill_3` | 2, 3 | fillers, CLASS CORE SPACER (no one-site filler: see OpenROAD below) |
 | `lsup_pass_1` | see its datasheet | up-shifter VDDL (1.8 V) -> VPWR (3.3 V): the pass gate with a level-restoring bleed |
+| `lsup_cross_1` | see its datasheet | up-shifter VDDL (1.8 V) -> VPWR (3.3 V): a cross-coupled pMOS pair over a gate-driven and a source-driven pull-down, the faster one |
 
 ## On a fresh machine
 
@@ -147,9 +148,12 @@ A level shifter has a fifth supply, `VDDL`: the 1.8 V domain's supply that its i
 VDDL never rides the VPWR/VGND rails: it enters every shifter on a met2 strap of its own, vertical, the
 cell's full height, centred on a met2 track of the row template (`cell.toml` `vddl = { layer = "met2",
 track = n }`, its width `[straps]` of `rules/template.toml`); the LEF pin is `VDDL`, `USE POWER`. A block
-routes VDDL to that strap. `lsup_pass` has no pMOS on VDDL (VDDL drives only its pass device's gate), so
-it needs no 1.8 V nwell; `etv/vddl.py` checks the strap, that no pMOS has VDDL on a terminal, and that
-every device is thick-oxide with L >= 0.5 um.
+routes VDDL to that strap. Neither shifter has a pMOS on VDDL (VDDL drives only gates: `lsup_pass`'s pass
+device, `lsup_cross`'s source-driven pull-down MPASS), so neither needs a 1.8 V nwell; `etv/vddl.py`
+checks the strap, that no pMOS has VDDL on a terminal, and that every device is thick-oxide with L >=
+0.5 um. `lsup_cross`'s damaged copies (`make damage`): its inner node N1 cut (LVS), its input device
+drawn as the 1.8 V twin (hvi cut away: LVS, and the SOA check, its drain at VPWR), and the cross-coupled
+gates swapped on the schematic side of LVS.
 
 Its Liberty (both corners, VDDL per corner in `rules/corners.toml`) carries `voltage_map VDDL`, `pg_pin
 VDDL`, `A`'s `related_power_pin` and `input_signal_level` VDDL, `is_level_shifter`, `level_shifter_type
@@ -160,9 +164,11 @@ the swing, static current from VPWR and VDDL with the input high and low, the lo
 (bisection) at tt, ss 100 C and ss -40 C, the power-down state (VDDL at 0 V, VPWR on), and the safe
 operating area of every device (1.8 V devices <= 1.98 V, thick oxide <= 5.5 V across any two terminals);
 the kit's `lsbuflv2hv_1` and `lsbuflv2hv_symmetric_1` run on the same bench, extracted by our recipe.
-Sizing: `make ratio` (the lecture's open-loop pass-to-bleed sweep, `cells/lsup_pass/ratio-report.md`),
-`make candidates` (every candidate of `cells/lsup_pass/candidates.toml` drawn, checked, extracted and
-measured; `cells/lsup_pass/candidates.md` and the choice).
+Sizing: `cells/<name>/screening.md` (the topologies screened on schematics), `make ratio` (the
+lecture's open-loop pass-to-bleed sweep of `lsup_pass`, `cells/lsup_pass/ratio-report.md`), `make
+candidates` (for each shifter every candidate of `cells/<name>/candidates.toml` drawn, checked,
+extracted and measured; `cells/<name>/candidates.md` and the choice: the fastest worst edge). The
+published figures of the kit's up-shifters shown beside ours: `rules/kit-shifters.toml`.
 
 ## Sign-off
 

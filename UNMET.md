@@ -11,6 +11,11 @@ are shown beside in the datasheets only. Level shifters: the targets of their ce
 
 | cell | figure | target | measured |
 |---|---|---|---|
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 365.2 ps |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 501.8 ps |
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.219 V |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.170 V |
+| etv130_hv__lsup_cross_1 | ss_n40C_3v00 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.310 V |
 | etv130_hv__lsup_pass_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 4054.9 ps |
 | etv130_hv__lsup_pass_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 11599.8 ps |
 | etv130_hv__lsup_pass_1 | tt_025C_3v30 static I(VPWR), A=0 | <= 10 pA | 11.1 pA |

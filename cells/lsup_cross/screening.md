@@ -1,78 +1,75 @@
-# lsup_cross: schematic screening (issue 8, first step: no layout)
+# lsup_cross: schematic screening of topologies (no layout)
 
-Schematic netlists (thick devices nfet/pfet_g5v0d10v5, 1.8 V nfet/pfet_01v8 only where said) on the
-shifter bench itself (etv.shiftbench.bench_cell, the conditions and rules of rules/corners.toml
-[shifter]: 0.2 ns 20-80 % ramp of A, delay 50 % VDDL to 50 % VPWR, 20 ns windows, 10 % band, gmin
-1e-18, one thread; bisection 0.40-1.98 V in 10 steps). tt = tt 25 C 3.30 / 1.80 V; ss = ss 100 C
-3.00 / 1.60 V; lowest VDDL at tt, ss 100 C, ss -40 C (3.00 V). No layout: the extracted figures will
-be slower. Figures are ps; static I(VPWR) (VPWR + VPB) at tt in pA, A low / A high.
+Schematic netlists (thick devices nfet/pfet_g5v0d10v5, 1.8 V nfet_01v8 only where said; W/L only, no
+junction areas: the extraction adds the drain junctions, ~30 % on every delay, see candidates.md) on
+the shifter bench itself (etv.shiftbench: the conditions and rules of rules/corners.toml [shifter]:
+0.2 ns 20-80 % ramp of A, delay 50 % VDDL to 50 % VPWR, 5 fF, 20 ns windows, 10 % band, gmin 1e-18,
+one thread; bisection 0.40-1.98 V in 10 steps). tt = tt 25 C 3.30 / 1.80 V; ss = ss 100 C 3.00 /
+1.60 V; lowest VDDL at tt, ss 100 C, ss -40 C (3.00 V). Figures in ps; static I(VPWR) (VPWR + VPB) at
+tt in pA, A low / A high. N1 is pulled down when A is high (X = NOT N1 by MON/MOP), N2 when A is low.
 
-## Topologies (nodes: N1 pulled down when A is high, N2 when A is low; X = NOT N1 by MON/MOP)
-- plain_lv: MIN (gate A) and M2 (gate AB) under cross-coupled pMOS; AB from a 1.8 V inverter on VDDL
-  (pfet_01v8: LV nwell, ~13 sites).
-- plain_src: as plain_lv, but no AB: M2 is a pass device from A to N2, gate VDDL (Vgs 0 when A is
-  high, so no path into VDDL); VDDL drives only gates, no 1.8 V device.
-- plain_casc / selfcut_casc: 1.8 V nMOS pull-downs (the second a 1.8 V pass device from A) under thick
-  cascodes gated by VDDL.
-- selfcut_*: each node's strong pull-up MP (gate: the other node) in series with MC gated by the node
-  itself (off once the node is within |Vtp| of VPWR), weak cross-coupled keepers MK finish the rail:
-  a falling node fights only its keeper until the other node starts rising.
+## Topologies
+- plain: MIN (gate A) pulls N1 down, MPASS (gate VDDL, source A: Vgs 0 when A is high, so no path
+  into VDDL) pulls N2 down; MP1 (gate N2) and MP2 (gate N1), single short pMOS, restore the other
+  node. VDDL drives gates only: no 1.8 V device, no LV nwell.
+- selfcut: as plain, but each node's pull-up is MP in series with MC gated by the node itself (off
+  once the node is within |Vtp| of VPWR) and weak cross-coupled keepers MK finish the rail, so a
+  falling node fights only its keeper until the other node rises (the previous screen's choice).
+- fast-node output: X's pMOS on N1 (falls fast when A rises), X's nMOS on Z = NOT N2 (rises fast
+  when A falls): the output takes each edge from the node that falls fast.
+- 1.8 V input: MIN a 1.8 V nfet_01v8 (L 0.15) under a thick cascode gated by VDDL (its drain never
+  above VDDL minus a threshold); MPASS thick.
 
-## Measured (sizes W/L nm x fingers; p/c = MP1, MC1, MP2, MC2 each; k = keepers)
-| run | topology | sizes | tt rise/fall 5 fF | ss rise/fall 5 fF | tt 20 fF | I(VPWR) pA | lowest VDDL tt/ss100/ss-40 | worst SOA | sites |
-|---|---|---|---|---|---|---|---|---|---|
-| t1a | plain_src | MIN, M2 850/500 x2; P 420/2000; on 420 op 840 | 243/966 | 331/1492 | 443/1215 | 7.4/3.6 | 0.979/0.945/1.105 | hv 3.88 | 13 |
-| l1 | plain_lv | as t1a, inverter 420/150, 840/150 | 246/978 | 334/1525 | 449/1227 | 7.4/11.0 | 0.980/0.946/1.105 | lv 2.01 (FAIL at VDDL 1.98) | ~29 |
-| c1 | selfcut_casc | 01v8 850/150 x2 under 850/500 x2; p/c 840; k 420/2000 | 260/694 | 414/1027 | 467/973 | 0.4/3.7 | 0.974/0.942/1.110 | lv 1.98 (at the limit) | ~19 |
-| c2 | selfcut_casc | as c1, p/c 1690, k 420/1000 | 316/645 | 519/991 | 522/900 | 0.4/3.7 | 1.068/1.034/1.204 | lv 1.98 | ~19 |
-| l2 | selfcut_lv | MIN, M2 x3; p/c 1690; k 420/1000 | 299/540 | 433/807 | 504/792 | 11.2/14.7 | 0.979/0.945/1.121 | lv 2.01 (FAIL) | ~29 |
-| s1 | selfcut_src | MIN, M2 x2; p/c 840; k 420/2000 | 294/611 | 416/913 | 498/887 | 7.5/3.6 | 0.951/0.918/1.091 | hv 3.89 | 19 |
-| s2 | selfcut_src | as s1, p/c 420 | 268/656 | 372/987 | 471/921 | 7.5/3.6 | 0.955/0.925/1.094 | hv 3.88 | 19 |
-| s3 | selfcut_src | as s1, k 420/4000 | 320/768 | 458/1167 | 528/1097 | 7.5/3.6 | 0.891/0.841/1.016 | hv 3.90 | 23 |
-| s4 | selfcut_src | MIN, M2 x3; p/c 1690; k 420/1000; on 420 op 840 | 282/502 | 398/742 | 484/754 | 11.2/3.6 | 0.979/0.945/1.119 | hv 3.89 | 16 |
-| s5 | selfcut_src | as s4, M2 x4 | 281/473 | 397/684 | 483/724 | 11.2/3.7 | 0.948/0.909/1.088 | hv 3.89 | 18 |
-| s6 | selfcut_src | as s4, k 420/2000 | 289/560 | 409/832 | 493/854 | 11.2/3.6 | 0.911/0.877/1.054 | hv 3.89 | 19 |
-| s7 | selfcut_src | as s4, op 420 | 345/477 | 492/705 | 732/726 | 11.2/3.6 | 0.979/0.945/1.119 | hv 3.89 | 16 |
-| s8 | selfcut_src | as s4, MIN x2, M2 x4 | 335/467 | 492/675 | 540/716 | 7.5/3.7 | 0.996/0.957/1.127 | hv 3.90 | 16 |
-| s9 | selfcut_src | as s4, k 420/1500 | 285/533 | 403/790 | 488/809 | 11.2/3.6 | 0.937/0.903/1.079 | hv 3.89 | 17 |
-| s10 | selfcut_src | as s4, on 850 op 1690 | 263/493 | 371/715 | 371/656 | 11.2/3.8 | 0.979/0.945/1.121 | hv 3.87 | 16 |
-| s11 | selfcut_src | as s10, MIN x2, M2 x4 | 322/457 | 471/647 | 437/618 | 7.4/3.8 | 0.997/0.959/1.127 | hv 3.88 | 16 |
-| s12 | selfcut_src | as s10, k 420/1500 | 265/524 | 374/762 | 375/700 | 11.2/3.8 | 0.937/0.903/1.080 | hv 3.88 | 17 |
+## Measured (schematic; sizes W/L um x fingers)
+| run | topology | sizes | tt rise/fall | ss rise/fall | I(VPWR) A=0/A=1 | lowest VDDL tt/ss100/ss-40 | worst SOA (V) |
+|---|---|---|---|---|---|---|---|
+| S_sc | selfcut | MIN, MPASS 0.85/0.5 x2, x4; MP/MC 1.69/0.5; MK 0.42/1; MON 0.85, MOP 0.84 | 354/417 | 523/593 | 7.45/3.77 | 0.997/0.959/1.127 | hv 3.89 |
+| S_fast1 | fast-node output | selfcut as S_sc, MPASS x5, Z 0.42/0.84, MOP 1.69 | 417/288 | 617/389 | 11.0/3.80 | 0.999/0.960/1.127 | hv 3.89 |
+| S_lvsc | selfcut, 1.8 V input | MIN 0.84/0.15 x2 under cascode 0.85/0.5 x3, MPASS x5 | 281/441 | 447/611 | 0.39/3.78 | 0.986/0.946/1.110 | lv 1.98 FAULT |
+| S_plv | plain, 1.8 V input | as p6_0.5_4_0.7 with MIN 0.84/0.15 x2 under cascode x3 | 206/319 | 317/421 | 0.39/3.76 | 1.156/1.111/1.259 | lv 1.98 FAULT |
+| p6_0.5_4_0.7 | plain | MIN x2, MPASS x4; MP1 0.7/0.5, MP2 0.42/0.5; MON 0.85, MOP 0.84 | 269/278 | 371/369 | 7.44/3.76 | 1.181/1.130/1.287 | hv 3.70 |
+| p6_0.5_5_0.7 | plain | as above, MPASS x5 | 269/272 | 372/361 | 7.44/3.77 | 1.182/1.131/1.287 | hv 3.70 |
+| p5_0.84_5 | plain | MP1 0.84 | 280/258 | 393/340 | 7.44/3.77 | 1.230/1.176/1.327 | hv 3.70 |
+| p5_0.6_5 | plain | MP1 0.6 | 262/285 | 359/381 | 7.44/3.77 | 1.148/1.101/1.256 | hv 3.70 |
+| p4_0.84_0.84_5 | plain | MP1 = MP2 = 0.84 | 287/289 | 403/382 | 7.44/3.77 | 1.230/1.176/1.327 | hv 3.69 |
+| pl_0.42_0.8_5_0.84 | plain | MP1 = MP2 = 0.42/0.8 | 248/422 | 337/588 | 7.43/3.76 | 1.030/0.982/1.147 | hv 3.70 |
+| p6_0.55_5_0.7 | plain | MIN L 0.55 | 288/273 | 404/362 | 3.78/3.77 | 1.233/1.173/1.327 | hv 3.70 |
+| p6_m4 | plain | MIN 0.85/0.6 x4 | 250/282 | 337/374 | 4.30/3.76 | 1.164/1.107/1.264 | hv 3.70 |
 
-Every run flips at tt and ss at 5 and 20 fF. Power-down (VDDL 0 V, VPWR on) at tt: X keeps its state,
-I(VPWR) 7-19 pA; no device over its SOA limit except the 1.8 V pMOS/nMOS rows marked (the 1.8 V
-inverter's s-d reaches 1.99-2.01 V in the bisection run at VDDL 1.98 V; the cascode versions' 1.8 V
-pass device sees exactly VDDL g-s, 1.98 V, at the limit). Thick devices: at most 3.90 V.
+Every run flips at tt and ss. The previous screen (selfcut only, its best s11) stood at 457 tt / 647
+ss worst edge; its pull-ups were two thick pMOS in series.
 
 ## What the screen says
-- The slow edge is always the fall (X = NOT N1, N1 rising). The self-cut pull-ups halve it (plain
-  966 -> 493 ps at tt); the rise costs ~20 ps more (N1 carries the bigger pMOS gates).
-- Stage times at tt (s10): A 50 % -> N1 50 % ~160 ps (rise); A -> N2 ~150 ps, N2 -> N1 ~160 ps,
-  N1 -> X ~150 ps (fall). The first stage alone takes ~150 ps: the thick nMOS start conducting only
-  near A = 50 % (Vt ~0.7-0.9 V with body effect, a 333 ps ramp), and the pass device (source A)
-  only once A < VDDL - Vt. So 200 ps tt / 350 ps ss, worst edge, is not reached by anything here:
-  best worst edge 457 ps tt (s11), 647 ps ss (s11); best rise 263 / 371 ps (s10).
-- 1.8 V devices buy nothing: the cascode gated by VDDL limits the pull-down to a thick device at
-  Vgs <= VDDL (same lowest VDDL), and the 1.8 V inverter (LV nwell, +13 sites) does not beat the
-  pass device from A; both sit at the 1.98 V SOA limit at the top of the VDDL range.
-- Lowest VDDL is set by the keeper against the pull-down at Vgs = VDDL: a thick nMOS at Vgs 0.9 V
-  gives 2.6 uA/um at tt, 0.25 uA/um at ss -40 C (subthreshold). Keepers 420/1000: 0.98/0.95/1.12 V;
-  420/4000: 0.89/0.84/1.02 V (23 sites). 0.9 V at ss -40 C is not reached within 17 sites; hvl
-  lsbuflv2hv_1 on our bench stops at 0.92 V tt, 1.08 V ss -40 C.
-- Static I(VPWR) is the off MIN's leakage with A low (~3.7 pA per 850 nm finger + 3.7 pA): MIN x3
-  11.2 pA (over 10), MIN x2 7.4 pA.
-- The pass device loads A: at tt (s10) the A driver sinks 75 fC (peak 290 uA) on A's fall (N2's
-  charge and the contention) and 24 fC on the rise: ~40 fF / 13 fF equivalent at 1.8 V, against
-  hvl's 2.5 fF. The Liberty pin capacitance must come from this charge, not from gate area.
+- Every edge has one pMOS stage: the rise is A -> N1 falls (MIN against MP1) -> X rises; the fall is
+  A -> N2 falls (MPASS against MP2) -> N1 rises (MP1) -> X falls. Stage times (plain, ss): the rise
+  waits on N1's contention plateau (MIN at Vgs = VDDL against MP1 at full Vgs) until N2 rises and
+  cuts MP1 off; the fall on MP1 pulling N1 up.
+- plain beats selfcut on the worst edge (278 / 369 against 417 / 593): one short pMOS pulls a node up
+  where selfcut needs two in series, and the extra gate (MC on its own node) loads the node. The
+  price is the lowest VDDL: MIN and MPASS, at Vgs = VDDL, fight a pMOS at full Vgs (1.13-1.29 V
+  against selfcut's 0.96-1.13 V); both are far above the 0.9 V target, and plain still flips at
+  the library's stated 1.60 V at every condition.
+- An asymmetric pair is best: MP1 (pulls N1 up on the fall) 0.7-0.84, MP2 (fights MPASS on the fall)
+  at the least width.
+- The fast-node output trades one edge for the other: the fall drops to 288 ps, but the rise waits
+  on Z (X's nMOS stays on until N2 rises): 417 ps. No static output takes both edges from the fast
+  nodes: in the state N1 low, Z high X must be 1 after A rises and 0 after A falls.
+- The 1.8 V input makes the rise faster (206 against 269 ps) and I(VPWR) with A low smaller (0.39
+  against 7.44 pA), but not the worst edge (the fall: the 1.8 V MIN turns off later as A falls, at
+  its lower threshold), and its gate-drain sees VDDL itself: 1.98 V at the top of the stated range,
+  the SOA limit, flagged as soon as any coupling adds to it. It also needs an hvi hole for the 1.8 V
+  diffusion (hvi.5, difftap 0.36 from the thick diffusion: about 3 sites). Not drawn.
+- Static I(VPWR) with A low is MIN's off-state leakage (3.7 pA per 0.85/0.5 finger): MIN x2 7.4 pA
+  (inside 10 pA), x3 11.1 pA; a longer MIN leaks far less (L 0.55: 3.78 pA for x2), but is slower.
+- The 200 ps (tt) / 350 ps (ss) targets are not reached by any topology here (the best schematic
+  worst edge 272 / 361 ps); extracted, the drawn candidates reach 363 / 490 ps (candidates.md).
 
-## Area estimate (the lsup_pass rule-table estimate)
-nMOS row = 2010 + 780 x fingers for two islands (MIN + MON sharing VGND; MPASS alone, source A,
-1070 from the first): 7 fingers 7470 nm = 16 sites, 8 = 18 sites. pMOS: one strip MC1 MP1 MK1 MK2
-MP2 MC2 MOP (VPWR S1 N1 VPWR N2 S2 VPWR X), 570 + sum L + 6 x 280 + 360: keepers L 1000: 7110 nm;
-L 1500: 8110 nm (17 sites); L 2000: 9110 nm (19 sites). LV-nwell topologies add ~13 sites; the
-1.8 V cascode versions need the 1.8 V nMOS outside the thick-oxide (hvi) area (cost not estimated).
+## Recommended: plain, thick oxide only (candidates.toml)
+MIN 0.85/0.5 x2, MPASS x4 (14 sites) or x5 (16), MP1 0.6-0.84, MP2 0.42-0.6, MON 0.85, MOP
+0.84-1.2. The drawing (etv/cells.py draw_cross_coupled) takes 14 sites with MPASS x4: 27.35 um2.
 
-## Recommended: selfcut_src (candidates.toml c1-c5), 16-17 sites, no 1.8 V device, no LV nwell
-c1 = s10, c2 = s11, c3 = s12, c4 = s4, c5 = s8. Targets, schematic: delay UNMET (best worst edge
-457-493 ps tt, 647-715 ss); area met (31.3-33.2 um2); static met only with MIN x2 (c2, c5: 7.4 pA);
-lowest VDDL UNMET at ss -40 C (1.08-1.13 V) and at tt (0.94-1.00 V), ss 100 C 0.90-0.96 V.
+Found later, on the drawn candidates (candidates.md): the charge A's driver sinks on the fall grows
+with the input slew (MPASS fights MP2 until N1 rises: the slower A falls, the longer), 23.8 to 30.8
+fF at tt over the index with MP2 at 420/500, more than one Liberty value can stand for within
+resim's 10 %. A longer MP2 fights less: 420/700 keeps it within 22.6-27.6 fF at 12 ps on the worst
+edge; the candidates' rule now asks for it.

@@ -10,27 +10,32 @@ W/L nm per finger x fingers. Delays: 50 % of VDDL on A to 50 % of VPWR on X at
 edges, settled in the window. Lowest VDDL: the bisection's least VDDL that still flips; 'none':
 no flip even at its high. Worst SOA: the largest voltage across any two terminals of any
 device of each class (hv: thick oxide, lv: 1.8 V; limits lv 1.98 V, hv 5.5 V) over every run.
+Input C: the input's charge per volt on each edge, least and most over the corners of the
+characterisation index.
 
 Rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at
-tt_025C_3v30 (VDDL 1.80 V) and ss_100C_3v00 (VDDL 1.60 V), keep the fastest worst edge (the larger of rise and fall at 5 fF over both);
-if none flips at ss_100C_3v00, the same at tt_025C_3v30 alone. A tie goes to the first listed.
+tt_025C_3v30 (VDDL 1.80 V) and ss_100C_3v00 (VDDL 1.60 V),
+whose input C one Liberty value can stand for (the most over the least at most 1.2222: their
+midpoint then within resim's capacitance limit of both), keep the fastest worst edge (the larger of
+rise and fall at 5 fF over both); if none flips at ss_100C_3v00, the same at tt_025C_3v30 alone. A tie
+goes to the first listed.
 ss_n40C_3v00: its lowest VDDL only, reported, not ruled on: the least of any candidate is 1.971 V;
-no sizing flips there at VDDL 1.60 V (screening.md).
+no candidate flips there at VDDL 1.60 V.
 
-| candidate | pass | rn | rp | bleed | on | op | sites | area (um2) | DRC | LVS | worst SOA (V) | tt_025C_3v30 rise / fall (ps) | ss_100C_3v00 rise / fall (ps) | flips tt_025C_3v30 / ss_100C_3v00 | lowest VDDL tt_025C_3v30 / ss_100C_3v00 / ss_n40C_3v00 (V) | worst edge (ps) | qualifies |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c1 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.737 | 4181.1 / 1975.6 | 12166.3 / 3047.9 | yes / yes | 1.647 / 1.545 / 1.974 | 12166.3 (ss_100C_3v00 rise) | yes |
-| c2 | 850/500 x3 | 850/500 x3 | 420/4000 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.749 | 4235.2 / 2220.3 | 12010.0 / 3431.4 | yes / yes | 1.642 / 1.542 / 1.971 | 12010.0 (ss_100C_3v00 rise) | yes |
-| c3 | 850/500 x3 | 850/500 x3 | 420/3000 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.720 | 4162.6 / 1733.5 | 12523.7 / 2668.2 | yes / yes | 1.653 / 1.551 / 1.978 | 12523.7 (ss_100C_3v00 rise) | yes |
-| c4 | 850/500 x4 | 850/500 x2 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.826 | 4490.9 / 1766.0 | 13379.1 / 2684.9 | yes / yes | 1.659 / 1.557 / 1.980 | 13379.1 (ss_100C_3v00 rise) | yes |
-| c5 | 850/500 x2 | 850/500 x4 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.646 | 4383.6 / 2190.5 | 12849.9 / 3442.1 | yes / yes | 1.650 / 1.551 / 1.978 | 12849.9 (ss_100C_3v00 rise) | yes |
-| c6 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 840/500 x1 | 16 | 31.26 | clean | match | hv 3.722 | 4171.0 / 2199.8 | 12199.2 / 3383.5 | yes / yes | 1.647 / 1.545 / 1.974 | 12199.2 (ss_100C_3v00 rise) | yes |
-| c7 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 840/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.640 | 4054.9 / 2174.0 | 11599.8 / 3491.7 | yes / yes | 1.642 / 1.540 / 1.974 | 11599.8 (ss_100C_3v00 rise) | yes |
-| c8 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 850/500 x1 | 1690/500 x1 | 16 | 31.26 | clean | match | hv 3.686 | 4410.7 / 2563.0 | 12758.3 / 3909.5 | yes / yes | 1.648 / 1.548 / 1.977 | 12758.3 (ss_100C_3v00 rise) | yes |
+| candidate | pass | rn | rp | bleed | on | op | sites | area (um2) | DRC | LVS | worst SOA (V) | tt_025C_3v30 rise / fall (ps) | ss_100C_3v00 rise / fall (ps) | flips tt_025C_3v30 / ss_100C_3v00 | lowest VDDL tt_025C_3v30 / ss_100C_3v00 / ss_n40C_3v00 (V) | input C (fF) tt_025C_3v30 / ss_100C_3v00 | worst edge (ps) | qualifies |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| c1 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.737 | 4181.1 / 1975.6 | 12166.3 / 3047.9 | yes / yes | 1.647 / 1.545 / 1.974 | rise 10.67-10.67, fall 76.48-86.66 / rise 10.76-10.77, fall 82.03-88.78 | 12166.3 (ss_100C_3v00 rise) | yes |
+| c2 | 850/500 x3 | 850/500 x3 | 420/4000 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.749 | 4235.2 / 2220.3 | 12010.0 / 3431.4 | yes / yes | 1.642 / 1.542 / 1.971 | rise 11.08-11.08, fall 84.82-95.05 / rise 11.16-11.17, fall 91.09-98.05 | 12010.0 (ss_100C_3v00 rise) | yes |
+| c3 | 850/500 x3 | 850/500 x3 | 420/3000 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.720 | 4162.6 / 1733.5 | 12523.7 / 2668.2 | yes / yes | 1.653 / 1.551 / 1.978 | rise 10.24-10.24, fall 68.22-78.38 / rise 10.35-10.36, fall 73.05-79.64 | 12523.7 (ss_100C_3v00 rise) | yes |
+| c4 | 850/500 x4 | 850/500 x2 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.826 | 4490.9 / 1766.0 | 13379.1 / 2684.9 | yes / yes | 1.659 / 1.557 / 1.980 | rise 11.08-11.08, fall 70.07-78.80 / rise 11.24-11.25, fall 74.52-80.27 | 13379.1 (ss_100C_3v00 rise) | yes |
+| c5 | 850/500 x2 | 850/500 x4 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.646 | 4383.6 / 2190.5 | 12849.9 / 3442.1 | yes / yes | 1.650 / 1.551 / 1.978 | rise 9.62-9.62, fall 82.61-93.76 / rise 9.63-9.64, fall 89.63-95.96 | 12849.9 (ss_100C_3v00 rise) | yes |
+| c6 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 420/500 x1 | 840/500 x1 | 16 | 31.26 | clean | match | hv 3.722 | 4171.0 / 2199.8 | 12199.2 / 3383.5 | yes / yes | 1.647 / 1.545 / 1.974 | rise 10.67-10.67, fall 79.76-89.61 / rise 10.77-10.77, fall 85.48-92.01 | 12199.2 (ss_100C_3v00 rise) | yes |
+| c7 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 840/500 x1 | 420/500 x1 | 420/500 x1 | 16 | 31.26 | clean | match | hv 3.640 | 4054.9 / 2174.0 | 11599.8 / 3491.7 | yes / yes | 1.642 / 1.540 / 1.974 | rise 10.72-10.72, fall 129.14-152.77 / rise 10.80-10.80, fall 147.72-162.89 | 11599.8 (ss_100C_3v00 rise) | yes |
+| c8 | 850/500 x3 | 850/500 x3 | 420/3500 x1 | 420/500 x1 | 850/500 x1 | 1690/500 x1 | 16 | 31.26 | clean | match | hv 3.686 | 4410.7 / 2563.0 | 12758.3 / 3909.5 | yes / yes | 1.648 / 1.548 / 1.977 | rise 10.68-10.69, fall 89.25-99.47 / rise 10.78-10.79, fall 95.50-102.61 | 12758.3 (ss_100C_3v00 rise) | yes |
 
 Winner: **c7**: the fastest worst edge, 11599.8 ps (ss_100C_3v00 rise), among the
 candidates that qualify at tt_025C_3v30 and ss_100C_3v00.
 
 Series pass stages: every candidate has one (N = 1: the pass device's fingers are in parallel),
 so the Elmore estimate N(N+1)/2 is 1 for each and there is nothing to set beside the measured
-delays; screening.md compares N = 2..8 series gates (schematic, the weak pMOS) with N(N+1)/2.
+delays; cells/lsup_pass/screening.md compares N = 2..8 series gates (schematic, the weak pMOS) with N(N+1)/2.
