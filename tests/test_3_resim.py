@@ -117,8 +117,8 @@ def test_committed_liberty_within_limits(rows, cell, corner):
 def test_report_written(rows):
     text = (flow.BUILD / "resim" / "report.md").read_text()
     assert f"{len(rows)} comparisons" in text
-    for entry in resim.ENTRIES:
-        assert f"| {entry} |" in text, entry
+    for entry in resim.ENTRIES:     # a row split by supply names it: "| rise_power (VPWR) |"
+        assert f"| {entry} |" in text or f"| {entry} (" in text, entry
 
 
 def test_bench_of_other_points_refused(benches, texts):

@@ -121,7 +121,7 @@ def test_given_spec_names_its_drive(cell, spec):
 # --- characterisation -------------------------------------------------------------------------------
 
 def deck_lines(cell, build, corner):
-    return (char.run_dir(cell, corner, build, spec) / "deck.sp").read_text().splitlines()
+    return (char.run_dir(cell, corner, build) / "deck.sp").read_text().splitlines()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -140,10 +140,10 @@ def test_input_swings_to_vddl(cell, results, build, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_thresholds_of_each_pin(cell, results, build, corner):
+def test_thresholds_of_each_pin(cell, spec, results, build, corner):
     """The compare point's delays and transitions, measured again here from the run's waveform:
     input at 50 % of VDDL, output at 50 % and 20-80 % of VPWR."""
-    res, spec = results[corner], spec
+    res = results[corner]
     vddl, vpwr = (char.supply_level(s, corner) for s in ("VDDL", "VPWR"))
     slew, load = char.config()["compare"]["slew"], char.config()["compare"]["loads"][0]
     n = char.grid_points().index((slew, load))
@@ -224,7 +224,7 @@ def test_settle_too_short_refused(pdk, tmp_path):
 # --- Liberty ----------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_two_supplies(cell, results, lib_texts, corner):
+def test_liberty_two_supplies(cell, spec, results, lib_texts, corner):
     lib = liberty.parse_liberty(lib_texts[corner])
     vddl, vpwr = (char.supply_level(s, corner) for s in ("VDDL", "VPWR"))
     tree = lib["tree"]
@@ -322,7 +322,7 @@ def test_view_check_related_pg_pin(lib_texts):
 
 # --- the independent re-simulation ------------------------------------------------------------------
 
-def test_resim_every_entry_within_limits(benches, lib_texts, spec):
+def test_resim_every_entry_within_limits(cell, benches, lib_texts, spec):
     """Every entry type of the shifter at the seeded points off the grid, each supply's power and
     leakage on rows of their own, every row within its limit."""
     rows = compare_all(cell, benches, lib_texts, spec)
@@ -353,7 +353,7 @@ DAMAGES = damage.RESIM_CAUGHT
 
 
 @pytest.mark.parametrize("name", DAMAGES)
-def test_resim_catches_damage(benches, lib_texts, spec, name):
+def test_resim_catches_damage(cell, benches, lib_texts, spec, name):
     """Damaged copies of the shifter's Liberty (rise and fall swapped among them): failing rows of the
     entry types damaged, at every corner, and no failing row of any other type."""
     make, entries = DAMAGES[name]
@@ -442,7 +442,7 @@ def test_datasheet_two_supplies(cell, results, lib_texts, spec):
 def test_result_names_the_extraction(cell, results, build):
     """The run simulated the cell's R+C extraction, kept beside its result."""
     for k in CORNERS:
-        work = char.run_dir(cell, k, build, spec)
+        work = char.run_dir(cell, k, build)
         name = char.netlist(cell, build).name
         assert (work / name).exists() and f".include {name}" in (work / "deck.sp").read_text()
         assert json.loads((work / "result.json").read_text())["cell"] == cell
@@ -483,17 +483,21 @@ def test_bench_vs_liberty_catches_swapped_edges(cell, lib_texts, shift_bench):
     assert not (char.within(f_got, r_want, *BENCH_LIMIT) and char.within(r_got, f_want, *BENCH_LIMIT))
 
 
-def test_datasheet_proofs_are_the_bench(cell, shift_bench):
-    """The datasheet's proof tables print the shifter bench's figures: each cell's delays at every
-    condition, and a figure changed in a copy of the result shows changed."""
+def test_datasheet_proofs_are_the_bench(cell, spec, shift_bench):
+    """The datasheet's proof tables print the shifter bench's figures: each delay at every condition of
+    the cell and of the kit's shifters beside it (no other cell of ours), and a figure changed in a
+    copy of the result shows changed."""
     import copy
-    spec, rec = spec, char.cell_record(cell)
+    rec = char.cell_record(cell)
     text = "\n".join(datasheet.shifter_section(cell, spec, rec, shift_bench))
     for c, x in shift_bench["cells"].items():
+        if x["library"] and c != cell:
+            assert f"| {c} |" not in text, c
+            continue
         for cond, r in x["conditions"].items():
             for load, y in r.get("loads", {}).items():
-                cell = datasheet.pair(y["delays"])
-                assert f"| {c} | {cond} |" in text and cell in text, (c, cond, load, cell)
+                shown = datasheet.pair(y["delays"])
+                assert f"| {c} | {cond} |" in text and shown in text, (c, cond, load, shown)
     moved = copy.deepcopy(shift_bench)
     d = moved["cells"][cell]["conditions"][CORNERS[0]]["loads"]
     first = next(iter(d))
