@@ -57,11 +57,6 @@ def table_path(cell):
     return cells.CELLS_DIR / cell / "candidates.md"
 
 
-def devices(cell):
-    """The candidate keys of the cell's devices (cell.toml [devices], its CDL template's fields)."""
-    return tuple(cells.sized_devices(cells.load_spec(cell)))
-
-
 def load(cell):
     """{candidate: {device: {w, l, m}}}: cells/<cell>/candidates.toml, read by the one reader."""
     return cells.load_candidates(cells.load_spec(cell))
@@ -125,8 +120,7 @@ def input_caps(cell, net, work):
     for cond in (TYPICAL, SLOW):
         char.simulate(full, cond, work / cond, points=pts, net=net, spec=spec)
         vals = [v for arc in char.measure_points(spec, work / cond, cond, pts) for v in arc]
-        out[cond] = {e: [round(min(v["cin"][e] for v in vals) * 1e3, 2), round(max(v["cin"][e] for v in vals) * 1e3, 2)]
-                     for e in EDGES}
+        out[cond] = {e: [round(lo * 1e3, 2), round(hi * 1e3, 2)] for e, (lo, hi) in char.cin_range(vals).items()}
     return out
 
 

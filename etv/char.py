@@ -564,12 +564,17 @@ def max_capacitance(arcs_, index, limit):
                for row, j in zip(rows, first) if j is not None)
 
 
+def cin_range(points):
+    """{edge: (least, most)} of the input's charge per volt (pF) over point()'s values `points`."""
+    return {e: (min(v["cin"][e] for v in points), max(v["cin"][e] for v in points)) for e in ("rise", "fall")}
+
+
 def pin_capacitance(points):
     """An input's capacitance per edge from point()'s values over the grid: {edge: the midpoint of the
     least and the most charge per volt}, the one value nearest every point (an inverter's is the same
     at every point; a level shifter's input charge on its fall grows with the input slew: the
     contention its pass device fights, resim.LIMITS bounds the spread one value can stand for)."""
-    return {e: (min(v["cin"][e] for v in points) + max(v["cin"][e] for v in points)) / 2 for e in ("rise", "fall")}
+    return {e: (lo + hi) / 2 for e, (lo, hi) in cin_range(points).items()}
 
 
 def measure(spec, work, corner_name):

@@ -72,7 +72,6 @@ def test_devices_from_cell_data_as_the_template_names_them(cell):
     spec = cells.load_spec(cell)
     text = (spec["dir"] / spec["cdl"]).read_text()
     devs = cells.sized_devices(spec)
-    assert tuple(devs) == candidates.devices(cell)
     assert all(tuple(size) == tuple(devs) for size in candidates.load(cell).values())
     for key, (name, kind, nodes) in devs.items():
         line = f"X{name} {' '.join(nodes)} {{{kind}}} W={{{key}_w}} L={{{key}_l}} m={{{key}_m}}"
