@@ -37,6 +37,7 @@ KIT_PINS := $(call kitfiles,klayout/drc/pin_label_purposes_overlapping_drawing.r
 KIT_SIM  := $(call kitfiles,magic/sky130A.magicrc combined/sky130.lib.spice)
 DRAW     := rules/sky130.tsv rules/template.toml $(wildcard cells/*/cell.toml cells/*/candidates.toml)
 DECK     := drc/etv130_hv.drc etv/tcl/drc.tcl
+SPEC     := spec/etv130_hv.toml
 REPORTS   = $(RATIO) $(CANDIDATES)                     # committed reports in cells/: views of their own
 CELLDATA  = $(filter-out $(REPORTS),$(wildcard cells/*/*))
 
@@ -84,7 +85,7 @@ help:
 	@echo "  make shiftbench $(SHIFTBENCH): the level shifters' proofs, ours and hvl's (delays, static"
 	@echo "                  current, minimum VDDL, power-down, SOA), on the R+C netlist; written when ours pass"
 	@echo "  make datasheet  $(VIEWS)/datasheets/<cell>.md (ours, hvl on our bench, hvl published)"
-	@echo "  make unmet      $(UNMET) from the measured figures against the targets"
+	@echo "  make unmet      $(UNMET): the specification ($(SPEC)) against what is built and measured"
 	@echo "  make ratio      $(RATIO): lsup_pass's pass-to-bleed ratio, open loop (committed)"
 	@echo "  make candidates cells/<name>/candidates.md of each cell drawn from candidate sizings (lsup_pass,"
 	@echo "                  lsup_cross): each candidate drawn, DRC, LVS, R+C, on the shifter bench"
@@ -165,7 +166,7 @@ $(foreach c,$(LOGIC),$(eval $(call logic_cell,$(c))))
 
 liberty: $(LIBERTY)
 define corner_lib   # $(1): a corner
-$(call liberty,$(1)): $(foreach c,$(LOGIC),$(call result,$(c),$(1))) $(LIBGDS) rules/corners.toml \
+$(call liberty,$(1)): $(foreach c,$(LOGIC),$(call result,$(c),$(1))) $(LIBGDS) rules/corners.toml $(SPEC) \
     $(call src,liberty) | $(SETUP)
 	$(ETV) liberty --corner $(1)
 endef
@@ -182,7 +183,7 @@ $(KITBENCH): $(LIBGDS) $(wildcard cells/*/reference.toml ../shared/kit-hvl/cells
 
 shiftbench: $(SHIFTBENCH)
 $(SHIFTBENCH): $(LIBGDS) $(wildcard ../shared/kit-hvl/cells/*.gds ../shared/kit-hvl/SHA256SUMS.cells) \
-    rules/corners.toml etv/tcl/extract.tcl $(KIT_SIM) $(call src,shiftbench) | $(SETUP)
+    rules/corners.toml $(SPEC) etv/tcl/extract.tcl $(KIT_SIM) $(call src,shiftbench) | $(SETUP)
 	$(ETV) shiftbench
 
 datasheet: $(DATASHEETS)
@@ -190,11 +191,12 @@ $(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.to
 	$(ETV) datasheet
 
 unmet: $(UNMET)
-$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/reference.toml cells/*/cell.toml) $(call src,unmet datasheet shiftbench) | $(SETUP)
+$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml cells/*/candidates.md lib/* lib/datasheets/* tests/faults/*.py) \
+    $(call src,unmet datasheet shiftbench) | $(SETUP)
 	$(ETV) unmet
 
 ratio: $(RATIO)
-$(RATIO): cells/lsup_pass/candidates.toml cells/lsup_pass/cell.toml cells/lsup_pass/lsup_pass.cdl rules/corners.toml \
+$(RATIO): cells/lsup_pass/candidates.toml cells/lsup_pass/cell.toml cells/lsup_pass/lsup_pass.cdl rules/corners.toml $(SPEC) \
     rules/sky130.tsv rules/template.toml $(KIT_SIM) $(call src,ratio) | $(SETUP)
 	$(ETV) ratio
 

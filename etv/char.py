@@ -204,14 +204,15 @@ def cell_record(cell, spec=None):
 
 def shifter_ranges(spec):
     """A level shifter's Liberty ranges (V): input_voltage_range, the VDDL range the cell is stated to
-    work over (cell.toml vddl_range, once the shifter bench has measured it; until then rules/corners.toml
-    [shifter] vddl_range, the range the library states), and output_voltage_range, the VPWR levels
+    work over (cell.toml vddl_range, once the shifter bench has measured it; until then the
+    specification's [library] vddl_range, the range the library states), and output_voltage_range, the VPWR levels
     of the library's corners (the range it is characterised over)."""
-    rng = spec.get("vddl_range") or config()["shifter"]["vddl_range"]
+    from . import spec as spec_mod
+    rng = spec.get("vddl_range") or spec_mod.vddl_range()
     vpwr = [supply_level(main_power(spec), c) for c in corner_names()]
     return dict(input_voltage_range=[float(x) for x in rng], output_voltage_range=[min(vpwr), max(vpwr)],
                 vddl_range_from="cells/" + spec["name"] + "/cell.toml vddl_range" if spec.get("vddl_range")
-                else "rules/corners.toml [shifter] vddl_range")
+                else "the specification's [library] vddl_range")
 
 
 # --- the logic function ----------------------------------------------------------------------

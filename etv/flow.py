@@ -210,24 +210,66 @@ def step_candidates(cell, build=BUILD):
 
 
 def step_unmet(build=BUILD):
-    """UNMET.md: every compared figure not yet met, with its target and measured value."""
+    """UNMET.md: the specification against what is built and measured (etv/unmet.py)."""
     return write_text(ROOT / "UNMET.md", unmet_text(build))
 
 
+def proof_status(check_name, full, name, shift_bench, kit_bench, libs):
+    """None when the proof `check_name` of cell `full` (short name `name`) is made, else why not."""
+    from . import spec
+    if spec.CHECKS[check_name][1] is None:
+        return "no run makes it yet"
+    if check_name.startswith("shiftbench."):
+        res = shift_bench["cells"].get(full)
+        key = {"shiftbench.delay": "loads", "shiftbench.static": "static", "shiftbench.min_vddl": "min_vddl"}[check_name]
+        if not res or not any(key in r for r in res["conditions"].values()):
+            return "not measured on the shifter bench"
+        return None
+    if check_name == "liberty.input_cap":
+        from .unmet import input_cap_fF
+        lacking = [k for k, lib in libs.items() if full not in lib["cells"] or any(
+            input_cap_fF(lib["cells"][full], p) is None for p, v in lib["cells"][full]["pins"].items()
+            if v["direction"] == "input")]
+        return f"no input capacitance in the {', '.join(lacking)} Liberty" if lacking else None
+    if check_name == "size_sweep":
+        table = cells.CELLS_DIR / name / "candidates.md"
+        if not table.exists():
+            return "no size sweep (cells/<name>/candidates.md)"
+        return None if "Elmore" in table.read_text() else "its size sweep prints no Elmore N(N+1)/2 estimate beside"
+    if check_name == "kitbench":
+        return None if full in {p["ours"] for p in kit_bench["pairs"]} else "no kit cell beside it on the kit bench"
+    raise InputError(f"{spec.PATH}: no way to judge the proof check '{check_name}' (etv/flow.py proof_status)")
+
+
 def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
-    """UNMET.md's text from the kit bench and the shifter bench (their results, or run if None)."""
-    from . import datasheet, shiftbench, unmet
+    """UNMET.md's text: the specification against the library's cells, the committed views, the kit
+    bench and the shifter bench (their results, or run if None) and the committed Liberty."""
+    from . import datasheet, kitbench, liberty, shiftbench, spec, unmet
+    s = spec.load()
     bench = shift_bench or shiftbench.results(build)
-    targets, areas = {}, {}
+    kb = kit_bench or kitbench.results(build)
+    built = cells.all_cells()
+    extra = sorted({n for n, _ in built} - set(s["cells"]))
+    if extra:
+        raise InputError(f"{spec.PATH}: the library's cell '{extra[0]}' is not in the specification's [cells]")
     T = template.default()
-    for n, k in cells.all_cells():
-        spec = cells.load_spec(n)
-        if "targets" in spec:
-            full = cells.cell_name(n, k)
-            targets[full] = spec["targets"]
-            areas[full] = spec["drives"][k]["sites"] * T.site * T.height / 1e6
-    shifters = unmet.shifter_rows(bench, targets, areas, shiftbench.config()["vddl_range"])
-    return unmet.render(datasheet.compare_reference(build=build, bench=kit_bench), shifters)
+    targets, areas = {}, {}
+    for n, k in built:
+        full = cells.cell_name(n, k)
+        targets[full] = spec.targets_of(full, s["cells"][n]["kind"], s)
+        areas[full] = cells.load_spec(n)["drives"][k]["sites"] * T.site * T.height / 1e6
+    libs = {k: liberty.parse_liberty(liberty.committed_path(k).read_text(), str(liberty.committed_path(k)))
+            for k in s["library"]["liberty_corners"]}
+    shifters = {c: t for c, t in targets.items() if c in bench["cells"]}
+    figures = (unmet.rows(datasheet.compare_reference(build=build, bench=kb), s["targets"].get("row", {}))
+               + unmet.shifter_rows(bench, shifters, areas, spec.vddl_range(s))
+               + unmet.input_cap_rows(libs, targets))
+    views = unmet.views_built()
+    views["gds"] = {cells.cell_name(n, k) for n, k in built}
+    blocks = {p.name for p in (ROOT / "blocks").iterdir() if p.is_dir()}
+    status = lambda check_name, full, name: proof_status(check_name, full, name, bench, kb, libs)
+    return unmet.render([figures, unmet.not_built(s, built, views, blocks, status, unmet.patch_exists),
+                         unmet.skipped(s), unmet.failing_tests(s)])
 
 
 # --- before a step, and after a check ---------------------------------------------------------

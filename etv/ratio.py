@@ -17,7 +17,7 @@ holds every figure to TOLERANCE."""
 import math
 import re
 
-from . import BUILD, InputError, candidates, cells, char, kit
+from . import BUILD, InputError, candidates, cells, char, kit, spec
 from .run import ToolError, write_text
 
 CONDITION = "ss_100C_3v00"     # the slow condition of [shifter.conditions]
@@ -37,7 +37,7 @@ def conditions():
     sh = char.config()["shifter"]
     if CONDITION not in sh["conditions"]:
         raise InputError(f"{char.CORNERS}: no [shifter.conditions.{CONDITION}]")
-    return sh["conditions"][CONDITION], min(sh["vddl_range"])
+    return sh["conditions"][CONDITION], spec.vddl_range()[0]
 
 
 def strength(dev):

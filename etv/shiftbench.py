@@ -70,7 +70,7 @@ import time
 
 import numpy as np
 
-from . import BUILD, InputError, cells, char, gds_path, kit, kitbench, magic
+from . import BUILD, InputError, cells, char, gds_path, kit, kitbench, magic, spec
 from .run import ToolError, fresh_json, write_text
 
 DIR = "shiftbench"
@@ -731,7 +731,7 @@ def step_shiftbench(build=BUILD, shared=None, jobs=2):
              for c, net, _, mine in todo}
     res = dict(conditions=config()["conditions"], loads=config()["loads"], slew=config()["slew"],
                window=config()["window"], band=config()["band"], soa=config()["soa"],
-               bisection=config()["bisection"], vddl_range=config()["vddl_range"], cells=cells)
+               bisection=config()["bisection"], vddl_range=spec.vddl_range(), cells=cells)
     write_results(res, build)
     return res
 

@@ -107,3 +107,23 @@ def check_nokit(tmp_path, monkeypatch, capsys, step, call):
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "block: the routed block (OpenROAD, merge, Magic/KLayout DRC, LVS)")
+
+
+
+def mark_listed_misses(items, listed, where):
+    """Mark each test case of `listed` ({node id: reason}) among `items` xfail, strict: it runs and must
+    fail, and one that passes fails the run until it is taken off the list. A listed case whose file
+    was collected but that names no collected test is a UsageError naming `where`."""
+    ids = {item.nodeid: item for item in items}
+    files = {item.nodeid.split("::")[0] for item in items}
+    for test, reason in listed.items():
+        if test in ids:
+            ids[test].add_marker(pytest.mark.xfail(reason=f"listed miss (the specification): {reason}", strict=True))
+        elif test.split("::")[0] in files:
+            raise pytest.UsageError(f"{where}: [listed_misses] '{test}' names no test case")
+
+
+def pytest_collection_modifyitems(config, items):
+    """The specification's listed misses (spec/etv130_hv.toml [listed_misses]) run as strict xfail."""
+    from etv import spec
+    mark_listed_misses(items, spec.load()["listed_misses"], spec.PATH)

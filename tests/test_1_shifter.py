@@ -8,6 +8,7 @@ import re
 import pytest
 
 from etv import InputError, cdl, cells, damage, lef, rules, template, vddl
+from etv import spec as etv_spec
 
 R, T = rules.default(), template.default()
 SHIFTERS = [(n, k) for n, k in cells.all_cells() if cells.is_level_shifter(cells.load_spec(n))]
@@ -118,11 +119,13 @@ def test_lef_vddl_pin():
 
 @pytest.mark.parametrize("name,drive", SHIFTERS)
 def test_sites_and_area(name, drive):
-    """Drive 1 takes the sites its cell data states, the fewest that fit, within the 35 um2 target."""
+    """Drive 1 takes the sites its cell data states, the fewest that fit, within the specification's
+    area target."""
     d = drawing(name, drive)
     spec = cells.load_spec(name)
     assert d.width == spec["drives"][drive]["sites"] * T.site
-    assert d.width * d.height <= spec["targets"]["area_um2"] * 1e6
+    target = etv_spec.targets_of(cells.cell_name(name, drive), etv_spec.kind_of(name))["area_um2"]
+    assert d.width * d.height <= target * 1e6
 
 
 @pytest.mark.parametrize("name,drive", SHIFTERS)

@@ -45,7 +45,7 @@ def test_delay_just_past(cond, edge, limit):
         assert bool(got) == row, (value, got)
         if row:
             assert got == [(CELL, f"{cond} worst edge, 0.2 ns in, 5 fF, VDDL {1.8 if cond == 'tt' else 1.6:g} V",
-                            f"<= {limit} ps", f"{value:.1f} ps")]
+                            f"<= {limit} ps", f"{value:.1f} ps", "make shiftbench")]
 
 
 def test_delay_no_flip_is_a_row():
@@ -56,7 +56,7 @@ def test_delay_no_flip_is_a_row():
 
 def test_area_just_past():
     assert rows(bench(), area=35.0) == []
-    assert rows(bench(), area=35.01) == [(CELL, "area", "<= 35 um2", "35.01 um2")]
+    assert rows(bench(), area=35.01) == [(CELL, "area", "<= 35 um2", "35.01 um2", "make gds")]
 
 
 @pytest.mark.parametrize("state,k", [("A=0", 0), ("A=1", 1)])
@@ -84,17 +84,22 @@ def test_kit_cells_never_rows():
     assert all(r[0] == CELL for r in rows(b))
 
 
-def test_render_lists_shifter_rows():
-    r = [(CELL, "area", "<= 35 um2", "40.00 um2")]
-    text = unmet.render([], r)
-    assert f"| {CELL} | area | <= 35 um2 | 40.00 um2 |" in text and "No row" not in text
-    assert "No row: every figure is met." in unmet.render([], [])
+def test_render_lists_rows_by_section():
+    r = [(CELL, "area", "<= 35 um2", "40.00 um2", "make gds")]
+    text = unmet.render([r, [], [], []])
+    assert f"| {CELL} | area | <= 35 um2 | 40.00 um2 | make gds |" in text and "No row" not in text
+    assert "## Figures not met (1)" in text and "## Not built (0)" in text
+    assert "No row: everything the specification asks is built and met." in unmet.render([[], [], [], []])
+    for k in range(1, 4):
+        sections = [[], [], [], []]
+        sections[k] = [("x", "y", "z")[:len(unmet.SECTIONS[k][1])]]
+        assert "No row" not in unmet.render(sections), k
 
 
 @pytest.mark.parametrize("cond", ["tt", "ss", "cold"])
 def test_min_vddl_target_just_past(cond):
-    """A cell with a min_vddl_V target (issue 8: 0.9 V at every condition): a lowest flipping VDDL one
-    mV above it is a row naming the condition, at it no row; a cell without the table has none."""
+    """A cell with a min_vddl_V target (0.9 V at every condition): a lowest flipping VDDL one mV above
+    it is a row naming the condition, at it no row; a cell without the table has none."""
     targets = {CELL: dict(TARGETS[CELL], min_vddl_V={"tt": 0.9, "ss": 0.9, "cold": 0.9})}
     for value, row in ((0.901, True), (0.90, False), (None, True)):
         b = bench()

@@ -1,0 +1,151 @@
+"""The library's specification (spec/etv130_hv.toml): what the library must hold and meet. Read once,
+checked whole: a missing or garbled file, an item without a check or with a check etv/unmet.py does
+not know, an unknown kind or an ill-formed field is an InputError naming the file and the item."""
+import functools
+import re
+
+from . import ROOT, InputError, read_toml
+
+PATH = ROOT / "spec" / "etv130_hv.toml"
+
+KINDS = ("physical", "tie", "row", "up_shifter", "down_shifter", "isolation", "enable_shifter", "flop")
+RELEASES = ("first", "next")
+VIEWS = ("gds", "cdl", "lef", "verilog", "liberty", "datasheet")
+SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "listed_misses")
+
+# The checks an item may name: {name: (the items it may serve, the run that makes it, what it is)}.
+# A proof check that no step runs yet has run None: UNMET.md lists it as not built.
+CHECKS = {
+    "cell": (("cell",), "make lib", "drawn by the generator (cells/<name>/cell.toml drives), its views in lib/"),
+    "block": (("block",), "make block", "blocks/<name>/ placed, routed and signed off"),
+    "shiftbench.delay": (("proof",), "make shiftbench", "both output edges at each bench condition"),
+    "shiftbench.static": (("proof",), "make shiftbench", "static current, input held high and held low"),
+    "shiftbench.min_vddl": (("proof",), "make shiftbench", "the lowest VDDL that still flips"),
+    "liberty.input_cap": (("proof",), "make liberty", "the input capacitance in each corner's Liberty"),
+    "weakest_driver": (("proof",), None, "each input behind the weakest driver, and OpenSTA's path delay"),
+    "logical_effort": (("proof",), None, "logical effort g and parasitic delay p per input"),
+    "size_sweep": (("proof",), "make candidates", "the size sweep with the Elmore estimate beside"),
+    "kitbench": (("proof", "target"), "make kitbench", "beside the kit's hvl cell on our bench"),
+    "shiftbench": (("target",), "make shiftbench", "the shifter bench's figures"),
+    "drc": (("fault",), "make drc", "Magic drc(full) and the KLayout decks"),
+    "lvs": (("fault",), "make lvs", "Magic extraction and netgen, with the exact size check"),
+    "lvs.netgen": (("fault",), "make lvs", "netgen's own verdict"),
+    "lvs.port_order": (("fault",), "make lvs", "the CDL's port order against the library's pin order"),
+    "pins": (("fault",), "make pins", "the kit's pin deck and ours"),
+    "view.lef": (("fault",), "make views", "LEF pins on the GDS pins"),
+    "view.liberty": (("fault",), "make views", "the committed Liberty against the regenerated one"),
+    "function": (("fault",), "make shiftbench", "the extracted function check"),
+    "soa": (("fault",), "make shiftbench", "the safe operating area of every device"),
+    "block.lvs": (("fault",), "make block", "the block's LVS"),
+    "block.drc": (("fault",), "make block", "the block's DRC"),
+    "block.sdc": (("fault",), None, "the block's SDC against its spec"),
+}
+
+
+@functools.cache
+def load(path=PATH):
+    """The specification, checked (see check)."""
+    _, data = read_toml(path, "the library's specification")
+    check(data, path)
+    return data
+
+
+def check(data, path):
+    """InputError naming `path` and the item at the first fault of the specification `data`."""
+    missing = [s for s in SECTIONS if s not in data]
+    if missing:
+        raise InputError(f"{path}: no [{missing[0]}] section")
+
+    def fail(item, what):
+        raise InputError(f"{path}: [{item}] {what}")
+
+    def named_check(item, entry, allowed):
+        c = entry.get("check") if isinstance(entry, dict) else None
+        if not c:
+            fail(item, "names no check")
+        if c not in CHECKS:
+            fail(item, f"names the unknown check '{c}' (known: {', '.join(sorted(CHECKS))})")
+        if not set(CHECKS[c][0]) & set(allowed):
+            fail(item, f"check '{c}' serves {', '.join(CHECKS[c][0])}, not {', '.join(allowed)}")
+
+    lib = data["library"]
+    rng = lib.get("vddl_range")
+    if not (isinstance(rng, list) and len(rng) == 2 and all(isinstance(v, (int, float)) for v in rng)
+            and 0 < rng[0] < rng[1]):
+        fail("library", f"vddl_range must be [low, high] V with 0 < low < high, not {rng!r}")
+    if not (isinstance(lib.get("liberty_corners"), list) and lib["liberty_corners"]):
+        fail("library", "liberty_corners must be a list of corner names")
+    for name, c in data["cells"].items():
+        item = f"cells.{name}"
+        named_check(item, c, ("cell",))
+        if c.get("kind") not in KINDS:
+            fail(item, f"kind '{c.get('kind')}' is not one of {', '.join(KINDS)}")
+        if c.get("release") not in RELEASES:
+            fail(item, f"release '{c.get('release')}' is not one of {', '.join(RELEASES)}")
+        drives = c.get("drives")
+        if not (isinstance(drives, list) and drives and all(isinstance(k, int) and k > 0 for k in drives)):
+            fail(item, f"drives must be a list of positive integers, not {drives!r}")
+        for k in c.get("waived", {}):
+            if not k.isdigit() or int(k) not in drives:
+                fail(item, f"waived drive {k} is not one of its drives")
+            if not str(c["waived"][k]).strip():
+                fail(item, f"waived drive {k} gives no reason")
+    for kind, views in data["views"].items():
+        if kind not in KINDS:
+            fail(f"views.{kind}", "is not a kind")
+        bad = [v for v in views if v not in VIEWS]
+        if bad:
+            fail(f"views.{kind}", f"view '{bad[0]}' is not one of {', '.join(VIEWS)}")
+    for kind in {c["kind"] for c in data["cells"].values()} - set(data["views"]):
+        fail(f"views", f"no views for kind '{kind}'")
+    for name, b in data["blocks"].items():
+        named_check(f"blocks.{name}", b, ("block",))
+    for name, p in data["proofs"].items():
+        named_check(f"proofs.{name}", p, ("proof",))
+        bad = [k for k in p.get("kinds", []) if k not in KINDS]
+        if not p.get("kinds") or bad:
+            fail(f"proofs.{name}", f"kinds must name kinds of cells, not {p.get('kinds')!r}")
+    for side in ("vddl", "vpwr"):
+        if not isinstance(data["input_drive"].get(side), str):
+            fail("input_drive", f"names no driver for {side}")
+    for name, f in data["faults"].items():
+        item = f"faults.{name}"
+        named_check(item, f, ("fault",))
+        on = f.get("on")
+        if not (on in ("all", "devices") or (isinstance(on, str) and on.startswith("block:"))
+                or (isinstance(on, list) and on and all(isinstance(x, str) and re.fullmatch(r"\w+_\d+", x) for x in on))):
+            fail(item, f"on must be 'all', 'devices', 'block:<name>' or a list of cells name_drive, not {on!r}")
+        if isinstance(on, str) and on.startswith("block:") and on[6:] not in data["blocks"]:
+            fail(item, f"on names the block '{on[6:]}' the specification does not list")
+        if "patch" in f and not re.fullmatch(r"tests/faults/\w+\.py:\w+", f["patch"]):
+            fail(item, f"patch must be tests/faults/<file>.py:<function>, not {f['patch']!r}")
+    for name, t in data["targets"].items():
+        item = f"targets.{name}"
+        named_check(item, t, ("target",))
+        if name not in KINDS and not re.fullmatch(r"\w+_\d+", name):
+            fail(item, "is neither a kind nor a cell name_drive")
+    for test, reason in data["listed_misses"].items():
+        if "::" not in test or not str(reason).strip():
+            fail(f"listed_misses", f"'{test}' must be a pytest node id (file::test) with a reason")
+
+
+def vddl_range(data=None):
+    """[low, high] V: the VDDL range the library states."""
+    return [float(v) for v in (data or load())["library"]["vddl_range"]]
+
+
+def targets_of(full, kind, data=None):
+    """The targets of cell `full` (name_drive, or the library's full name): its kind's, then its own
+    over them."""
+    from . import LIB
+    t = (data or load())["targets"]
+    short = full.removeprefix(LIB + "__")
+    out = {k: v for k, v in t.get(kind, {}).items() if k != "check"}
+    out.update({k: v for k, v in t.get(short, {}).items() if k != "check"})
+    return out
+
+
+def kind_of(name, data=None):
+    """The kind of cell `name` (short name), or None when the specification does not list it."""
+    c = (data or load())["cells"].get(name)
+    return c["kind"] if c else None

@@ -1,0 +1,229 @@
+"""Tier 'rules' (no kit, seconds): the library's specification (spec/etv130_hv.toml, etv/spec.py) and
+the sections of UNMET.md it gives (etv/unmet.py): a missing or garbled file, an item naming no check
+or an unknown one, each one clear error naming the file and the item; a built cell taken out of the
+build makes its rows appear; the input capacitance target just past and just inside, the greatest
+of a pin's capacitances judged whichever it is."""
+import copy
+import re
+
+import pytest
+
+from etv import InputError, LIB, ROOT, cells, spec, unmet
+
+SPEC = spec.load()
+
+
+def write(tmp_path, text):
+    p = tmp_path / "spec.toml"
+    p.write_text(text)
+    return p
+
+
+def test_the_committed_spec_loads():
+    assert spec.vddl_range() == [1.60, 1.98]
+    assert {n for n, _ in cells.all_cells()} <= set(SPEC["cells"])
+
+
+def test_missing_spec_is_one_error(tmp_path):
+    with pytest.raises(InputError, match=rf"^{re.escape(str(tmp_path / 'none.toml'))}: the library's specification not found$"):
+        spec.load(tmp_path / "none.toml")
+
+
+def test_garbled_spec_is_one_error(tmp_path):
+    p = write(tmp_path, spec.PATH.read_text().replace('[cells.inv]', '[cells.inv', 1))
+    with pytest.raises(InputError, match=rf"^{re.escape(str(p))}: "):
+        spec.load(p)
+
+
+@pytest.mark.parametrize("section", spec.SECTIONS)
+def test_a_missing_section_is_one_error(tmp_path, section):
+    data = copy.deepcopy(SPEC)
+    del data[section]
+    with pytest.raises(InputError, match=rf"^x\.toml: no \[{section}\] section$"):
+        spec.check(data, "x.toml")
+
+
+ITEMS = [("cells", "inv"), ("blocks", "bus8"), ("proofs", "shifter_delay"), ("faults", "spacing_cut"),
+         ("targets", "up_shifter")]
+
+
+@pytest.mark.parametrize("section,item", ITEMS)
+def test_an_item_naming_no_check_is_one_error(section, item):
+    data = copy.deepcopy(SPEC)
+    del data[section][item]["check"]
+    with pytest.raises(InputError, match=rf"^x\.toml: \[{section}\.{item}\] names no check$"):
+        spec.check(data, "x.toml")
+
+
+@pytest.mark.parametrize("section,item", ITEMS)
+def test_an_item_naming_an_unknown_check_is_one_error(section, item):
+    data = copy.deepcopy(SPEC)
+    data[section][item]["check"] = "nosuchcheck"
+    with pytest.raises(InputError, match=rf"^x\.toml: \[{section}\.{item}\] names the unknown check 'nosuchcheck'"):
+        spec.check(data, "x.toml")
+
+
+def test_a_check_of_another_role_is_one_error():
+    data = copy.deepcopy(SPEC)
+    data["faults"]["spacing_cut"]["check"] = "shiftbench.delay"
+    with pytest.raises(InputError, match=r"\[faults\.spacing_cut\] check 'shiftbench.delay' serves proof, not fault"):
+        spec.check(data, "x.toml")
+
+
+@pytest.mark.parametrize("edit,words", [
+    (lambda d: d["cells"]["inv"].update(kind="gate"), r"\[cells\.inv\] kind 'gate'"),
+    (lambda d: d["cells"]["inv"].update(drives=[1, 0]), r"\[cells\.inv\] drives must be"),
+    (lambda d: d["cells"]["fill"]["waived"].update({"5": "x"}), r"\[cells\.fill\] waived drive 5"),
+    (lambda d: d["cells"]["fill"]["waived"].update({"1": " "}), r"\[cells\.fill\] waived drive 1 gives no reason"),
+    (lambda d: d["faults"]["spacing_cut"].update(on="some"), r"\[faults\.spacing_cut\] on must be"),
+    (lambda d: d["faults"]["bits_swapped"].update(on="block:bus9"), r"\[faults\.bits_swapped\] on names the block 'bus9'"),
+    (lambda d: d["faults"]["spacing_cut"].update(patch="etv/damage.py:x"), r"\[faults\.spacing_cut\] patch must be tests/faults/"),
+    (lambda d: d["library"].update(vddl_range=[1.98, 1.6]), r"\[library\] vddl_range"),
+    (lambda d: d["listed_misses"].update({"tests/test_x.py": "why"}), r"\[listed_misses\] 'tests/test_x.py'"),
+    (lambda d: d["listed_misses"].update({"tests/test_x.py::t": ""}), r"\[listed_misses\] 'tests/test_x.py::t'"),
+])
+def test_an_ill_formed_item_is_one_error(edit, words):
+    data = copy.deepcopy(SPEC)
+    edit(data)
+    with pytest.raises(InputError, match=r"^x\.toml: " + words):
+        spec.check(data, "x.toml")
+
+
+# --- not built -------------------------------------------------------------------------------------
+
+BUILT = cells.all_cells()
+
+
+def everything_built_views(built):
+    names = {unmet.full_name(n, k) for n, k in built}
+    return {v: set(names) for v in spec.VIEWS}
+
+
+def not_built(built=BUILT, views=None, blocks=frozenset({"bus8"}), proofs=lambda *a: None, patches=lambda r: True,
+              data=SPEC):
+    return unmet.not_built(data, built, views if views is not None else everything_built_views(built), blocks,
+                           proofs, patches)
+
+
+def items(rows):
+    return {(r[0], r[1]) for r in rows}
+
+
+def test_a_built_cell_removed_makes_its_rows_appear():
+    full = f"{LIB}__inv_2"
+    assert (full, "cell (first release)") not in items(not_built())
+    rows = not_built([c for c in BUILT if c != ("inv", 2)])
+    assert (full, "cell (first release)") in items(rows)
+
+
+@pytest.mark.parametrize("view", ["cdl", "lef", "verilog", "liberty", "datasheet", "gds"])
+def test_a_view_removed_makes_its_row_appear(view):
+    views = everything_built_views(BUILT)
+    views[view].discard(f"{LIB}__inv_1")
+    assert items(not_built(views=views)) - items(not_built()) == {(f"{LIB}__inv_1", f"view {view}")}
+
+
+def test_a_physical_cell_owes_no_datasheet():
+    views = everything_built_views(BUILT)
+    views["datasheet"].discard(f"{LIB}__tap_1")
+    assert items(not_built(views=views)) == items(not_built())
+
+
+def test_an_unbuilt_block_and_its_faults_are_rows():
+    rows = items(not_built(blocks=set()))
+    assert ("block bus8", "block") in rows
+    assert {("damaged copy " + f, SPEC["faults"][f]["what"]) for f in
+            ("bits_swapped", "vddl_cut", "via_removed", "met2_sliver", "sdc_period_off")} <= rows
+
+
+def test_a_missing_patch_is_a_row():
+    rows = not_built(patches=lambda ref: ref != SPEC["faults"]["spacing_cut"]["patch"])
+    hit = [r for r in rows if r[0] == "damaged copy spacing_cut"]
+    assert len(hit) == 1 and "is not there" in hit[0][2]
+
+
+def test_a_proof_not_made_is_a_row():
+    rows = not_built(proofs=lambda check, full, name: "why" if (check, name) == ("shiftbench.delay", "lsup_cross") else None)
+    assert [r for r in rows if r[1].startswith("proof ")] == [(f"{LIB}__lsup_cross_1", "proof shifter_delay", "why")]
+
+
+def test_a_target_no_run_measures_is_a_row():
+    rows = [r for r in not_built() if r[1].startswith("target ")]
+    shifters = sorted(unmet.full_name(n, k) for n, k in BUILT if SPEC["cells"][n]["kind"] == "up_shifter")
+    assert sorted(r[0] for r in rows) == shifters and {r[1] for r in rows} == {"target path_delay_ps"}
+
+
+def test_a_waived_drive_is_skipped_not_unbuilt():
+    assert (f"{LIB}__fill_1", "cell (first release)") not in items(not_built())
+    assert [r[:2] for r in unmet.skipped(SPEC)] == [(f"{LIB}__fill_1", "cell (first release) waived")]
+
+
+def test_listed_misses_are_rows():
+    data = copy.deepcopy(SPEC)
+    data["listed_misses"] = {"tests/test_b.py::t[x]": "why b", "tests/test_a.py::t": "why a"}
+    assert unmet.failing_tests(data) == [("tests/test_a.py::t", "why a"), ("tests/test_b.py::t[x]", "why b")]
+
+
+def test_patch_exists_reads_the_function(tmp_path):
+    (tmp_path / "tests" / "faults").mkdir(parents=True)
+    (tmp_path / "tests" / "faults" / "x.py").write_text('"""Deliberate test faults."""\ndef cut(cell):\n    pass\n')
+    assert unmet.patch_exists("tests/faults/x.py:cut", tmp_path)
+    assert not unmet.patch_exists("tests/faults/x.py:cu", tmp_path)
+    assert not unmet.patch_exists("tests/faults/y.py:cut", tmp_path)
+
+
+# --- input capacitance: the greatest of a pin's capacitances, just past and just inside ------------
+
+def lib_with(caps):
+    pin = dict(direction="input", **caps)
+    return {"c": {"cells": {"cell": {"pins": {"A": pin, "X": {"direction": "output"}}}}}}
+
+
+@pytest.mark.parametrize("rise,fall", [(0.004, 0.0051), (0.0051, 0.004)])
+def test_input_cap_greatest_judged_both_orders(rise, fall):
+    rows = unmet.input_cap_rows(lib_with(dict(capacitance=0.0045, rise_capacitance=rise, fall_capacitance=fall)),
+                                {"cell": {"input_cap_fF": 5.0}})
+    assert [(r[1], r[3]) for r in rows] == [("c input capacitance of A", "5.10 fF")]
+
+
+@pytest.mark.parametrize("value,row", [(0.00501, True), (0.005, False), (0.00499, False)])
+def test_input_cap_just_past(value, row):
+    rows = unmet.input_cap_rows(lib_with(dict(capacitance=value)), {"cell": {"input_cap_fF": 5.0}})
+    assert bool(rows) == row
+
+
+def test_input_cap_none_stated_is_a_row():
+    rows = unmet.input_cap_rows(lib_with({}), {"cell": {"input_cap_fF": 5.0}})
+    assert [r[3] for r in rows] == ["none stated"]
+
+
+def test_committed_unmet_has_every_section():
+    text = (ROOT / "UNMET.md").read_text()
+    for title, _ in unmet.SECTIONS:
+        assert re.search(rf"^## {title} \(\d+\)$", text, re.M), title
+
+
+# --- listed misses run as strict xfail (tests/conftest.py) ------------------------------------------
+
+class Item:
+    def __init__(self, nodeid):
+        self.nodeid, self.markers = nodeid, []
+
+    def add_marker(self, m):
+        self.markers.append(m)
+
+
+def test_a_listed_miss_is_marked_strict_xfail():
+    from conftest import mark_listed_misses
+    items = [Item("tests/test_a.py::t[1]"), Item("tests/test_a.py::t[2]")]
+    mark_listed_misses(items, {"tests/test_a.py::t[2]": "too slow"}, "spec.toml")
+    assert items[0].markers == []
+    (m,) = items[1].markers
+    assert m.name == "xfail" and m.kwargs["strict"] is True and "too slow" in m.kwargs["reason"]
+
+
+def test_a_listed_miss_naming_no_case_is_an_error():
+    from conftest import mark_listed_misses
+    with pytest.raises(pytest.UsageError, match=r"^spec\.toml: \[listed_misses\] 'tests/test_a\.py::u' names no test case$"):
+        mark_listed_misses([Item("tests/test_a.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")
+    mark_listed_misses([Item("tests/test_b.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")   # its file not run

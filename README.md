@@ -117,6 +117,11 @@ filler it placed (`make block` runs the same steps on an 8-bit block and signs i
 
 ## Layout of the project
 
+- `spec/etv130_hv.toml` — the library's specification: the cells and drives of each release, the views
+  of each kind of cell, the blocks, the proofs each kind owes, the weakest driver every input must work
+  behind, the damaged copies each check must catch (each made by a patch in `tests/faults/`), the
+  targets, and the test cases that are listed misses. Every target and limit of the library is read
+  from it (`etv/spec.py`); each item names its check.
 - `rules/sky130.tsv` — the rule table: every width, spacing, enclosure, extension and area the generator
   uses, integer nm, each with the deck and rule name it comes from. No rule value is written anywhere
   else; derived sizes are in `etv/rules.py`.
@@ -136,8 +141,12 @@ filler it placed (`make block` runs the same steps on an 8-bit block and signs i
 - `drc/etv130_hv.drc` — our KLayout deck for the thick-oxide rules the kit's decks miss or mis-check.
 - `lib/` — committed views: LEF, CDL, tracks, Liberty (tt_025C_3v30, ss_100C_3v00), Verilog, datasheets.
 - `tests/` — tiers in order: `test_1_*` rules, `test_2_*` probes, `test_3_*` cells, `test_4_*` block.
-- `UNMET.md` — figures not yet met (target and measured); CI prints it at its end. The targets are the
-  kit's thick-oxide cells of the same drive (`sky130_fd_sc_hvl`, from `../shared/kit-hvl`, read at run
+- `UNMET.md` — what the specification asks that is not built or not met, written by `make unmet`
+  (`etv/unmet.py`) in four sections: figures not met (target, measured, the run that measured it),
+  items not built (cells and drives, views, blocks, damaged copies, proofs, targets no run measures
+  yet), checks skipped or waived (with the reason), and test cases that fail (the specification's
+  listed misses, run as strict xfail). CI prints it at its end. Row cells are held to the kit's
+  thick-oxide cells of the same drive (`sky130_fd_sc_hvl`, from `../shared/kit-hvl`, read at run
   time) extracted by our recipe and simulated in the same deck as ours (`make kitbench`), each edge at
   0.2 ns input slew and 5 and 20 fF, and FO4, at both corners; the kit's published figures, made with
   older models, are shown beside in the datasheets only.
