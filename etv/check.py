@@ -13,7 +13,7 @@ import dataclasses
 import json
 import pathlib
 
-from . import ROOT, arrays, cdl, cells, gds, kit, lvs, magic, pins, rules, signoff, template
+from . import ROOT, arrays, cdl, cells, gds, kit, lvs, magic, pins, ports, rules, signoff, template
 from .run import write_text
 
 PARTS = ("drc", "abutment", "lvs", "pins")
@@ -102,16 +102,20 @@ def check(gds_path, cell, out=None, parts=PARTS):
 def lvs_cell(gds_path, full, work, T, sizing=None):
     """(ok, summary) of cell `full` of a GDS file: netgen against the CDL (of candidate `sizing` for a
     cell drawn from candidate sizings, default the drive's own), or for a cell without devices the tie
-    check on a copy with its wells labelled. The kit is looked for first (a missing kit says nokit
+    check on a copy with its wells labelled; for either, the CDL's .subckt line must list the ports in
+    the library's pin order (etv/ports.py). The kit is looked for first (a missing kit says nokit
     before a missing file)."""
     kit.magicrc()
     name, drive = cells.parse_cell(full)
     spec = cells.load_spec(name)
+    text = cdl.netlist(name, drive, T, sizing)
     if "ties" in spec:
-        return lvs.tie_check(gds.read_cell(gds_path, full, T=T), spec["ties"], work, T)
-    layout = magic.extract(gds_path, full, work, "lvs")
-    schem = write_text(work / f"{full}.cdl.spice", cdl.netlist(name, drive, T, sizing))
-    return lvs.compare(layout, schem, full, work)
+        ok, summary = lvs.tie_check(gds.read_cell(gds_path, full, T=T), spec["ties"], work, T)
+    else:
+        layout = magic.extract(gds_path, full, work, "lvs")
+        ok, summary = lvs.compare(layout, write_text(work / f"{full}.cdl.spice", text), full, work)
+    fault = lvs.port_order_fault(text, full, ports.order(spec))
+    return (False, f"{fault}; {summary}") if fault else (ok, summary)
 
 
 def _kit_ready(parts):

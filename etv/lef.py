@@ -1,5 +1,5 @@
 """LEF writer: our SITE and one MACRO per cell, from the drawing itself (pins, obstructions)."""
-from . import LIB
+from . import LIB, ports
 
 LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "nwell": "nwell", "pwell": "pwell"}
 # LEF CLASS of each physical cell (by cell name); a logic cell is CLASS CORE. OpenROAD's
@@ -42,7 +42,8 @@ def macro(d, spec, drive, T):
     by_name = {}
     for p in d.pins:                  # a pin of several boxes is one PIN, its boxes in one PORT
         by_name.setdefault(p["name"], []).append(p)
-    for name, ps in sorted(by_name.items()):
+    rank = {p: i for i, p in enumerate(ports.order(spec))}    # the library's pin order (etv/ports.py)
+    for name, ps in sorted(by_name.items(), key=lambda kv: (rank.get(kv[0], len(rank)), kv[0])):
         p = ps[0]
         out.append(f"  PIN {name}")
         out.append(f"    DIRECTION {p['direction']} ;")

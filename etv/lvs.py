@@ -1,5 +1,6 @@
 """LVS: netgen (the kit's sky130A_setup.tcl) between Magic's extraction and our CDL, and beside it an
-exact check of every device's model, W, L and m (netgen's set-up allows 1 % on W and L)."""
+exact check of every device's model, W, L and m (netgen's set-up allows 1 % on W and L) and of the
+CDL's port order (netgen matches pins by name; a positional SPICE instance goes by the order)."""
 import collections
 import decimal
 import re
@@ -68,6 +69,18 @@ def tie_check(d, ties, work, T):
         cells.body_pins(d, T)
     path = gds.write([d], work / f"{d.name}_labelled.gds")
     return tie_groups(magic.extract(path, d.name, work, "lvs"), d.name, ties)
+
+
+def port_order_fault(schematic_text, cell, expected):
+    """None when the CDL's .subckt line of `cell` lists its ports in the order `expected` (the
+    library's pin order, etv/ports.py); else the fault, one line naming the cell and both orders."""
+    ports, _ = subckt_lines(schematic_text, cell)
+    if ports is None:
+        return f"port order: no .subckt {cell} in the CDL"
+    if ports != list(expected):
+        return (f"port order: {cell}'s CDL .subckt lists {' '.join(ports)}, "
+                f"the library's pin order is {' '.join(expected)}")
+    return None
 
 
 # --- exact device sizes --------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import itertools
 import re
 
 from . import BUILD, LIB, ROOT, InputError, cells, kit
-from . import char, liberty, resim
+from . import char, liberty, ports, resim
 from .run import ToolError, run, write_text
 
 
@@ -75,13 +75,13 @@ def power_aware(spec):
 
 
 def module(full, spec, lib):
-    sig = sorted(spec["pins"], key=lambda p: (spec["pins"][p] != "output", p))   # outputs first, as the kit
+    sig = ports.signals(spec)     # the library's pin order (etv/ports.py): outputs first, as the kit
     sup = spec["supplies"]
-    ports = ",\n".join(f"    {p}" for p in sig)
+    signal_lines = ",\n".join(f"    {p}" for p in sig)
     power = ",\n".join(f"    {s}" for s in sup)
     head = [f"module {full} ("]
     if sig:
-        head += [ports, "`ifdef USE_POWER_PINS", "    ,", power, "`endif"]
+        head += [signal_lines, "`ifdef USE_POWER_PINS", "    ,", power, "`endif"]
     else:
         head += ["`ifdef USE_POWER_PINS", power, "`endif"]
     body = head + [");"]

@@ -7,13 +7,13 @@
 .ends etv130_hv__fill_3
 
 * etv130_hv inverter, hand-kept. W/L unitless in um (the kit's models set scale=1e-6).
-.subckt etv130_hv__inv_1 A Y VPWR VGND VPB VNB
+.subckt etv130_hv__inv_1 Y A VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=1
 XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.69 L=0.5 m=1
 .ends etv130_hv__inv_1
 
 * etv130_hv inverter, hand-kept. W/L unitless in um (the kit's models set scale=1e-6).
-.subckt etv130_hv__inv_2 A Y VPWR VGND VPB VNB
+.subckt etv130_hv__inv_2 Y A VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=2
 XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.69 L=0.5 m=2
 .ends etv130_hv__inv_2
@@ -23,7 +23,7 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.69 L=0.5 m=2
 * down to A when A is low and is off (Vgs 0) when A is high. The pMOS pair MP1/MP2, each gated by the
 * other node, pulls the node that is not pulled down up to VPWR. MON/MOP invert N1 to X = A.
 * W/L unitless in um (the kit's models set scale=1e-6).
-.subckt etv130_hv__lsup_cross_1 A X VPWR VGND VPB VNB VDDL
+.subckt etv130_hv__lsup_cross_1 X A VPWR VGND VPB VNB VDDL
 XMIN N1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=2
 XMPASS N2 VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=4
 XMP1 N1 N2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.76 L=0.5 m=1
@@ -35,7 +35,7 @@ XMOP X N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 m=1
 * etv130_hv pass-gate up-shifter (1.8 V -> 3.3 V), hand-kept: the lecture's level restorer.
 * A (0..VDDL) passes through MPASS (gate on VDDL) to PASS; MRN/MRP invert PASS to XB; MBLEED (gated
 * by XB) restores PASS to VPWR; MON/MOP drive X = A. W/L unitless in um (the kit's models set scale=1e-6).
-.subckt etv130_hv__lsup_pass_1 A X VPWR VGND VPB VNB VDDL
+.subckt etv130_hv__lsup_pass_1 X A VPWR VGND VPB VNB VDDL
 XMPASS PASS VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=3
 XMRN XB PASS VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=3
 XMRP XB PASS VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=3.5 m=1
