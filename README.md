@@ -178,7 +178,10 @@ cell between tap cells and for an abutment array (every cell beside every other,
 in rows R0/MX/R0). LVS is Magic extraction + netgen (`sky130A_setup.tcl`) against the CDL, checking both
 "Circuits match uniquely" and the absence of property errors; netgen's set-up allows 1 % on W and L,
 so beside it every extracted device's model, W, L, m and connections must equal the CDL's exactly
-(`etv/lvs.py` `size_faults`). The block passes only with no router violation, OpenROAD's
+(`etv/lvs.py` `size_faults`). netgen matches pins by name, so the LVS step also holds each CDL's
+`.subckt` ports to the library's pin order (outputs, then the other signal pins, then the supplies as
+`cell.toml` lists them: `etv/ports.py`), the order of the Verilog modules and the LEF macros too, on
+which every positional SPICE instance of a cell depends. The block passes only with no router violation, OpenROAD's
 `check_power_grid` verdict connected on VPWR and VGND, every site filled once, every diffusion (and
 every point of every row) within `TAP_REACH_NM` of a tap, zero DRC and LVS clean (`etv/block.py`
 `block_ok`).
