@@ -2,10 +2,10 @@
 is part of the library; the tests apply each fault to a copy and run the check that must catch it.
 
   wl_past_tolerance(cell, "W"|"L", out, gds_path)
-                                         a copy of the cell from the library GDS with one device's W (or
-                                         L) grown by the first
-                                         5 nm step strictly beyond the tolerance of the kit's netgen
-                                         set-up: netgen's own verdict must be "no match"
+                                         a copy of the cell from the library GDS with one device's W
+                                         (or L) grown by the first 5 nm step strictly beyond the
+                                         tolerance of the kit's netgen set-up: netgen's own verdict
+                                         must be "no match"
   wl_inside_tolerance(...)               the same device one grid step short of that (inside the
                                          tolerance): netgen matches it, our exact-size check must not
   one_grid(...)                          the same device one grid step (5 nm) larger: netgen matches it,
