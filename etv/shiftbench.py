@@ -53,7 +53,7 @@ falling edge). X drives a load capacitor to ground.
 - Safe operating area: in every transient above (delays, bisection, power-down), for each device
   of the netlist (model name: 1.8 V devices sky130_fd_pr__[np]fet_01v8*, thick oxide
   *_g5v0d10v5), the largest voltage between any two of its terminals (d, g, s, b) at any sample,
-  against [shifter].soa lv (1.8 V) or hv (thick oxide): a device above its limit in any run is a
+  against the specification's [limits] soa_V lv (1.8 V) or hv (thick oxide): a device above its limit in any run is a
   fault. Reported: the worst device of each class over every run ('worst') and over the runs at
   the condition's own VDDL, delays and power-down ('worst_at_vddl'); device names are those of
   the run's copy of the netlist (char.local_copy numbers them in a fixed order).
@@ -98,8 +98,9 @@ def result_path(build=BUILD):
 # --- the conditions --------------------------------------------------------------------------
 
 def config():
-    """[shifter] of rules/corners.toml, checked (check_config)."""
-    return check_config(char.config(), char.CORNERS)
+    """[shifter] of rules/corners.toml, checked (check_config), with the specification's limits of the
+    safe operating area ('soa': {lv, hv} V)."""
+    return dict(check_config(char.config(), char.CORNERS), soa=spec.load()["limits"]["soa_V"])
 
 
 def check_config(c, path):
@@ -453,7 +454,7 @@ def stress(devs, wave, role_of):
 
 def soa_worst(devs, seen, limits):
     """The worst device of each class ('lv', 'hv') over `seen` ({run: stress()}), and the fault lines
-    of every device above its class's limit (`limits`: [shifter].soa) in any run."""
+    of every device above its class's limit (`limits`: the specification's soa_V) in any run."""
     worst, faults = {}, []
     for name, model, kind, _ in devs:
         for run_name, st in seen.items():

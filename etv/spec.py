@@ -11,7 +11,8 @@ PATH = ROOT / "spec" / "etv130_hv.toml"
 KINDS = ("physical", "tie", "row", "up_shifter", "down_shifter", "isolation", "enable_shifter", "flop")
 RELEASES = ("first", "next")
 VIEWS = ("gds", "cdl", "lef", "verilog", "liberty", "datasheet")
-SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "listed_misses")
+SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "limits",
+            "listed_misses")
 
 # The checks an item may name: {name: (the items it may serve, the run that makes it, what it is)}.
 # A proof check that no step runs yet has run None: UNMET.md lists it as not built.
@@ -124,6 +125,9 @@ def check(data, path):
         named_check(item, t, ("target",))
         if name not in KINDS and not re.fullmatch(r"\w+_\d+", name):
             fail(item, "is neither a kind nor a cell name_drive")
+    soa = data["limits"].get("soa_V", {})
+    if not (set(soa) == {"lv", "hv"} and all(isinstance(v, (int, float)) and v > 0 for v in soa.values())):
+        fail("limits", f"soa_V must be {{lv, hv}} V, each positive, not {soa!r}")
     for test, reason in data["listed_misses"].items():
         if "::" not in test or not str(reason).strip():
             fail(f"listed_misses", f"'{test}' must be a pytest node id (file::test) with a reason")
