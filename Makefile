@@ -58,13 +58,12 @@ KITBENCH  := $(B)/kitbench/result.json
 SHIFTBENCH := $(B)/shiftbench/result.json
 VIEWCHECK := $(B)/viewcheck/ok
 BLOCK     := $(B)/block/ok
-DAMAGE    := $(B)/damage/ok
 UNMET     := UNMET.md
 RATIO     := cells/lsup_pass/ratio-report.md
 CANDIDATES = $(SIZED:%=cells/%/candidates.md)
 
 .PHONY: help setup lib gds lef cdl tracks kitbench shiftbench resim drc abutment lvs pins check extract char liberty verilog datasheet \
-        views probes xor block damage unmet ratio candidates test clean
+        views probes xor block unmet ratio candidates test clean
 
 help:
 	@echo "etv130_hv - SKY130 thick-oxide standard cells"
@@ -107,7 +106,6 @@ help:
 	@echo "  make xor        no cell a near copy of a kit cell, libs.ref and ../shared/kit-hvl (diff, poly, li1, met1)"
 	@echo "                  ($(XOR))"
 	@echo "  make block      OpenROAD: 8-bit inv_1 -> inv_2 block, routed, merged, DRC + LVS ($(BLOCK))"
-	@echo "  make damage     damaged copies, each caught by its check ($(DAMAGE))"
 	@echo "  make clean      remove build/"
 
 setup: $(SETUP)
@@ -124,7 +122,7 @@ $(VARS): $(SETUP) $(wildcard etv/*.py cells/*/cell.toml) rules/corners.toml
 	@mkdir -p $(@D)
 	$(ETV) list --make > $@.tmp && mv $@.tmp $@
 
-# the stages run at most $(JOBS) steps at once; probes and damage run their own tools side by side
+# the stages run at most $(JOBS) steps at once; probes runs its own tools side by side
 lib: $(SETUP)
 	$(MAKE) -j$(JOBS) gds lef cdl tracks
 	$(MAKE) -j$(JOBS) drc abutment lvs pins xor
@@ -132,7 +130,7 @@ lib: $(SETUP)
 	$(MAKE) -j$(JOBS) char
 	$(MAKE) kitbench
 	$(MAKE) shiftbench
-	$(MAKE) liberty resim verilog datasheet views block damage unmet
+	$(MAKE) liberty resim verilog datasheet views block unmet
 
 # --- views ------------------------------------------------------------------------------------
 
@@ -244,11 +242,6 @@ $(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEE
 block: $(BLOCK)
 $(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/* etv/tcl/*) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
 	$(ETV) block
-
-damage: $(DAMAGE)
-$(DAMAGE): $(LIBGDS) $(call liberty,$(TYPICAL)) $(wildcard lib/* etv/tcl/*) $(CELLDATA) $(DECK) $(KIT_DRC) \
-    $(KIT_LVS) $(KIT_PINS) $(call src,damage) | $(SETUP)
-	$(ETV) damage
 
 # GDS=FILE on the command line names the file to check (default: the library's GDS, made first)
 check: $(filter $(LIBGDS),$(GDS)) | $(SETUP)

@@ -149,13 +149,6 @@ def run_block(a):
                                    f"lvs={r['lvs']['summary']}"]
 
 
-def run_damage(a):
-    r = flow.step_damage()
-    lines = [f"{'ok  ' if caught else 'FAIL'}  {k}: {detail}" for k, (caught, detail) in r.items()]
-    missed = [k for k, (caught, _) in r.items() if not caught]
-    return (1 if missed else 0), lines + [f"damage: {len(r)} damaged copies, {len(missed)} not caught"]
-
-
 def run_ratio(a):
     path, res = flow.step_ratio()
     lines = [f"{', '.join(p['members'])}: switching point {p['vm']:.4f} V, threshold ratio "
@@ -215,7 +208,6 @@ STEPS = {s.name: s for s in [
     Step("views", "committed lib/ views against the regenerated ones; LEF pins on GDS pins", run_views,
          stamped=True),
     Step("block", "OpenROAD block of library cells, routed, merged, DRC + LVS", run_block, stamped=True),
-    Step("damage", "damaged copies of cells and views, each caught by its check", run_damage, stamped=True),
     Step("ratio", "cells/lsup_pass/ratio-report.md: the pass-to-bleed ratio, open loop, at the slow "
          "condition and the lowest VDDL", run_ratio),
     Step("candidates", "cells/<name>/candidates.md of one cell drawn from candidate sizings: every candidate "

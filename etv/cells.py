@@ -181,10 +181,8 @@ def candidate_device(v, kind, R, T, where):
 
 
 def sizing_of(spec, drive, sizing=None):
-    """(name, {device: {w, l, m}}) of a candidate: `sizing` (a candidate's name, or its sizes given
-    whole: then named 'given'), or the drive's own (drives.<k>.sizing)."""
-    if isinstance(sizing, dict):
-        return "given", sizing
+    """(name, {device: {w, l, m}}) of a candidate: `sizing` (a candidate's name), or the drive's own
+    (drives.<k>.sizing)."""
     name = sizing or spec["drives"][drive].get("sizing")
     table = load_candidates(spec)
     if name not in table:
@@ -642,10 +640,9 @@ def draw_level_restorer(spec, drive, R, T, sizing=None):
     d.pin("X", "li", (xn, non["contacts"][1][0][1] - le, xn + s, pb["contacts"][1][-1][3] + le), direction="OUTPUT")
     # VDDL: a via stack from the first pass gate's contact up to the strap
     landing = mcon_at(d, R, vddl_c[0], vddl_c[1])
-    strap, pad = vddl_strap(d, R, T, spec, landing)
+    _, pad = vddl_strap(d, R, T, spec, landing)
     if pad[2] + R["met1.space"] > xb_wire[0]:
         raise InputError(f"{spec['dir'] / 'cell.toml'}: the VDDL strap's met1 pad reaches XB's met1")
-    d.marks = {"bleed_drain_contacts": pa["contacts"][0], "bleed_gate_contact": bleed_c, "vddl_strap": strap}
     # antenna figures: A's and X's diffusion
     a_area = sum(a for a, n in zip(p1["areas"], pass_nets) if n == "A")
     d.antenna = {"A": ("diff", a_area), "X": ("diff", non["areas"][1] + pb["areas"][1])}
@@ -818,11 +815,9 @@ def draw_cross_coupled(spec, drive, R, T, sizing=None):
     d.pin("X", "li", (xn, xc[0][1] - le, xn + s, MO["contacts"][1][-1][3] + le), direction="OUTPUT")
     # VDDL: a via stack from the first pass gate's contact up to the strap
     landing = mcon_at(d, R, vddl_c[0], vddl_c[1])
-    strap, pad = vddl_strap(d, R, T, spec, landing)
+    _, pad = vddl_strap(d, R, T, spec, landing)
     if pad[2] + R["met1.space"] > n2_low[0] - me or pad[1] - R["met1.space"] < a_bar[3]:
         raise InputError(f"{spec['dir'] / 'cell.toml'}: the VDDL strap's met1 pad reaches another net's met1")
-    d.marks = {"vddl_strap": strap, "n1_bar": (min(m1_n1, n1_x[0]), y_n1, n1_c[2], y_n1 + lw),
-               "n1_split": (max(n1_x) + s, n1_c[0]), "min_gates": min_gates}
     # antenna figures: A's and X's diffusion
     d.antenna = {"A": ("diff", sum(a for a, n in zip(P["areas"], pass_nets) if n == "A")),
                  "X": ("diff", Q["areas"][-1] + MO["areas"][1])}

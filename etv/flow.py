@@ -4,7 +4,7 @@ anything, ready() looks for all it reads (rule table, template, cell, corner) an
 kit and the machine; a check that passes leaves its stamp (stamp()), the file make uses as its target."""
 import json
 
-from . import BUILD, LIB, ROOT, InputError, cdl, cells, check, damage, gds, gds_path, kit, lef, magic, rules, signoff
+from . import BUILD, LIB, ROOT, InputError, cdl, cells, check, gds, gds_path, kit, lef, magic, rules, signoff
 from . import template, views
 from . import arrays
 from . import COMMITTED as VIEWS
@@ -106,15 +106,6 @@ def step_extract_rc(cell, build=BUILD, gds_path=None):
     name, drive = cells.parse_cell(cell)
     full = cells.cell_name(name, drive)
     return magic.extract(gds_path or GDS, full, build / full / "rc", "rc")
-
-
-def step_damage(build=BUILD):
-    lef_text = (VIEWS / f"{LIB}.lef").read_text()
-    out = damage.run_all(build, lef_text, GDS)
-    # DRC at the limit: past the rule caught, at the rule clean (a copy equal to the library drawing
-    # is covered by make drc)
-    out.update({f"{k} (DRC limit)": v for k, v in damage.limit_verdicts(damage.run_limits(build)).items()})
-    return out
 
 
 def step_views(build=BUILD):
@@ -234,10 +225,10 @@ def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
 
 # sign-off parts (check.py) whose kit each step needs
 SIGNOFF_KIT = {"drc": ("drc",), "abutment": ("drc",), "probes": ("drc",), "lvs": ("lvs",), "pins": ("pins",),
-               "block": ("drc", "lvs"), "damage": check.PARTS, "candidates": ("drc", "lvs")}
+               "block": ("drc", "lvs"), "candidates": ("drc", "lvs")}
 # Magic's R+C extraction (liberty: where a result is missing); ngspice on the kit's models
-EXTRACTS = {"extract", "char", "liberty", "damage", "kitbench", "resim", "shiftbench", "candidates"}
-SIMULATES = {"char", "liberty", "damage", "kitbench", "resim", "shiftbench", "ratio", "candidates"}
+EXTRACTS = {"extract", "char", "liberty", "kitbench", "resim", "shiftbench", "candidates"}
+SIMULATES = {"char", "liberty", "kitbench", "resim", "shiftbench", "ratio", "candidates"}
 RULES_ONLY = {"probes"}                                 # steps that read the rule table but not the template
 STAMP_DIR = {"abutment": "abutment/drc", "views": "viewcheck"}
 

@@ -14,7 +14,6 @@ class Drawing:
         self.gate_widths = []   # W of each gate drawn (nm), for the LEF antenna figures
         self.drain_area = 0     # output diffusion area (nm^2)
         self.antenna = {}       # pin -> ('gate' or 'diff', nm^2) where a drawing measures its own
-        self.marks = {}         # named shapes a drawing points out (e.g. for its damaged copies)
 
     def _on_grid(self, *vs):
         for v in vs:

@@ -1,33 +1,35 @@
 """Invariants of the two-supply cells (level shifters), each a check that returns its faults:
   strap_faults:  VDDL is a pin of its own on a met2 strap of the cell's full height, the template's
                  width, centred on the met2 track the cell data names, and the drawing under it is one
-                 net that holds neither rail (VPWR, VGND);
+                 net that holds neither rail (VPWR, VGND); read from the cell's GDS shapes and labels
+                 (a drawing written, or any GDS file's cell);
   pmos_faults:   no pMOS has VDDL on a terminal (so no pMOS needs an nwell at the VDDL level);
   device_faults: every device thick-oxide (g5v0d10v5) with L at least the rule table's gate.length.
 The netlist checks read any SPICE/CDL text: the cell's CDL or Magic's extraction."""
 import klayout.db as db
 
-from .layout import new_layout
+from .layers import ROUTING
 from .lvs import size_nm, subckt_lines
-from .pins import _Nets
+from .pins import LABEL_DT, PIN_DT, PIN_LAYERS, _Nets, _polygons, _texts
 
 THICK_OXIDE = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 RAILS = ("VPWR", "VGND")
 
 
-def strap_faults(d, spec, T):
-    """Faults of the VDDL strap of drawing `d` (a cell of cell data `spec`), one line each."""
-    where = d.name
-    straps = [p for p in d.pins if p["name"] == "VDDL"]
+def strap_faults(cell, spec, T):
+    """Faults of the VDDL strap of `cell` (a klayout.db.Cell: a drawing written, or a cell read from
+    any GDS file; read flat) of cell data `spec`, one line each. The strap is the pin-purpose box
+    that carries the label VDDL; its USE and DIRECTION are the LEF's (lef.macro)."""
+    where = cell.name
+    straps = [(ln, box) for ln, box in pin_boxes(cell, "VDDL")]
     if len(straps) != 1:
         return [f"{where}: {len(straps)} VDDL pin boxes (one met2 strap expected)"]
-    p = straps[0]
-    x0, y0, x1, y1 = p["box"]
+    ln, (x0, y0, x1, y1) = straps[0]
     tr = T.tracks["met2"]
     centre = tr["offset"] + tr["pitch"] * spec["vddl"]["track"]
     faults = []
-    if p["layer"] != "met2" or spec["vddl"]["layer"] != "met2":
-        faults.append(f"{where}: VDDL on {p['layer']}, not met2")
+    if ln != ROUTING["met2"] or spec["vddl"]["layer"] != "met2":
+        faults.append(f"{where}: VDDL on {PIN_LAYERS.get(ln, ln)}, not met2")
     if (y0, y1) != (0, T.height):
         faults.append(f"{where}: VDDL strap spans {y0}..{y1}, not the cell's full height 0..{T.height}")
     if x1 - x0 != T.strap_m2:
@@ -35,27 +37,34 @@ def strap_faults(d, spec, T):
     if x0 + x1 != 2 * centre:
         faults.append(f"{where}: VDDL strap centred at x {(x0 + x1) / 2:g}, met2 track "
                       f"{spec['vddl']['track']} is at {centre}")
-    if p["use"] != "POWER" or p["direction"] != "INOUT":
-        faults.append(f"{where}: VDDL is USE {p['use']} DIRECTION {p['direction']}, not POWER INOUT")
-    faults += net_faults(d)
+    faults += net_faults(cell)
     return faults
 
 
-def net_faults(d):
+def pin_boxes(cell, name):
+    """[(GDS layer number, (x0, y0, x1, y1))] of the pin-purpose boxes of `cell` that carry label `name`."""
+    out = []
+    for ln in PIN_LAYERS:
+        texts = [pt for t, pt in _texts(cell, ln, PIN_DT) + _texts(cell, ln, LABEL_DT) if t == name]
+        for poly in _polygons(cell, ln, PIN_DT):
+            if any(poly.inside(pt) for pt in texts):
+                b = poly.bbox()
+                out.append((ln, (b.left, b.bottom, b.right, b.top)))
+    return out
+
+
+def net_faults(cell):
     """The drawing under the VDDL pin is one net apart from each rail's (through li1 ... met5)."""
-    layout = new_layout()
-    cell = d.to_cell(layout)
     nets = _Nets(cell)
     roots = {}
-    for p in d.pins:
-        if p["name"] in ("VDDL",) + RAILS:
-            ln = {"met1": 68, "met2": 69}[p["layer"]]
-            under = nets.under(ln, db.Polygon(db.Box(*p["box"])))
-            roots.setdefault(p["name"], set()).update(nets.root(i) for i in under)
+    for name in ("VDDL",) + RAILS:
+        for ln, box in pin_boxes(cell, name):
+            under = nets.under(ln, db.Polygon(db.Box(*box)))
+            roots.setdefault(name, set()).update(nets.root(i) for i in under)
     out = []
     for rail in RAILS:
         if roots.get("VDDL", set()) & roots.get(rail, set()):
-            out.append(f"{d.name}: VDDL's drawing is one net with the {rail} rail")
+            out.append(f"{cell.name}: VDDL's drawing is one net with the {rail} rail")
     return out
 
 

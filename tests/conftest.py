@@ -51,14 +51,31 @@ def gds_lib(pdk):
     return flow.step_gds()
 
 
+def each_cell(step, **extra):
+    """{cell: step(cell)} over every library cell, and {name: job()} of `extra`, two runs at a time."""
+    names = [cells.cell_name(n, k) for n, k in cells.all_cells()]
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {c: ex.submit(step, c) for c in names}
+        jobs.update({k: ex.submit(job) for k, job in extra.items()})
+        return {k: j.result() for k, j in jobs.items()}
+
+
 @pytest.fixture(scope="session")
 def library_drc(gds_lib):
     """DRC of every library cell between tap cells, and of the abutment array: {cell or 'abutment': result}."""
-    names = [cells.cell_name(n, k) for n, k in cells.all_cells()]
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        jobs = {c: ex.submit(flow.step_drc, c) for c in names}
-        jobs["abutment"] = ex.submit(flow.step_abutment)
-        return {k: j.result() for k, j in jobs.items()}
+    return each_cell(flow.step_drc, abutment=flow.step_abutment)
+
+
+@pytest.fixture(scope="session")
+def library_lvs(gds_lib):
+    """LVS of every library cell (the tie check for a cell without devices): {cell: (ok, summary)}."""
+    return each_cell(flow.step_lvs)
+
+
+@pytest.fixture(scope="session")
+def library_pins(gds_lib):
+    """The pin checks (the kit's deck and ours) of every library cell: {cell: faults}."""
+    return each_cell(flow.step_pins)
 
 
 @pytest.fixture(scope="session")

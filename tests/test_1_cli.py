@@ -240,7 +240,7 @@ def cli(args, capsys):
 # only); verilog, datasheet, views and unmet read build/views only.
 KIT_STEPS = [["drc", "--cell", "inv_1"], ["lvs", "--cell", "inv_1"], ["pins", "--cell", "tap_1"],
              ["extract", "--cell", "inv_2"], ["char", "--cell", "inv_1", "--corner", "tt_025C_3v30"],
-             ["probes"], ["probes", "--rule", "li.space"], ["xor"], ["block"], ["damage"], ["abutment"],
+             ["probes"], ["probes", "--rule", "li.space"], ["xor"], ["block"], ["abutment"],
              ["liberty"], ["liberty", "--corner", "ss_100C_3v00"], ["shiftbench"], ["ratio"],
              ["candidates", "--cell", "lsup_pass_1"], ["candidates", "--cell", "lsup_cross_1"]]
 
@@ -357,7 +357,7 @@ def target_files(build):
     want = {gds_path(build), build / "views" / f"{LIB}.lef", build / "views" / f"{LIB}.cdl", verilog.view_path(build),
             build / "views" / f"{LIB}.tracks", kitbench.result_path(build), shiftbench.result_path(build)}
     want |= {flow.stamp(s, c, build) for s in ("drc", "lvs", "pins") for c in names}
-    want |= {flow.stamp(s, None, build) for s in ("abutment", "probes", "xor", "resim", "views", "block", "damage")}
+    want |= {flow.stamp(s, None, build) for s in ("abutment", "probes", "xor", "resim", "views", "block")}
     for c in char.logic_cells():
         want |= {build / c / "rc" / f"{c}.rc.spice", datasheet.view_dir(build) / f"{c}.md"}
         want |= {char.run_dir(c, k, build) / "result.json" for k in char.corner_names()}
@@ -382,7 +382,7 @@ def test_fresh_make_lib_runs_every_step(made):
     logic, corners = char.logic_cells(), char.corner_names()
     names = [cells.cell_name(n, k) for n, k in cells.all_cells()]
     want = {"gds", "lef", "cdl", "tracks", "abutment", "probes", "xor", "kitbench", "shiftbench", "resim", "verilog",
-            "datasheet", "views", "block", "damage", "unmet"} \
+            "datasheet", "views", "block", "unmet"} \
         | {f"{s} {c}" for s in ("drc", "lvs", "pins") for c in names} \
         | {f"extract {c}" for c in logic} | {f"char {c} {k}" for c in logic for k in corners} \
         | {f"liberty {k}" for k in corners}
@@ -391,7 +391,7 @@ def test_fresh_make_lib_runs_every_step(made):
 
 def test_nothing_to_do_after_a_build(made):
     assert would_run(made[0]) == set()
-    for goal in ("gds", "drc", "char", "liberty", "damage", "unmet"):
+    for goal in ("gds", "drc", "char", "liberty", "unmet"):
         assert would_run(made[0], goal) == set(), goal
 
 
@@ -408,16 +408,16 @@ def everything_but(made, *steps):
 
 
 @pytest.mark.parametrize("touched,reruns", [
-    ("cells/inv/inv.cdl", lambda m: {"cdl", "lvs etv130_hv__inv_1", "lvs etv130_hv__inv_2", "views", "block", "damage"}),
+    ("cells/inv/inv.cdl", lambda m: {"cdl", "lvs etv130_hv__inv_1", "lvs etv130_hv__inv_2", "views", "block"}),
     ("rules/corners.toml", lambda m: {s for s in m[1] if s.split()[0] in ("char", "liberty")}
-     | {"kitbench", "shiftbench", "resim", "verilog", "datasheet", "views", "damage", "unmet"}),
+     | {"kitbench", "shiftbench", "resim", "verilog", "datasheet", "views", "unmet"}),
     ("etv/xor.py", lambda m: {"xor"}),
-    ("drc/etv130_hv.drc", lambda m: {s for s in m[1] if s.split()[0] == "drc"} | {"abutment", "probes", "damage"}),
+    ("drc/etv130_hv.drc", lambda m: {s for s in m[1] if s.split()[0] == "drc"} | {"abutment", "probes"}),
     ("rules/sky130.tsv", lambda m: everything_but(m, "cdl", "tracks")),
     ("cells/inv/cell.toml", lambda m: everything_but(m, "probes", "tracks")),
     ("cells/lsup_pass/candidates.toml", lambda m: everything_but(m, "probes", "tracks")),
     ("rules/template.toml", lambda m: everything_but(m, "probes")),
-    ("lib/etv130_hv.lef", lambda m: {"views", "damage"}),
+    ("lib/etv130_hv.lef", lambda m: {"views"}),
 ])
 def test_a_touched_input_reruns_what_depends_on_it(made, touched, reruns):
     copy, _ = made

@@ -1,9 +1,10 @@
-"""Tier 'rules' (no kit, seconds): our pin check (etv/pins.py) on library drawings and damaged copies,
-each limit with a case one grid step past it (flagged) and one at or just inside it (clean)."""
+"""Tier 'rules' (no kit, seconds): our pin check (etv/pins.py) on library drawings and on drawings
+edited here, each limit with a case one grid step past it (flagged) and one at or just inside it
+(clean). The fault pin_cut (the cut under an intact pin box) runs in tests/test_3_faults.py."""
 import klayout.db as db
 import pytest
 
-from etv import cells, damage, pins, rules, template
+from etv import cells, pins, rules, template
 from etv.layers import LABEL, PIN
 from etv.layout import new_layout
 
@@ -38,12 +39,6 @@ def test_library_cell_clean(cell):
     assert faults(draw(cell)) == []
 
 
-def test_cut_under_intact_pin_box_flagged():
-    f = faults(damage.pin_cut())
-    assert any("pin Y: li1 pin box" in x and "off li1 drawing" in x for x in f), f
-    assert any("pin Y:" in x and "2 separate nets" in x for x in f), f
-
-
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
 def test_pin_box_one_grid_past_its_drawing(side):
     d = draw("inv_1")
@@ -64,9 +59,15 @@ def test_pin_box_one_grid_inside_its_drawing(side):
 
 
 def cut_y(d, pin_boxes):
-    """The Y strip of d cut by li.space across the n-p gap (as pin_cut); the Y pin then has the
-    boxes pin_boxes(low, high)."""
-    y, low, high = damage._cut_output(d, R, T, R["li.space"])
+    """The Y strip of d cut by li.space across the n-p gap (where the fault pin_cut cuts inv_1); the
+    Y pin then has the boxes pin_boxes(low, high)."""
+    y = pin(d, "Y")
+    x0, y0, x1, y1 = y["box"]
+    nd, pd = T.band("ndiff"), T.band("pdiff")
+    lo = (nd[1] + pd[0]) // 2 // G * G - R["li.space"] // 2 // G * G
+    low, high = (x0, y0, x1, lo), (x0, lo + R["li.space"], x1, y1)
+    i = d.shapes.index(("li", y["box"]))
+    d.shapes[i:i + 1] = [("li", low), ("li", high)]
     d.pins.remove(y)
     for box in pin_boxes(low, high):
         d.pins.append(dict(y, box=box))

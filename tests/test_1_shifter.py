@@ -1,13 +1,14 @@
 """The level shifter's invariants on the drawing and the CDL (cheap: no kit tool runs), each with a
 damaged case just past it that must fail:
-  VDDL is a pin of its own on a met2 strap, the cell's full height, on a met2 track, never one net
-  with the VPWR/VGND rails; no pMOS has VDDL on a terminal; every device thick-oxide with
-  L >= gate.length (500 nm: 500 passes, 495 fails)."""
+  VDDL is a pin of its own on a met2 strap, the cell's full height, on a met2 track (never one net
+  with the VPWR/VGND rails: the fault vddl_shorted_to_vpwr, tests/test_3_faults.py); no pMOS has
+  VDDL on a terminal; every device thick-oxide with L >= gate.length (500 nm: 500 passes, 495 fails)."""
 import re
 
 import pytest
 
-from etv import InputError, cdl, cells, damage, lef, rules, template, vddl
+from etv import InputError, cdl, cells, lef, rules, template, vddl
+from etv.layout import new_layout
 
 R, T = rules.default(), template.default()
 SHIFTERS = [(n, k) for n, k in cells.all_cells() if cells.is_level_shifter(cells.load_spec(n))]
@@ -18,6 +19,17 @@ def drawing(name=NAME, drive=DRIVE):
     return cells.draw(name, drive, R, T)
 
 
+def written(d):
+    """Drawing d written to a new layout: (layout, cell); the layout kept alive with the cell."""
+    lay = new_layout()
+    return lay, d.to_cell(lay)
+
+
+def strap_faults(d, name=NAME):
+    lay, cell = written(d)
+    return vddl.strap_faults(cell, cells.load_spec(name), T)
+
+
 def test_library_has_a_shifter():
     assert (NAME, DRIVE) in SHIFTERS
 
@@ -26,7 +38,7 @@ def test_library_has_a_shifter():
 def test_strap_and_netlist_clean(name, drive):
     spec = cells.load_spec(name)
     d = drawing(name, drive)
-    assert vddl.strap_faults(d, spec, T) == []
+    assert strap_faults(d, name) == []
     text = cdl.netlist(name, drive, T)
     assert vddl.pmos_faults(text, d.name) == []
     assert vddl.device_faults(text, d.name, R) == []
@@ -49,10 +61,9 @@ def moved_strap(dx=0, y1=None, width=None):
     (lambda: moved_strap(dx=R.grid), "centred at"),
     (lambda: moved_strap(y1=T.height - R.grid), "full height"),
     (lambda: moved_strap(width=T.strap_m2 - 2 * R.grid), "wide"),
-    (damage.vddl_shorted_to_vpwr, "one net with the VPWR rail"),
 ])
 def test_strap_damaged(damaged, words):
-    faults = vddl.strap_faults(damaged(), cells.load_spec(NAME), T)
+    faults = strap_faults(damaged())
     assert any(words in f for f in faults), faults
 
 
@@ -166,6 +177,13 @@ def cross_size(**changes):
     return size
 
 
+def draw_cross(monkeypatch, **changes):
+    """lsup_cross_1 drawn from cross_size(**changes), read as the candidate 'changed'."""
+    table = dict(cells.load_candidates(cells.load_spec(CROSS)), changed=cross_size(**changes))
+    monkeypatch.setattr(cells, "load_candidates", lambda s: table)
+    return cells.draw(CROSS, DRIVE, R, T, sizing="changed")
+
+
 @pytest.mark.parametrize("changes,words", [
     ({"in": {"m": 3}}, "MIN's fingers must be an even number"),
     ({"on": {"w": 845}}, "MIN and MON share one island, one width"),
@@ -173,21 +191,21 @@ def cross_size(**changes):
     ({"p1": {"m": 2}}, "this drawing has one finger of p1"),
     ({"op": {"m": 2}}, "this drawing has one finger of op"),
 ])
-def test_cross_sizing_it_cannot_draw(changes, words):
+def test_cross_sizing_it_cannot_draw(monkeypatch, changes, words):
     with pytest.raises(InputError, match=re.escape(words)):
-        cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**changes))
+        draw_cross(monkeypatch, **changes)
 
 
 @pytest.mark.parametrize("changes", [{"in": {"m": 4}}, {"on": {"w": 850}}, {"op": {"l": 500}},
                                      {"p1": {"m": 1}}, {"pass": {"m": 1}}, {"pass": {"m": 6}}])
-def test_cross_sizing_just_inside_draws(changes):
-    d = cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**changes))
-    assert d.sizing == "given" and d.width == d.sites * T.site
+def test_cross_sizing_just_inside_draws(monkeypatch, changes):
+    d = draw_cross(monkeypatch, **changes)
+    assert d.sizing == "changed" and d.width == d.sites * T.site
 
 
-def test_cross_sites_follow_the_pass_fingers():
+def test_cross_sites_follow_the_pass_fingers(monkeypatch):
     """Each MPASS finger (source and drain column shared) adds one gate pitch: 780 nm at L 500."""
-    widths = [cells.draw(CROSS, DRIVE, R, T, sizing=cross_size(**{"pass": {"m": m}})).width for m in (4, 5)]
+    widths = [draw_cross(monkeypatch, **{"pass": {"m": m}}).width for m in (4, 5)]
     assert widths == [14 * T.site, 16 * T.site]
 
 

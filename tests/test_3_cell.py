@@ -1,8 +1,9 @@
 """Tier 'cell': every cell DRC clean between tap cells and in the abutment array, LVS clean,
-LEF equal to the committed one and on its GDS pins; each damaged copy caught."""
+LEF equal to the committed one and on its GDS pins. The deliberate faults run in test_3_faults.py."""
 import pytest
 
-from etv import cells, damage, flow, lvs, rules, template, views
+from etv import cells, flow, lvs, rules, template, views
+from tests.faults import lvs_cases
 
 CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
 
@@ -15,8 +16,8 @@ def test_drc_zero(library_drc, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lvs(gds_lib, cell):
-    ok, summary = flow.step_lvs(cell)
+def test_lvs(library_lvs, cell):
+    ok, summary = library_lvs[cell]
     assert ok, f"{cell}: {summary}"
 
 
@@ -32,8 +33,8 @@ def test_lvs_exact_on_sizes(gds_lib, tmp_path, make, what):
     """inv_1 one grid step (5 nm) off in W or L: netgen alone (1 % tolerance) passes it, lvs.compare
     does not, and says which device differs."""
     size = one_grid_more(what)
-    d = getattr(damage, make)()
-    res = damage.check_copy(d, tmp_path, ["lvs"])
+    d = getattr(lvs_cases, make)()
+    res = lvs_cases.check_copy(d, tmp_path, ["lvs"])
     assert not res.lvs["ok"] and size in res.lvs["summary"], res.lvs
     work = tmp_path / "check" / "lvs"
     layout, schem = work / f"{d.name}.lvs.spice", work / f"{d.name}.cdl.spice"
@@ -78,11 +79,3 @@ def test_lef_pins_on_gds_pins(gds_lib):
     for c in CELLS:
         spec = cells.load_spec(cells.parse_cell(c)[0])
         assert set(spec["pins"]) | set(spec["supplies"]) <= set(pins[c]), c
-
-
-def test_damaged_copies_are_caught(gds_lib):
-    lef = (flow.VIEWS / "etv130_hv.lef").read_text()
-    results = damage.run_all(flow.BUILD, lef, gds_lib)
-    assert len(results) >= 4
-    missed = {k: v for k, v in results.items() if not v[0]}
-    assert not missed, missed

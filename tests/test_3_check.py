@@ -7,8 +7,9 @@ rule (flagged by every deck the rule table names for it) and at the rule (clean)
   enclosure  hvntm.ndiff.enclosure  inv_1 hvntm band lowered  etv hvntm.3 only: no kit deck, not Magic
   extension  poly.gate.extension    inv_1 gate endcap         Magic poly.8, lydrc poly.8
   area       tap.area               tap_1 p+ tap shortened    Magic psd.10b, etv psd.10b (no kit deck)
-Pins on drawing: the library passes both pin checks; inv_1 with its Y strip's li1 drawing cut under
-the intact pin box passes DRC and LVS and is caught by both.
+Each copy is a GDS edit of the library cell (tests/faults/layout.py).
+Pins on drawing: the library passes both pin checks (test_3_faults.py runs the cut under each output
+pin's box through them).
 The full check (both DRC placements, LVS, pins) runs through the command line twice: on the cut
 (exit 1) and on the li1 spur at the rule (a hand edit that is clean: exit 0)."""
 import concurrent.futures as cf
@@ -18,18 +19,36 @@ import sys
 
 import pytest
 
-from etv import ROOT, cells, check, damage, flow, gds, rules
+from etv import ROOT, cells, check, flow, rules
 from etv.probes import sources
+from tests.faults import layout
 
 R = rules.default()
 CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
-LIMITS = {name: (kind, key) for name, kind, key, *_ in damage.limits(R)}
-WORK = flow.BUILD / "test_check"
+LIMITS = {name: (kind, key) for name, kind, key, *_ in layout.limits()}
+
+
+def check_copy(c, work, parts):
+    """`check` (only `parts`) on the damaged copy `c` (a layout.Copy), written alone to a GDS in work."""
+    path = c.write(work / f"{c.name}.gds")
+    return check.check(path, c.name, work / "check", parts)
 
 
 @pytest.fixture(scope="module")
-def limit_results(gds_lib):
-    return damage.run_limits(flow.BUILD)
+def limit_results(gds_lib, tmp_path_factory):
+    """{case: {'past': check.Result, 'at': check.Result or 'library'}}: DRC between taps on each copy
+    one grid step past its rule and on each copy at the rule; a copy at the rule that is the library
+    cell itself is not run again (the library's own sign-off covers it). Two runs at a time."""
+    work = tmp_path_factory.mktemp("limits")
+    runs = {}
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        for name, kind, key, make, at, past in layout.limits():
+            runs[(name, "past")] = ex.submit(check_copy, make(past), work / name / "past", ("drc",))
+            c = make(at)
+            runs[(name, "at")] = ("library" if c.same_as_library()
+                                  else ex.submit(check_copy, c, work / name / "at", ("drc",)))
+        return {name: {side: (j if j == "library" else j.result()) for (n, side), j in runs.items() if n == name}
+                for name, *_ in layout.limits()}
 
 
 def test_one_limit_case_per_kind():
@@ -49,10 +68,10 @@ def test_one_grid_past_the_rule_flagged(limit_results, case):
 @pytest.mark.parametrize("case", LIMITS)
 def test_at_the_rule_clean(limit_results, library_drc, case):
     a = limit_results[case]["at"]
-    if a == "library":      # the copy at the rule is the library drawing: its own DRC must be clean
-        d = next(make(at) for name, _, _, make, at, _ in damage.limits(R) if name == case)
-        assert damage.is_library(d)
-        assert flow.drc_total(library_drc[d.name]) == 0, library_drc[d.name]
+    if a == "library":      # the copy at the rule is the library cell: its own DRC must be clean
+        c = next(make(at) for name, _, _, make, at, _ in layout.limits() if name == case)
+        assert c.same_as_library()
+        assert flow.drc_total(library_drc[c.name]) == 0, library_drc[c.name]
     else:
         assert a.ok, a.faults()
 
@@ -66,42 +85,30 @@ def test_a_rule_only_our_deck_checks(limit_results):
     assert r["magic"] == [] and r["mr"] == {} and r["lydrc"] == {}, r
 
 
-def test_limit_verdicts_all_as_expected(limit_results):
-    v = damage.limit_verdicts(limit_results, R)
-    assert len(v) == 2 * len(LIMITS)
-    assert all(ok for ok, _ in v.values()), {k: d for k, (ok, d) in v.items() if not ok}
-
-
-@pytest.fixture(scope="module")
-def library_pins(gds_lib):
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        jobs = {c: ex.submit(flow.step_pins, c) for c in CELLS}
-        return {c: j.result() for c, j in jobs.items()}
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_library_pins_clean(library_pins, cell):
     assert library_pins[cell] == []
 
 
-def run_check(d, name):
-    """python -m etv check on a GDS holding drawing d alone: (exit code, stdout lines, result.json)."""
-    work = WORK / name
-    path = gds.write([d], work / f"{d.name}.gds")
+def run_check(path, cell, work):
+    """python -m etv check on cell `cell` of the GDS `path`: (exit code, stdout lines, result.json)."""
     out = work / "check"
-    p = subprocess.run([sys.executable, "-m", "etv", "check", "--gds", str(path), "--cell", d.name,
+    p = subprocess.run([sys.executable, "-m", "etv", "check", "--gds", str(path), "--cell", cell,
                         "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert p.stderr == "", p.stderr
     return p.returncode, p.stdout.splitlines(), json.loads((out / "result.json").read_text())
 
 
 @pytest.fixture(scope="module")
-def cli_runs(gds_lib):
-    lo = R["li.width"]
+def cli_runs(gds_lib, tmp_path_factory):
+    work = tmp_path_factory.mktemp("cli")
+    inv = cells.cell_name("inv", 1)
+    cut = layout.pin_cut(inv, work / "pin_cut")
+    spur = layout.li_spur(R["li.width"]).write(work / "li_spur_at_rule" / f"{inv}.gds")
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        cut = ex.submit(run_check, damage.pin_cut(), "pin_cut")
-        spur = ex.submit(run_check, damage.li_spur(lo), "li_spur_at_rule")
-        return {"pin_cut": cut.result(), "spur": spur.result()}
+        jobs = {"pin_cut": ex.submit(run_check, cut, inv, work / "pin_cut"),
+                "spur": ex.submit(run_check, spur, inv, work / "li_spur_at_rule")}
+        return {k: j.result() for k, j in jobs.items()}
 
 
 def test_cut_under_pin_box_caught_only_by_the_pin_checks(cli_runs):

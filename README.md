@@ -131,11 +131,14 @@ filler it placed (`make block` runs the same steps on an 8-bit block and signs i
   `resim.py` (every Liberty entry re-simulated at seeded points off the grid, on a deck of its own),
   `kitbench.py` (the kit's hvl cells beside ours on our bench: the targets of UNMET.md),
   `probes.py` (rule probes), `xor.py` (not a near copy of a kit cell), `block.py` (OpenROAD block),
-  `damage.py`, `views.py`, `pins.py` (pins on drawing), `check.py` (sign-off of any GDS); `flow.py`
-  names the steps, `python -m etv <step>` runs one.
+  `views.py`, `pins.py` (pins on drawing), `check.py` (sign-off of any GDS); `flow.py` names the
+  steps, `python -m etv <step>` runs one.
 - `drc/etv130_hv.drc` — our KLayout deck for the thick-oxide rules the kit's decks miss or mis-check.
 - `lib/` — committed views: LEF, CDL, tracks, Liberty (tt_025C_3v30, ss_100C_3v00), Verilog, datasheets.
 - `tests/` — tiers in order: `test_1_*` rules, `test_2_*` probes, `test_3_*` cells, `test_4_*` block.
+  The deliberate faults (damaged copies, each caught by its check) live in `tests/faults/`, never in
+  the product: GDS edits of library cells, CDL texts, patched copies of the cell data;
+  `tests/test_3_faults.py` runs each once a session.
 - `UNMET.md` — figures not yet met (target and measured); CI prints it at its end. The targets are the
   kit's thick-oxide cells of the same drive (`sky130_fd_sc_hvl`, from `../shared/kit-hvl`, read at run
   time) extracted by our recipe and simulated in the same deck as ours (`make kitbench`), each edge at
@@ -151,9 +154,9 @@ track = n }`, its width `[straps]` of `rules/template.toml`); the LEF pin is `VD
 routes VDDL to that strap. Neither shifter has a pMOS on VDDL (VDDL drives only gates: `lsup_pass`'s pass
 device, `lsup_cross`'s source-driven pull-down MPASS), so neither needs a 1.8 V nwell; `etv/vddl.py`
 checks the strap, that no pMOS has VDDL on a terminal, and that every device is thick-oxide with L >=
-0.5 um. `lsup_cross`'s damaged copies (`make damage`): its inner node N1 cut (LVS), its input device
-drawn as the 1.8 V twin (hvi cut away: LVS, and the SOA check, its drain at VPWR), and the cross-coupled
-gates swapped on the schematic side of LVS.
+0.5 um. `lsup_cross`'s damaged copies (`tests/faults/`, run by `tests/test_3_faults.py`): an inner
+node cut (LVS), its input device drawn as the 1.8 V twin (hvi cut away: LVS, and the SOA check, its
+drain at VPWR), and the cross-coupled gates swapped on the schematic side of LVS.
 
 Its Liberty (both corners, VDDL per corner in `rules/corners.toml`) carries `voltage_map VDDL`, `pg_pin
 VDDL`, `A`'s `related_power_pin` and `input_signal_level` VDDL, `is_level_shifter`, `level_shifter_type
