@@ -145,18 +145,23 @@ class Device:
     sides: tuple         # ((net, [licon boxes]) of the contact column left of the gate, right of it)
 
 
+def poly_contacts(c):
+    """[(poly island, [the licon boxes on it off the diffusion])] of the copy."""
+    diff = c.region("diff")
+    licons = c.boxes("licon")
+    return [(p, [b for b in licons if _touch(p, b) and (diff & db.Region(b)).is_empty()])
+            for p in c.region("poly").merged().each()]
+
+
 def devices(c):
     """Every gate of the copy, with its terminals' nets (li1 and up, etv.pins' union of the drawing)."""
     nets = c.nets()
     li = DRAWING["li"][0]
     nwell = c.region("nwell")
-    diff = c.region("diff")
     licons = c.boxes("licon")
     poly = c.region("poly").merged()
     gate_nets = {}
-    for p in poly.each():
-        pr = db.Region(p)
-        on = [b for b in licons if not (pr & db.Region(b)).is_empty() and (diff & db.Region(b)).is_empty()]
+    for p, on in poly_contacts(c):
         found = {_net(nets, li, b) for b in on}
         assert len(found) <= 1, found
         gate_nets[p.bbox().to_s()] = found.pop() if found else None
@@ -176,6 +181,11 @@ def devices(c):
                               for x in (left, right))
                 out.append(Device(kind, g, gate_nets[p.bbox().to_s()], sides))
     return sorted(out, key=lambda d: (d.gate.left, d.gate.bottom))
+
+
+def _touch(a, b):
+    """Whether two shapes (polygons or boxes) share area."""
+    return not (db.Region(a) & db.Region(b)).is_empty()
 
 
 def _write(c, work, fault):
@@ -215,8 +225,7 @@ def spacing_cut(cell, work):
     c = Copy(cell)
     boxes = c.boxes("li")
     polys = list(c.region("li").merged().each())
-    owner = [next(i for i, p in enumerate(polys) if db.Region(p).covering(db.Region(b)).count()
-                  or not (db.Region(p) & db.Region(b)).is_empty()) for b in boxes]
+    owner = [next(i for i, p in enumerate(polys) if _touch(p, b)) for b in boxes]
     best = None
     for i, a in enumerate(boxes):
         for j, b in enumerate(boxes):
@@ -247,13 +256,7 @@ def contact_removed(cell, work):
         ntaps = [t for t in c.boxes("tap") if not (nwell & db.Region(t)).is_empty()]
         gone = [b for b in licons if any(t.contains(b.p1) and t.contains(b.p2) for t in ntaps)]
     else:
-        diff = c.region("diff")
-        singles = []
-        for p in c.region("poly").merged().each():
-            on = [b for b in licons if not (db.Region(p) & db.Region(b)).is_empty()
-                  and (diff & db.Region(b)).is_empty()]
-            if len(on) == 1:
-                singles.append(on[0])
+        singles = [on[0] for _, on in poly_contacts(c) if len(on) == 1]
         gone = sorted(singles, key=lambda b: (b.left, b.bottom))[:1]
     assert gone, f"{c.name}: no node with a single contact"
     for b in gone:
