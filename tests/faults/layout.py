@@ -353,9 +353,9 @@ def output_split(cell, work):
 
 def pin_cut(cell, work):
     """The output pin's li1 drawing cut by li.space under its intact pin box (pin box and labels
-    kept): across the n-p gap where the strip crosses it and no contact is near, else the nearest
-    place to the strip's middle clear of contacts. Magic reads the pin purpose as li1: only the pin
-    checks see it."""
+    kept): at the place nearest the middle of the n-p gap that lies li.licon.enclosure_dir clear of
+    every contact and leaves li.width of strip on each side. Magic reads the pin purpose as li1:
+    only the pin checks see it."""
     c = Copy(cell)
     (out,) = [p for p, d in spec_of(cell)["pins"].items() if d == "output"]
     _, box = c.pin_box(out)
