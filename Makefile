@@ -59,13 +59,12 @@ KITBENCH  := $(B)/kitbench/result.json
 SHIFTBENCH := $(B)/shiftbench/result.json
 VIEWCHECK := $(B)/viewcheck/ok
 BLOCK     := $(B)/block/ok
-DAMAGE    := $(B)/damage/ok
 UNMET     := UNMET.md
 RATIO     := cells/lsup_pass/ratio-report.md
 CANDIDATES = $(SIZED:%=cells/%/candidates.md)
 
 .PHONY: help setup lib gds lef cdl tracks kitbench shiftbench resim drc abutment lvs pins check extract char liberty verilog datasheet \
-        views probes xor block damage unmet ratio candidates test clean
+        views probes xor block unmet ratio candidates test clean
 
 help:
 	@echo "etv130_hv - SKY130 thick-oxide standard cells"
@@ -108,7 +107,6 @@ help:
 	@echo "  make xor        no cell a near copy of a kit cell, libs.ref and ../shared/kit-hvl (diff, poly, li1, met1)"
 	@echo "                  ($(XOR))"
 	@echo "  make block      OpenROAD: 8-bit inv_1 -> inv_2 block, routed, merged, DRC + LVS ($(BLOCK))"
-	@echo "  make damage     damaged copies, each caught by its check ($(DAMAGE))"
 	@echo "  make clean      remove build/"
 
 setup: $(SETUP)
@@ -125,7 +123,7 @@ $(VARS): $(SETUP) $(wildcard etv/*.py cells/*/cell.toml) rules/corners.toml
 	@mkdir -p $(@D)
 	$(ETV) list --make > $@.tmp && mv $@.tmp $@
 
-# the stages run at most $(JOBS) steps at once; probes and damage run their own tools side by side
+# the stages run at most $(JOBS) steps at once; probes runs its own tools side by side
 lib: $(SETUP)
 	$(MAKE) -j$(JOBS) gds lef cdl tracks
 	$(MAKE) -j$(JOBS) drc abutment lvs pins xor
@@ -133,7 +131,7 @@ lib: $(SETUP)
 	$(MAKE) -j$(JOBS) char
 	$(MAKE) kitbench
 	$(MAKE) shiftbench
-	$(MAKE) liberty resim verilog datasheet views block damage unmet
+	$(MAKE) liberty resim verilog datasheet views block unmet
 
 # --- views ------------------------------------------------------------------------------------
 
@@ -191,7 +189,7 @@ $(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.to
 	$(ETV) datasheet
 
 unmet: $(UNMET)
-$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml cells/*/candidates.md lib/* lib/datasheets/* tests/faults/*.py) \
+$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml lib/* lib/datasheets/* tests/faults/*.py) \
     $(call src,unmet datasheet shiftbench) | $(SETUP)
 	$(ETV) unmet
 
@@ -246,11 +244,6 @@ $(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEE
 block: $(BLOCK)
 $(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/* etv/tcl/*) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
 	$(ETV) block
-
-damage: $(DAMAGE)
-$(DAMAGE): $(LIBGDS) $(call liberty,$(TYPICAL)) $(wildcard lib/* etv/tcl/*) $(CELLDATA) $(DECK) $(KIT_DRC) \
-    $(KIT_LVS) $(KIT_PINS) $(call src,damage) | $(SETUP)
-	$(ETV) damage
 
 # GDS=FILE on the command line names the file to check (default: the library's GDS, made first)
 check: $(filter $(LIBGDS),$(GDS)) | $(SETUP)

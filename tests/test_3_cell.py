@@ -1,9 +1,9 @@
 """Tier 'cell': every cell DRC clean between tap cells and in the abutment array, LVS clean,
-LEF equal to the committed one and on its GDS pins; each damaged copy caught (the LVS cases of sizes
-and port order: tests/test_3_lvs_cases.py)."""
+LEF equal to the committed one and on its GDS pins. The deliberate faults run in test_3_faults.py, the
+LVS cases of sizes and port order in test_3_lvs_cases.py."""
 import pytest
 
-from etv import cells, damage, flow, views
+from etv import cells, flow, views
 
 CELLS = [cells.cell_name(n, k) for n, k in cells.all_cells()]
 
@@ -16,8 +16,8 @@ def test_drc_zero(library_drc, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lvs(gds_lib, cell):
-    ok, summary = flow.step_lvs(cell)
+def test_lvs(library_lvs, cell):
+    ok, summary = library_lvs[cell]
     assert ok, f"{cell}: {summary}"
 
 
@@ -35,11 +35,3 @@ def test_lef_pins_on_gds_pins(gds_lib):
     for c in CELLS:
         spec = cells.load_spec(cells.parse_cell(c)[0])
         assert set(spec["pins"]) | set(spec["supplies"]) <= set(pins[c]), c
-
-
-def test_damaged_copies_are_caught(gds_lib):
-    lef = (flow.VIEWS / "etv130_hv.lef").read_text()
-    results = damage.run_all(flow.BUILD, lef, gds_lib)
-    assert len(results) >= 4
-    missed = {k: v for k, v in results.items() if not v[0]}
-    assert not missed, missed
