@@ -1,6 +1,6 @@
 """The library's specification (spec/etv130_hv.toml): what the library must hold and meet. Read once,
-checked whole: a missing or garbled file, an item without a check or with a check etv/unmet.py does
-not know, an unknown kind or an ill-formed field is an InputError naming the file and the item."""
+checked whole: a missing or garbled file, an item without a check or with a check it does not know
+(CHECKS), an unknown kind or an ill-formed field is an InputError naming the file and the item."""
 import functools
 import re
 
@@ -11,6 +11,10 @@ PATH = ROOT / "spec" / "etv130_hv.toml"
 KINDS = ("physical", "tie", "row", "up_shifter", "down_shifter", "isolation", "enable_shifter", "flop")
 RELEASES = ("first", "next")
 VIEWS = ("gds", "cdl", "lef", "verilog", "liberty", "datasheet")
+# the cells a damaged copy is applied to ([faults.<id>] on), besides a list of cells: {word: what it takes}
+SELECTORS = {"all": "every library cell", "devices": "every cell with devices",
+             "contacts": "every cell with a contact: devices, or a tap that ties a body to its rail",
+             "outputs": "every cell with an output pin"}
 SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "limits",
             "listed_misses")
 
@@ -37,6 +41,7 @@ CHECKS = {
     "view.liberty": (("fault",), "make views", "the committed Liberty against the regenerated one"),
     "function": (("fault",), "make shiftbench", "the extracted function check"),
     "soa": (("fault",), "make shiftbench", "the safe operating area of every device"),
+    "strap": (("fault",), "make test", "the VDDL strap (etv/vddl.py)"),
     "block.lvs": (("fault",), "make block", "the block's LVS"),
     "block.drc": (("fault",), "make block", "the block's DRC"),
     "block.sdc": (("fault",), None, "the block's SDC against its spec"),
@@ -61,13 +66,20 @@ def check(data, path):
         raise InputError(f"{path}: [{item}] {what}")
 
     def named_check(item, entry, allowed):
-        c = entry.get("check") if isinstance(entry, dict) else None
-        if not c:
+        """The item names a known check of its role (a damaged copy: one, or a list of checks that
+        must each catch it)."""
+        named = entry.get("check") if isinstance(entry, dict) else None
+        if isinstance(named, list) and "fault" in allowed:
+            named = named or None
+        else:
+            named = [named] if named else None
+        if not named:
             fail(item, "names no check")
-        if c not in CHECKS:
-            fail(item, f"names the unknown check '{c}' (known: {', '.join(sorted(CHECKS))})")
-        if not set(CHECKS[c][0]) & set(allowed):
-            fail(item, f"check '{c}' serves {', '.join(CHECKS[c][0])}, not {', '.join(allowed)}")
+        for c in named:
+            if c not in CHECKS:
+                fail(item, f"names the unknown check '{c}' (known: {', '.join(sorted(CHECKS))})")
+            if not set(CHECKS[c][0]) & set(allowed):
+                fail(item, f"check '{c}' serves {', '.join(CHECKS[c][0])}, not {', '.join(allowed)}")
 
     lib = data["library"]
     rng = lib.get("vddl_range")
@@ -113,9 +125,10 @@ def check(data, path):
         item = f"faults.{name}"
         named_check(item, f, ("fault",))
         on = f.get("on")
-        if not (on in ("all", "devices") or (isinstance(on, str) and on.startswith("block:"))
+        if not ((isinstance(on, str) and on in SELECTORS) or (isinstance(on, str) and on.startswith("block:"))
                 or (isinstance(on, list) and on and all(isinstance(x, str) and re.fullmatch(r"\w+_\d+", x) for x in on))):
-            fail(item, f"on must be 'all', 'devices', 'block:<name>' or a list of cells name_drive, not {on!r}")
+            fail(item, f"on must be one of {', '.join(SELECTORS)}, 'block:<name>' or a list of cells name_drive, "
+                       f"not {on!r}")
         if isinstance(on, str) and on.startswith("block:") and on[6:] not in data["blocks"]:
             fail(item, f"on names the block '{on[6:]}' the specification does not list")
         if "patch" in f and not re.fullmatch(r"tests/faults/\w+\.py:\w+", f["patch"]):
@@ -153,3 +166,26 @@ def kind_of(name, data=None):
     """The kind of cell `name` (short name), or None when the specification does not list it."""
     c = (data or load())["cells"].get(name)
     return c["kind"] if c else None
+
+
+def fault_checks(entry):
+    """The checks that must each catch the damaged copy `entry` ([faults.<id>]), as a list."""
+    return entry["check"] if isinstance(entry["check"], list) else [entry["check"]]
+
+
+def fault_cells(entry, built=None):
+    """[(name, drive)] of the library's cells (`built`, default every one) that the damaged copy
+    `entry` ([faults.<id>]) is applied to; a block's: []."""
+    from . import cells
+    built = cells.all_cells() if built is None else built
+    on = entry["on"]
+    if isinstance(on, list):
+        return [c for c in built if f"{c[0]}_{c[1]}" in on]
+    if on.startswith("block:"):
+        return []
+    specs = {n: cells.load_spec(n) for n in {n for n, _ in built}}
+    takes = {"all": lambda s: True,
+             "devices": lambda s: "devices" in s,
+             "contacts": lambda s: "devices" in s or any(len(g) > 1 for g in s.get("ties", {}).values()),
+             "outputs": lambda s: "output" in s.get("pins", {}).values()}[on]
+    return [c for c in built if takes(specs[c[0]])]

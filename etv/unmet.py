@@ -194,7 +194,7 @@ def not_built(spec, built, views, blocks, proofs_done, patches):
                 if len(missing) == len(on):
                     continue
         if "patch" not in f:
-            out.append((item, f["what"], f"no patch in tests/faults yet (check: {f['check']})"))
+            out.append((item, f["what"], f"no patch in tests/faults yet (check: {', '.join(spec_mod.fault_checks(f))})"))
         elif not patches(f["patch"]):
             out.append((item, f["what"], f"its patch {f['patch']} is not there"))
     return out

@@ -227,3 +227,45 @@ def test_a_listed_miss_naming_no_case_is_an_error():
     with pytest.raises(pytest.UsageError, match=r"^spec\.toml: \[listed_misses\] 'tests/test_a\.py::u' names no test case$"):
         mark_listed_misses([Item("tests/test_a.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")
     mark_listed_misses([Item("tests/test_b.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")   # its file not run
+
+
+# --- the damaged copies: each patch the specification names is there, and runs on its cells --------
+
+PATCHED = {f: e for f, e in SPEC["faults"].items() if "patch" in e}
+
+
+@pytest.mark.parametrize("fault", sorted(PATCHED))
+def test_every_patch_named_exists(fault):
+    """The function the specification names is in its module, and the module's first lines say it is
+    a deliberate test fault."""
+    import importlib
+    path, _, func = PATCHED[fault]["patch"].partition(":")
+    module = importlib.import_module(path.removesuffix(".py").replace("/", "."))
+    assert callable(getattr(module, func, None)), PATCHED[fault]["patch"]
+    assert module.__doc__.startswith("Deliberate test fault"), path
+    assert unmet.patch_exists(PATCHED[fault]["patch"])
+
+
+def test_the_layout_runner_takes_the_spec_list():
+    """tests/faults/layout.py makes exactly the specification's faults whose patch is in it, each on the
+    cells the specification applies it to, checked by the checks it names."""
+    from tests.faults import layout
+    mine = {f for f, e in PATCHED.items() if e["patch"].startswith("tests/faults/layout.py:")}
+    assert set(layout.FAULTS) == mine
+    for f in mine:
+        assert layout.FAULTS[f].__name__ == PATCHED[f]["patch"].split(":")[1]
+        assert {c for g, c in layout.cases() if g == f} == {cells.cell_name(n, k) for n, k in spec.fault_cells(PATCHED[f])}
+        assert set(layout.checks_of(f)) <= set(layout.CHECKS)
+    assert {c for g, c in layout.cases() if g == "spacing_cut"} == {cells.cell_name(n, k) for n, k in BUILT}
+
+
+@pytest.mark.parametrize("on,want", [
+    ("all", BUILT),
+    ("devices", [c for c in BUILT if c[0] in ("inv", "lsup_cross", "lsup_pass")]),
+    ("contacts", [c for c in BUILT if c[0] in ("inv", "lsup_cross", "lsup_pass", "tap")]),
+    ("outputs", [c for c in BUILT if c[0] in ("inv", "lsup_cross", "lsup_pass")]),
+    (["inv_2", "isoand_1"], [("inv", 2)]),
+    ("block:bus8", []),
+])
+def test_fault_cells(on, want):
+    assert spec.fault_cells({"on": on}, BUILT) == want

@@ -11,7 +11,7 @@ from etv import cells, check, flow, gds, template, vddl
 from tests.faults import layout, netlist, sizing
 
 T = template.default()
-CASES = [(f, c, chk) for f, c in layout.cases() for chk in layout.FAULTS[f].checks]
+CASES = [(f, c, chk) for f, c in layout.cases() for chk in layout.checks_of(f)]
 # the faults made of a copy of the cell data or of a CDL text: (fault, cell, check)
 OTHER = [("ratio_inverted", cells.cell_name(sizing.CELL, sizing.DRIVE), "function"),
          ("cross_gates_swapped", cells.cell_name(netlist.CELL, netlist.DRIVE), "lvs")]
@@ -35,7 +35,7 @@ def faults(gds_lib, tmp_path_factory):
     work = tmp_path_factory.mktemp("faults")
     start = time.monotonic()
     cells_dir, inverted = sizing.ratio_inverted(work / "ratio_inverted")   # before any run reads cells/
-    made = {(f, c): layout.FAULTS[f].make(c, work / layout.short(c)) for f, c in layout.cases()}
+    made = {(f, c): layout.FAULTS[f](c, work / layout.short(c)) for f, c in layout.cases()}
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
         jobs = {(f, c, chk): ex.submit(_run, layout.CHECKS[chk], made[(f, c)], c, work / layout.short(c) / f / chk)
                 for f, c, chk in CASES}

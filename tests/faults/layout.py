@@ -6,16 +6,16 @@ layer purposes of etv/layers.py; rule values from etv.rules, row bands from etv.
 the copy alone to a GDS file in the test's work folder. The check named beside each fault must catch
 it; a copy that passes is a defect of the check.
 
-FAULTS = {fault id: Fault(make, checks, applies)}: make(cell, work) -> the damaged GDS; checks names
-entries of CHECKS, each run(gds, cell, work) -> (caught, detail); applies(cell) says which library
-cells it is made of. The DRC limit cases (li_spur ... ptap_shortened, LIMITS) are copies at a rule
+FAULTS = {fault id: make}: make(cell, work) -> the damaged GDS. The cells each is made of and the
+checks that must each catch it are the specification's (spec/etv130_hv.toml [faults.<id>] on and
+check: cases(), checks_of()); a check is an entry of CHECKS, run(gds, cell, work) -> (caught, detail). The DRC limit cases (li_spur ... ptap_shortened, LIMITS) are copies at a rule
 value and one grid step past it."""
 import dataclasses
 import pathlib
 
 import klayout.db as db
 
-from etv import candidates, cells, check, flow, gds, magic, rules, template, vddl
+from etv import candidates, cells, check, flow, gds, magic, rules, spec, template, vddl
 from etv.layers import DRAWING, LABEL, PIN
 from etv.layout import new_layout
 from etv.pins import _Nets
@@ -501,27 +501,17 @@ CHECKS = {"drc": check_drc_space, "lvs": check_lvs, "pins": check_pins, "strap":
           "soa": check_soa, "function": check_function}
 
 
-@dataclasses.dataclass
-class Fault:
-    make: object        # make(cell, work) -> the damaged copy's GDS
-    checks: tuple       # names in CHECKS, each must catch it
-    applies: object     # applies(cell) -> bool
-
-
-def _named(*names):
-    return lambda cell: short(cell) in names
-
-
+# fault id -> make(cell, work): the damaged copy's GDS. Which cells each is applied to and which checks
+# must each catch it are the specification's ([faults.<id>] on and check: cases, checks_of).
 FAULTS = {
-    "spacing_cut": Fault(spacing_cut, ("drc",), lambda cell: True),
-    "contact_removed": Fault(contact_removed, ("lvs",), lambda cell: has_devices(cell) or has_ntap(cell)),
-    "inner_node_cut": Fault(inner_node_cut, ("lvs",), _named("lsup_pass_1", "lsup_cross_1")),
-    "output_split": Fault(output_split, ("lvs",), _named("inv_2")),
-    "bleed_contact_removed": Fault(bleed_contact_removed, ("lvs",), _named("lsup_pass_1")),
-    "vddl_shorted_to_vpwr": Fault(vddl_shorted_to_vpwr, ("lvs", "strap"), is_shifter),
-    "cross_input_thin": Fault(cross_input_thin, ("lvs", "soa"), _named("lsup_cross_1")),
-    "pin_cut": Fault(pin_cut, ("pins",), lambda cell: any(
-        d == "output" for d in spec_of(cell).get("pins", {}).values())),
+    "spacing_cut": spacing_cut,
+    "contact_removed": contact_removed,
+    "inner_node_cut": inner_node_cut,
+    "output_split": output_split,
+    "bleed_contact_removed": bleed_contact_removed,
+    "vddl_shorted_to_vpwr": vddl_shorted_to_vpwr,
+    "cross_input_thin": cross_input_thin,
+    "pin_cut": pin_cut,
 }
 
 
@@ -529,9 +519,14 @@ def library_cells():
     return [cells.cell_name(n, k) for n, k in cells.all_cells()]
 
 
+def checks_of(fault):
+    """The checks (names in CHECKS) that must each catch `fault`: the specification's."""
+    return spec.fault_checks(spec.load()["faults"][fault])
+
+
 def cases():
-    """[(fault id, cell)] of every layout fault on every library cell it applies to."""
-    return [(f, c) for f, fault in FAULTS.items() for c in library_cells() if fault.applies(c)]
+    """[(fault id, cell)] of every layout fault on every library cell the specification applies it to."""
+    return [(f, cells.cell_name(n, k)) for f in FAULTS for n, k in spec.fault_cells(spec.load()["faults"][f])]
 
 
 # --- DRC at the limit: one damaged copy of a real cell per kind of rule, drawn at a value v; at the
