@@ -4,9 +4,7 @@ import concurrent.futures as cf
 import json
 import re
 
-import numpy as np
-
-from . import candidates, cells, check, gds, magic, rules, template, views
+from . import candidates, cells, check, gds, magic, rules, template
 
 
 def _drawing(cell):
@@ -324,36 +322,6 @@ def check_copy(d, workdir, parts):
     return check.check(path, d.name, workdir / "check", parts)
 
 
-def moved_lef_pin(lef_text, cell, pin, dx):
-    """The LEF with one pin rectangle moved dx nm sideways."""
-    out, macro, in_pin, done = [], None, False, False
-    for line in lef_text.splitlines(keepends=True):
-        w = line.split()
-        if w[:1] == ["MACRO"]:
-            macro = w[1]
-        elif w[:1] == ["PIN"]:
-            in_pin = macro == cell and w[1] == pin
-        elif w[:1] == ["RECT"] and in_pin and not done:
-            v = [float(x) for x in w[1:5]]
-            v[0] += dx / 1000
-            v[2] += dx / 1000
-            line = line[:line.index("RECT")] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;\n"
-            done = True
-        out.append(line)
-    assert done, f"no pin {cell}/{pin} in the LEF"
-    return "".join(out)
-
-
-def halved_delay(lib_text):
-    """The Liberty with the first value of the first cell_rise table halved."""
-    i = lib_text.index("cell_rise")
-    j = lib_text.index("values", i)
-    k = lib_text.index('"', j) + 1
-    end = min(lib_text.index(",", k), lib_text.index('"', k))
-    v = float(lib_text[k:end])
-    return lib_text[:k] + f"{v / 2:.6g}" + lib_text[end:]
-
-
 def run_all(build, lef_text, gds_path):
     """{damage: (caught, detail)} for every damaged cell and view."""
     work = build / "damage"
@@ -384,13 +352,6 @@ def run_all(build, lef_text, gds_path):
     r = check_copy(pin_cut(), work / "pin_cut", ("pins",))
     # caught when both pin checks see it: the kit's deck and ours
     out["pin_cut (pins)"] = (bool(r.pin_deck) and bool(r.pin_faults), f"kit deck {r.pin_deck}; ours {r.pin_faults}")
-    faults = views.lef_pins_on_gds(moved_lef_pin(lef_text, cells.cell_name("inv", 1), "A", 480), gds_path)
-    out["lef_pin_moved (view check)"] = (bool(faults), "; ".join(faults) or "not caught")
-    from . import char, liberty
-    typ = char.corner_names()[0]
-    fresh = liberty.write_liberty(typ, char.results(typ, build))   # in memory: no view rewritten
-    bad = liberty.compare_views(halved_delay(liberty.committed_path(typ).read_text()), fresh)
-    out["liberty_delay_halved (view check)"] = (bool(bad), f"{len(bad)} figure(s) differ: {bad[:1]}")
     work.mkdir(parents=True, exist_ok=True)
     (work / "damage.json").write_text(json.dumps(out, indent=1))
     return out
@@ -414,152 +375,3 @@ def gate_one_grid_longer():
     old = next(b for b in d.boxes("poly") if b[1] < nd[0])
     _replace(d, "poly", old, [(old[0], old[1], old[2] + R.grid, old[3])])
     return d
-
-
-# --- Liberty copies with one value moved (liberty.compare_views must see each) ---------------------
-
-NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
-
-
-def liberty_numbers(lib_text, anchor):
-    """[(start, end, value)] of every number in the statement after each match of the regex `anchor`
-    (up to its ';': a simple attribute's value, or a table's values when the anchor ends at 'values (')."""
-    out = []
-    for m in re.finditer(anchor, lib_text):
-        stop = lib_text.index(";", m.end())
-        out += [(n.start(), n.end(), float(n[0])) for n in NUMBER.finditer(lib_text, m.end(), stop)]
-    return out
-
-
-def table_anchor(kind):
-    """The regex up to the values of every `kind` table (cell_rise, rise_power, ...)."""
-    return rf"\b{kind} \(\"[^\"]*\"\) \{{[^}}]*?values \("
-
-
-def moved_number(lib_text, span, new):
-    """The Liberty with the number at `span` (from liberty_numbers) written as `new`."""
-    start, end, _ = span
-    return lib_text[:start] + f"{new:.6g}" + lib_text[end:]
-
-
-# --- Liberty copies the independent bench (etv/resim.py) must catch --------------------------------
-
-def words_swapped(lib_text, a, b):
-    """The Liberty with every whole word `a` written `b` and every `b` written `a`."""
-    return re.sub(rf"\b(?:{re.escape(a)}|{re.escape(b)})\b", lambda m: b if m[0] == a else a, lib_text)
-
-
-def rise_fall_swapped(lib_text):
-    """cell_rise <-> cell_fall and rise_transition <-> fall_transition in every timing group."""
-    return words_swapped(words_swapped(lib_text, "cell_rise", "cell_fall"), "rise_transition", "fall_transition")
-
-
-def sense_flipped(lib_text):
-    return words_swapped(lib_text, "negative_unate", "positive_unate")
-
-
-def power_swapped(lib_text):
-    return words_swapped(lib_text, "rise_power", "fall_power")
-
-
-def cell_blocks(lib_text):
-    """[(start, end)] of the text from each cell group's head to the next one's (or the end)."""
-    starts = [m.start() for m in re.finditer(r'\bcell \("', lib_text)] + [len(lib_text)]
-    return list(zip(starts, starts[1:]))
-
-
-def leakage_states_rotated(lib_text):
-    """In every cell, each leakage_power group's `when` given to the next group of the same
-    related_pg_pin (two states: swapped; a two-supply cell's states swapped within each supply)."""
-    group = re.compile(r'leakage_power \(\) \{[^}]*?when : ("[^"]*")[^}]*\}')
-    moves = []
-    for a, b in cell_blocks(lib_text):
-        by_pg = {}
-        for g in group.finditer(lib_text, a, b):
-            pg = re.search(r'related_pg_pin : "([^"]*)"', g[0])
-            by_pg.setdefault(pg[1] if pg else "", []).append(g)
-        for gs in by_pg.values():
-            moves += [(w.start(1), w.end(1), new[1]) for w, new in zip(gs, gs[1:] + gs[:1])]
-    out, pos = [], 0
-    for start, end, text in sorted(moves):
-        out += [lib_text[pos:start], text]
-        pos = end
-    return "".join(out) + lib_text[pos:]
-
-
-# the damaged Liberty copies the independent re-simulation must catch: name -> (the copy of a text,
-# the entry types (resim.ENTRIES) it damages)
-RESIM_CAUGHT = {"rise_fall_swapped": (rise_fall_swapped,
-                                      {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
-                "sense_flipped": (sense_flipped, {"timing_sense"}),
-                "power_swapped": (power_swapped, {"rise_power", "fall_power"}),
-                "leakage_states_rotated": (leakage_states_rotated, {"leakage_power"})}
-
-
-def max_capacitance_smallest_load(lib_text):
-    """Every max_capacitance set to the smallest load index (index_2) of the file's first table."""
-    index_2 = re.search(r'index_2 \("([^"]*)"\)', lib_text)[1]
-    least = min(float(x) for x in index_2.split(","))
-    return re.sub(r"(\bmax_capacitance : )[^;]*;", lambda m: f"{m[1]}{least:.6g};", lib_text)
-
-
-def cell_span(lib_text, cell):
-    """(start, end) of the group of `cell`."""
-    return next((a, b) for a, b in cell_blocks(lib_text) if lib_text.startswith(f'cell ("{cell}")', a))
-
-
-def group_span(lib_text, start, end, head):
-    """(start, end) of the first group in [start, end) whose text begins with the regex `head`, to
-    its closing brace."""
-    m = re.compile(head).search(lib_text, start, end)
-    assert m, f"no {head} in the Liberty"
-    depth, k = 0, lib_text.index("{", m.start())
-    while True:
-        depth += {"{": 1, "}": -1}.get(lib_text[k], 0)
-        if depth == 0:
-            return m.start(), k + 1
-        k += 1
-
-
-def numbers_after(lib_text, start, end, head):
-    """[(start, end, value)] of the numbers of the first statement in [start, end) that the regex
-    `head` ends just before, up to its ';'."""
-    m = re.compile(head).search(lib_text, start, end)
-    assert m, f"no {head} in the Liberty"
-    stop = lib_text.index(";", m.end())
-    return [(n.start(), n.end(), float(n[0])) for n in NUMBER.finditer(lib_text, m.end(), stop)]
-
-
-def around(lib_text, start, end, point):
-    """The spans of the four values of the table in [start, end) whose lookup at `point` (index_1,
-    index_2; strictly inside the index) they make."""
-    ix = [[v for _, _, v in numbers_after(lib_text, start, end, rf"\b{k} \(")] for k in ("index_1", "index_2")]
-    values = numbers_after(lib_text, start, end, r"\bvalues \(")
-    i, j = (int(np.searchsorted(x, p)) - 1 for x, p in zip(ix, point))
-    m = len(ix[1])
-    return [values[k] for k in (i * m + j, i * m + j + 1, (i + 1) * m + j, (i + 1) * m + j + 1)]
-
-
-def liberty_moved(lib_text, row, factor):
-    """The Liberty with the value a resim.Row compares moved by `factor`: its table's four values
-    around the row's point (the lookup there moves by `factor` exactly), pin capacitance, leakage
-    state, cell leakage, or (max_capacitance) the output pin's max_transition."""
-    a, b = cell_span(lib_text, row.cell)
-    if row.entry == "leakage_power":
-        spans = numbers_after(lib_text, a, b, r'leakage_power \(\) \{\s*value : (?=[^;]*;\s*when : "'
-                              + re.escape(row.point) + '")')
-    elif row.entry == "cell_leakage_power":
-        spans = numbers_after(lib_text, a, b, r"\bcell_leakage_power : ")
-    else:
-        a, b = group_span(lib_text, a, b, rf'\bpin \("{re.escape(row.arc.split("->")[-1])}"\)')
-        if row.entry.endswith("capacitance"):
-            kind = "max_transition" if row.entry == "max_capacitance" else row.entry
-            spans = numbers_after(lib_text, a, b, rf"\b{kind} : ")
-        else:
-            group = "internal_power" if row.entry.endswith("_power") else "timing"
-            related = re.escape(row.arc.split("->")[0])
-            a, b = group_span(lib_text, a, b, rf'\b{group} \(\) \{{\s*related_pin : "{related}";')
-            spans = around(lib_text, *group_span(lib_text, a, b, rf"\b{row.entry} \("), row.point)
-    for span in sorted(spans, reverse=True):
-        lib_text = moved_number(lib_text, span, span[2] * factor)
-    return lib_text

@@ -8,7 +8,8 @@ import math
 import numpy as np
 import pytest
 
-from etv import char, damage, flow, liberty, resim
+from etv import char, flow, liberty, resim
+from tests.faults import views as faults_views
 
 CORNERS = char.corner_names()
 LOGIC = char.logic_cells()
@@ -125,12 +126,12 @@ def test_bench_of_other_points_refused(benches, texts):
     """A bench run for other points (here: another max_capacitance) is not compared: ToolError."""
     cell, corner = POINTS[0]
     with pytest.raises(resim.ToolError, match="other points"):
-        resim.compare(cell, corner, damage.max_capacitance_smallest_load(texts[corner]), benches[(cell, corner)])
+        resim.compare(cell, corner, faults_views.max_capacitance_smallest_load(texts[corner]), benches[(cell, corner)])
 
 
 # --- damaged copies, each caught -----------------------------------------------------------------
 
-DAMAGES = damage.RESIM_CAUGHT
+DAMAGES = faults_views.RESIM_CAUGHT
 
 
 @pytest.mark.parametrize("name", DAMAGES)
@@ -146,12 +147,12 @@ def test_damaged_liberty_caught(benches, texts, name):
 
 
 def test_every_sense_and_power_row_fails_when_flipped(benches, texts):
-    rows_ = compare_all(benches, {k: damage.sense_flipped(t) for k, t in texts.items()})
+    rows_ = compare_all(benches, {k: faults_views.sense_flipped(t) for k, t in texts.items()})
     assert all(not r.ok for r in rows_ if r.entry == "timing_sense")
     # rise and fall power swapped: caught in every cell, corner and supply, by most of its rows (where
     # the rise and fall energies lie within the limit of each other, e.g. the shifter's VPWR energy at
     # 56 fF, 0.443 / 0.404 pJ, a row of its own cannot tell them apart)
-    rows_ = compare_all(benches, {k: damage.power_swapped(t) for k, t in texts.items()})
+    rows_ = compare_all(benches, {k: faults_views.power_swapped(t) for k, t in texts.items()})
     groups = {}
     for r in rows_:
         if r.entry in ("rise_power", "fall_power"):
@@ -163,7 +164,7 @@ def test_max_capacitance_at_the_smallest_load_caught(benches, texts):
     """max_capacitance set to the smallest load index: the bench runs again at that load, where the
     worse transition at the largest slew is far below max_transition."""
     k = char.config()["library"]["typical"]
-    rows_ = resim.check_all({k: damage.max_capacitance_smallest_load(texts[k])}, flow.BUILD)
+    rows_ = resim.check_all({k: faults_views.max_capacitance_smallest_load(texts[k])}, flow.BUILD)
     mc = [r for r in rows_ if r.entry == "max_capacitance"]
     assert len(mc) == len(LOGIC) and all(not r.ok and r.bench < r.liberty for r in mc), mc
 
@@ -190,7 +191,7 @@ def test_limit(benches, texts, rows, entry, side):
     if KIND[entry] == "power":
         assert abs(r.bench) * 0.10 > 0.0011, r      # 10 % decides here, not the 1 fJ floor
     for f in (past if side == "past" else inside):
-        moved = damage.liberty_moved(texts[r.corner], r, r.bench / f / r.liberty)
+        moved = faults_views.liberty_moved(texts[r.corner], r, r.bench / f / r.liberty)
         got = [x for x in resim.compare(r.cell, r.corner, moved, benches[(r.cell, r.corner)]) if key(x) == key(r)]
         assert len(got) == 1 and got[0].liberty == pytest.approx(r.bench / f, rel=1e-5), got
         assert got[0].ok == (side == "inside"), (f, got[0])

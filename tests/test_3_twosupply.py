@@ -10,8 +10,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from etv import InputError, cells, char, damage, datasheet, flow, liberty, resim, verilog
+from etv import InputError, cells, char, datasheet, flow, liberty, resim, verilog
 from etv.run import ToolError
+from tests.faults import views as faults_views
 
 CORNERS = char.corner_names()
 SHIFTERS = [cells.cell_name(n, k) for n, k in cells.all_cells() if cells.is_level_shifter(cells.load_spec(n))]
@@ -349,7 +350,7 @@ def test_resim_static_copies_per_supply(cell, benches, lib_texts, spec):
     assert "v_dc0g1_VDDL dc0g1_vddl 0 0" in lines and "v_dc0_VPWR dc0_vpwr 0 0" in lines
 
 
-DAMAGES = damage.RESIM_CAUGHT
+DAMAGES = faults_views.RESIM_CAUGHT
 
 
 @pytest.mark.parametrize("name", DAMAGES)

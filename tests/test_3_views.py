@@ -10,7 +10,8 @@ import shutil
 
 import pytest
 
-from etv import InputError, char, damage, flow, kit, liberty, resim, verilog, views
+from etv import InputError, char, flow, kit, liberty, resim, verilog, views
+from tests.faults import views as faults_views
 
 CORNERS = char.corner_names()
 TYP = char.config()["library"]["typical"]
@@ -31,7 +32,7 @@ def lib_text():
 
 def biggest(lib_text, anchor):
     """The span of the largest value (in size) after `anchor`: there 1 % is more than 0.5 ps."""
-    spans = damage.liberty_numbers(lib_text, anchor)
+    spans = faults_views.liberty_numbers(lib_text, anchor)
     assert spans, anchor
     return max(spans, key=lambda s: abs(s[2]))
 
@@ -41,9 +42,9 @@ def biggest(lib_text, anchor):
 @pytest.mark.parametrize("factor,faults", STEPS)
 @pytest.mark.parametrize("kind", DELAYS + POWERS)
 def test_liberty_table_value_moved(lib_text, kind, factor, faults):
-    span = biggest(lib_text, damage.table_anchor(kind))
+    span = biggest(lib_text, faults_views.table_anchor(kind))
     assert abs(span[2]) * 0.01 > 0.0005 or kind in POWERS
-    bad = liberty.compare_views(lib_text, damage.moved_number(lib_text, span, span[2] * factor))
+    bad = liberty.compare_views(lib_text, faults_views.moved_number(lib_text, span, span[2] * factor))
     assert len(bad) == faults, bad
     assert all(kind in "/".join(p) for p, _ in bad)
 
@@ -51,8 +52,8 @@ def test_liberty_table_value_moved(lib_text, kind, factor, faults):
 @pytest.mark.parametrize("factor,faults", STEPS)
 @pytest.mark.parametrize("name", ATTRS)
 def test_liberty_leakage_and_capacitance_moved(lib_text, name, factor, faults):
-    span = damage.liberty_numbers(lib_text, ATTRS[name])[0]
-    bad = liberty.compare_views(lib_text, damage.moved_number(lib_text, span, span[2] * factor))
+    span = faults_views.liberty_numbers(lib_text, ATTRS[name])[0]
+    bad = liberty.compare_views(lib_text, faults_views.moved_number(lib_text, span, span[2] * factor))
     assert len(bad) == faults, bad
 
 
@@ -61,17 +62,17 @@ def test_liberty_leakage_and_capacitance_moved(lib_text, name, factor, faults):
 def test_liberty_half_ps_floor(lib_text, kind, shift_ps, faults):
     """On the smallest delay of each table kind, where 1 % is under 0.5 ps, the 0.5 ps floor decides
     (on the transitions 1 % is under 0.4 ps: 0.4 ps passes by the floor alone)."""
-    span = min(damage.liberty_numbers(lib_text, damage.table_anchor(kind)), key=lambda s: s[2])
+    span = min(faults_views.liberty_numbers(lib_text, faults_views.table_anchor(kind)), key=lambda s: s[2])
     assert span[2] * 0.01 < 0.0005, span
-    bad = liberty.compare_views(lib_text, damage.moved_number(lib_text, span, span[2] + shift_ps / 1000))
+    bad = liberty.compare_views(lib_text, faults_views.moved_number(lib_text, span, span[2] + shift_ps / 1000))
     assert len(bad) == faults, bad
 
 
 def test_liberty_repeated_groups_each_compared(lib_text):
     """The first of the unnamed leakage_power groups scaled 1.5x: matched by its `when`, not hidden
     by the second one."""
-    span = damage.liberty_numbers(lib_text, ATTRS["leakage_power value"])[0]
-    bad = liberty.compare_views(lib_text, damage.moved_number(lib_text, span, span[2] * 1.5))
+    span = faults_views.liberty_numbers(lib_text, ATTRS["leakage_power value"])[0]
+    bad = liberty.compare_views(lib_text, faults_views.moved_number(lib_text, span, span[2] * 1.5))
     assert len(bad) == 1 and "leakage_power(when=!A)/value" in "/".join(bad[0][0]), bad
 
 
@@ -165,9 +166,9 @@ def test_two_arcs_equal(two_arcs):
 def test_two_arcs_each_compared(two_arcs, related, factor, faults):
     """The largest cell_rise value of one arc moved 1.1 % / 0.9 %: a fault on that arc alone."""
     g = arc_span(two_arcs, related)
-    spans = [s for s in damage.liberty_numbers(two_arcs, damage.table_anchor("cell_rise")) if g[0] <= s[0] < g[1]]
+    spans = [s for s in faults_views.liberty_numbers(two_arcs, faults_views.table_anchor("cell_rise")) if g[0] <= s[0] < g[1]]
     span = max(spans, key=lambda s: s[2])
-    bad = liberty.compare_views(two_arcs, damage.moved_number(two_arcs, span, span[2] * factor))
+    bad = liberty.compare_views(two_arcs, faults_views.moved_number(two_arcs, span, span[2] * factor))
     assert len(bad) == faults, bad
     assert all(f"timing(related_pin={related}," in "/".join(p) and "cell_rise" in "/".join(p) for p, _ in bad), bad
 
@@ -412,7 +413,7 @@ def test_arc_tolerance_relative(lib_text, factor, ok):
 
 @pytest.mark.parametrize("shift_ps,ok", [(2.1, False), (-2.1, False), (1.9, True), (-1.9, True)])
 def test_arc_tolerance_floor(lib_text, shift_ps, ok):
-    v = min(s[2] for k in DELAYS for s in damage.liberty_numbers(lib_text, damage.table_anchor(k)))
+    v = min(s[2] for k in DELAYS for s in faults_views.liberty_numbers(lib_text, faults_views.table_anchor(k)))
     assert v * 0.05 < 0.0019, v                 # 2 ps decides here
     assert resim.arc_agrees(v + shift_ps / 1000, v) == ok
 
@@ -535,7 +536,7 @@ def test_lef_one_coordinate_off_is_a_difference(gds_lib, dx):
     committed = (flow.VIEWS / "etv130_hv.lef").read_text()
     regenerated = flow.step_lef().read_text()
     assert views.text_diff(committed, regenerated, "lib/etv130_hv.lef") == []
-    moved = damage.moved_lef_pin(regenerated, "etv130_hv__inv_1", "A", dx)
+    moved = faults_views.lef_pin_moved(regenerated, "etv130_hv__inv_1", "A", dx)
     bad = views.text_diff(committed, moved, "lib/etv130_hv.lef")
     assert len(bad) == 1 and "RECT" in bad[0], bad
 
@@ -545,5 +546,5 @@ def test_lef_one_coordinate_off_is_a_difference(gds_lib, dx):
 def test_lef_pin_moved_one_grid_off_its_gds_shape(gds_lib, pin, dx):
     lef = (flow.VIEWS / "etv130_hv.lef").read_text()
     assert views.lef_pins_on_gds(lef, gds_lib) == []
-    bad = views.lef_pins_on_gds(damage.moved_lef_pin(lef, "etv130_hv__inv_1", pin, dx), gds_lib)
+    bad = views.lef_pins_on_gds(faults_views.lef_pin_moved(lef, "etv130_hv__inv_1", pin, dx), gds_lib)
     assert len(bad) == 1 and f"etv130_hv__inv_1/{pin}" in bad[0], bad
