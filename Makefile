@@ -242,7 +242,8 @@ $(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEE
 	$(ETV) views
 
 block: $(BLOCK)
-$(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/* etv/tcl/*) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
+$(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/*) etv/tcl/block.tcl etv/tcl/lvs_block.tcl \
+    etv/tcl/extract.tcl etv/tcl/drc.tcl $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
 	$(ETV) block
 
 damage: $(DAMAGE)

@@ -3,8 +3,8 @@
 Magic extraction and netgen LVS against the routed Verilog read over our CDL.
 
 step_block(build) runs it all and returns a dict (result['ok'] says whether every check passed);
-damaged(build, 'via'|'swap') makes a broken copy that LVS must reject, damaged_drc(build) one that
-Magic DRC must reject. Everything is written under build/block/."""
+everything is written under build/block/. Each check also runs on its own (paths, row_fill,
+tap_reach, drc, lvs, power_grid_verdict, block_ok), on the block's products or on copies of them."""
 import hashlib
 import json
 import pathlib
@@ -43,12 +43,15 @@ def um(nm):
     return f"{nm / 1000:.3f}"
 
 
-def _paths(build, work=None):
+def paths(build, work=None):
+    """The block's inputs (the library's GDS, LEF and CDL, the block's netlist) and its products in
+    `work` (default build/block): routed DEF, Verilog and database, merged GDS. Absolute paths."""
     build = pathlib.Path(build).resolve()     # the tools run in their own folders: no relative paths
     work = pathlib.Path(work).resolve() if work else build / "block"
     return dict(work=work, gds=build / "gds" / f"{LIB}.gds", lef=build / "views" / f"{LIB}.lef",
                 cdl=build / "views" / f"{LIB}.cdl", verilog=BLOCKS / TOP / f"{TOP}.v",
-                def_=work / f"{TOP}.def", routed=work / f"{TOP}.routed.v", merged=work / f"{TOP}.gds")
+                def_=work / f"{TOP}.def", routed=work / f"{TOP}.routed.v", odb=work / f"{TOP}.odb",
+                merged=work / f"{TOP}.gds")
 
 
 def _need_views(p):
@@ -90,7 +93,7 @@ def params_tcl(p, T, work):
 def place_route(build, work=None):
     """OpenROAD from netlist to routed DEF and Verilog (in `work`, default build/block).
     Returns {'drt_violations': n from the router, 'drt_report': n listed in its DRC report}."""
-    p = _paths(build, work)
+    p = paths(build, work)
     _need_views(p)
     T = template.default()
     work = p["work"]
@@ -152,7 +155,7 @@ def layer_map():
 def merge(build):
     """Read the routed DEF over the tech LEF and our LEF, take each macro from our cell GDS (never
     the LEF abstract), write build/block/chain8.gds. Returns its path."""
-    p = _paths(build)
+    p = paths(build)
     work = p["work"]
     mapfile = work / "klayout.map"
     mapfile.write_text(layer_map())
@@ -360,100 +363,6 @@ def _verilog_ports(v):
     return sorted(out)
 
 
-# --- damage: a copy LVS must reject ------------------------------------------------------------
-
-def damaged(build, kind="via"):
-    """A broken copy of the signed-off block under build/block/damaged_<kind>/ and its LVS result.
-    kind 'via': the merged GDS without one li1-met1 via (a signal opened at a cell pin);
-    kind 'swap': the routed Verilog with the inputs of two bits swapped (u_a0 gets in[1], u_a1 in[0]).
-    Returns the lvs() dict: ok must be False."""
-    p = _paths(build)
-    work = p["work"] / f"damaged_{kind}"
-    work.mkdir(parents=True, exist_ok=True)
-    gds_path, routed = p["merged"], p["routed"]
-    if kind == "via":
-        lay = db.Layout()
-        lay.read(str(gds_path))
-        top = lay.cell(TOP)
-        vias = sorted((i for i in top.each_inst() if i.cell.name.startswith("VIA_L1M1")),
-                      key=lambda i: (i.trans.disp.x, i.trans.disp.y))
-        if not vias:
-            raise ToolError(f"{gds_path}: no li1-met1 via to remove")
-        vias[0].delete()
-        gds_path = work / f"{TOP}.gds"
-        lay.write(str(gds_path))
-    elif kind == "swap":
-        text = routed.read_text()
-        a0 = re.search(r"etv130_hv__inv_1 u_a0 \(\.A\(in\[0\]\)", text)
-        a1 = re.search(r"etv130_hv__inv_1 u_a1 \(\.A\(in\[1\]\)", text)
-        if not (a0 and a1):
-            raise ToolError(f"{routed}: u_a0/u_a1 inputs not found where expected")
-        text = text.replace(a0[0], "etv130_hv__inv_1 u_a0 (.A(in[1])").replace(
-            a1[0], "etv130_hv__inv_1 u_a1 (.A(in[0])")
-        routed = work / f"{TOP}.routed.v"
-        routed.write_text(text)
-    else:
-        raise ValueError(kind)
-    return lvs(gds_path, routed, p["cdl"], work / "lvs")
-
-
-def damaged_drc(build):
-    """The merged GDS with a met2 sliver 0.10 um wide (met2.1 asks 0.14) in the top cell, under
-    build/block/damaged_drc/; returns Magic's faults on it (must not be empty)."""
-    p = _paths(build)
-    work = p["work"] / "damaged_drc"
-    work.mkdir(parents=True, exist_ok=True)
-    lay = db.Layout()
-    lay.read(str(p["merged"]))
-    box = lay.cell(TOP).bbox()
-    lay.cell(TOP).shapes(lay.layer(ROUTING["met2"], 20)).insert(
-        db.Box(box.left + 500, box.bottom + 500, box.left + 600, box.bottom + 2500))
-    path = work / f"{TOP}.gds"
-    lay.write(str(path))
-    return magic.drc(path, TOP, work)
-
-
-PG_CUTS = (("strap", "VPWR"), ("rail", "VPWR"), ("strap", "VGND"), ("rail", "VGND"))
-
-
-def power_grid_cuts(build, cuts=PG_CUTS):
-    """OpenROAD's check_power_grid on the routed database after each cut of etv/tcl/power_grid.tcl
-    in turn, in one run under build/block/damaged_pg/: [(cut, shapes removed, {net: connected})]."""
-    p = _paths(build)
-    odb = p["work"] / f"{TOP}.odb"
-    if not odb.exists():
-        raise InputError(f"{odb}: not found; run `python3 -m etv block` first")
-    work = p["work"] / "damaged_pg"
-    text = run([kit.tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit",
-                str(TCL / "power_grid.tcl")], work, "openroad.log",
-               env={"ETV_ODB": str(odb), "ETV_CUTS": " ".join(f"{{{k} {n}}}" for k, n in cuts)})
-    if "ETV-PG\tdone" not in text:
-        raise ToolError(f"OpenROAD did not finish the power grid check; see {work}/openroad.log")
-    out = []
-    for part in text.split("ETV-PG\tcut\t")[1:]:
-        cut, removed = part.splitlines()[0].split("\t")
-        out.append((cut, int(removed), power_grid_verdict(part)))
-    return out
-
-
-def def_moved(def_text, inst, dx):
-    """The DEF with component `inst` moved dx nm along its row."""
-    m = re.search(rf"^\s*- {re.escape(inst)} \S+ .*?\( (-?\d+) -?\d+ \)", def_text, re.M)
-    if not m:
-        raise ToolError(f"no component {inst} in the DEF")
-    return def_text[:m.start(1)] + str(int(m[1]) + dx) + def_text[m.end(1):]
-
-
-def def_doubled(def_text, inst, name):
-    """The DEF with one more component: a copy of `inst`, named `name`, on top of it."""
-    m = re.search(rf"^\s*- {re.escape(inst)} .*\n", def_text, re.M)
-    if not m:
-        raise ToolError(f"no component {inst} in the DEF")
-    text = def_text[:m.end()] + m[0].replace(f"- {inst} ", f"- {name} ", 1) + def_text[m.end():]
-    n = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M)[1])
-    return re.sub(r"^COMPONENTS \d+ ;", f"COMPONENTS {n + 1} ;", text, count=1, flags=re.M)
-
-
 # --- everything --------------------------------------------------------------------------------
 
 def def_hash(path):
@@ -473,7 +382,7 @@ def block_ok(result):
 def step_block(build):
     """Place and route, merge, DRC, LVS. Returns a dict (also written to build/block/block.json);
     result['ok'] is True only when every check passes."""
-    p = _paths(build)
+    p = paths(build)
     pr = place_route(build)
     faults = row_fill(p["def_"], p["gds"])
     reach, reach_inst = tap_reach(p["def_"], p["gds"])

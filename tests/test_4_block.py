@@ -4,8 +4,9 @@ import shutil
 
 import pytest
 
-from etv import ROOT, block, flow, kit, lvs, template
+from etv import ROOT, block, flow, kit, lvs, magic, template
 from etv.kit import NoKit
+from tests.faults import block as faults_block
 
 pytestmark = pytest.mark.block
 
@@ -65,14 +66,11 @@ def test_rows_completely_filled(result):
 
 def test_row_check_catches_a_missing_filler(build, result, tmp_path):
     """The fill check can fail: the DEF with one filler taken out leaves empty sites."""
-    src = (build / "block" / f"{block.TOP}.def").read_text().splitlines(keepends=True)
-    i = next(k for k, line in enumerate(src) if " etv130_hv__fill_2 " in line)
-    del src[i]
-    n = next(k for k, line in enumerate(src) if line.startswith("COMPONENTS "))
-    count = int(src[n].split()[1])
-    src[n] = f"COMPONENTS {count - 1} ;\n"
+    src = build / "block" / f"{block.TOP}.def"
+    rows, comps = block.read_def(src)
+    inst = next(c[0] for c in comps if c[1] == block.FILLERS[0])
     bad = tmp_path / "missing_filler.def"
-    bad.write_text("".join(src))
+    bad.write_text(faults_block.def_removed(src.read_text(), inst))
     faults = block.row_fill(bad, build / "gds" / "etv130_hv.gds")
     assert len(faults) == 2 and all("covered by 0 cells" in f for f in faults)
 
@@ -96,7 +94,7 @@ def test_site_covered_twice_is_caught(build, result, tmp_path):
     rows, comps = block.read_def(build / "block" / f"{block.TOP}.def")
     inst = next(c[0] for c in comps if c[1] == block.FILLERS[0])
     bad = tmp_path / "doubled.def"
-    bad.write_text(block.def_doubled(text, inst, "EXTRA_FILL"))
+    bad.write_text(faults_block.def_doubled(text, inst, "EXTRA_FILL"))
     faults = block.row_fill(bad, build / "gds" / "etv130_hv.gds")
     assert len(faults) == 2 and all("covered by 2 cells" in f for f in faults), faults
     assert not block.block_ok(dict(result, row_faults=faults))
@@ -115,7 +113,7 @@ def test_tap_one_site_past_its_reach(build, result, tmp_path):
     reach = [result["tap_reach_nm"]]
     path = tmp_path / "tap_moved.def"
     for k in range(1, 40):
-        path.write_text(block.def_moved(src.read_text(), tap[0], -k * site))
+        path.write_text(faults_block.def_moved(src.read_text(), tap[0], -k * site))
         reach.append(block.tap_reach(path, gds)[0])
         if reach[-1] > block.TAP_REACH_NM:
             break
@@ -125,12 +123,12 @@ def test_tap_one_site_past_its_reach(build, result, tmp_path):
     assert not block.block_ok(dict(result, tap_reach_nm=past))
 
 
-def test_power_grid_cut_is_caught(result, build):
+def test_power_grid_cut_is_caught(result, build, tmp_path):
     """OpenROAD's check_power_grid, read back: one of the met4 straps removed leaves every shape
     connected (the via stacks under it stay on the rails, fed by the other straps); a followpin rail
     cut from every strap is a fault, for VPWR and for VGND."""
     assert result["power_grid_connected"]
-    cuts = block.power_grid_cuts(build)
+    cuts = faults_block.power_grid_cuts(block.paths(build)["odb"], tmp_path)
     assert [(c, n > 0) for c, n, _ in cuts] == [("strap VPWR", True), ("rail VPWR", True),
                                               ("strap VGND", True), ("rail VGND", True)]
     verdicts = [v for _, _, v in cuts]
@@ -165,16 +163,38 @@ def test_lvs_matches(result):
     assert "VPWR" in lvs["ports"] and "VGND" in lvs["ports"] and len(lvs["ports"]) == 18
 
 
-@pytest.mark.parametrize("kind", ["via", "swap"])
-def test_damaged_block_is_caught(result, build, kind):
+def test_via_removed_is_caught(result, build, tmp_path):
+    """The merged GDS without one li1-met1 via (a signal cut from a cell pin): LVS fails; the
+    merged GDS itself through the same LVS matches (test_lvs_matches)."""
     assert result["lvs"]["ok"]
-    bad = block.damaged(build, kind)
-    assert not bad["ok"], f"damaged copy ({kind}) passed LVS"
+    p = block.paths(build)
+    bad, _ = faults_block.via_removed(p["merged"], tmp_path / f"{block.TOP}.gds")
+    r = block.lvs(bad, p["routed"], p["cdl"], tmp_path / "lvs")
+    assert not r["ok"], f"via removed passed LVS: {r['summary']}"
 
 
-def test_damaged_block_drc_is_caught(result, build):
-    faults = block.damaged_drc(build)
-    assert any("(met2.1)" in why for why, _ in faults), faults
+def test_bits_swapped_is_caught(result, build, tmp_path):
+    """The routed Verilog with the inputs of bits 0 and 1 swapped: LVS fails against the merged GDS."""
+    assert result["lvs"]["ok"]
+    p = block.paths(build)
+    text = p["routed"].read_text()
+    swapped = faults_block.bits_swapped(text)
+    assert swapped != text
+    routed = tmp_path / f"{block.TOP}.routed.v"
+    routed.write_text(swapped)
+    r = block.lvs(p["merged"], routed, p["cdl"], tmp_path / "lvs")
+    assert not r["ok"], f"bits swapped passed LVS: {r['summary']}"
+
+
+def test_met2_sliver_is_caught(result, build, tmp_path):
+    """Two met2 lines added to the merged block: one a grid step narrower than the kit's met2.1
+    width, flagged met2.1 by Magic, and one at that width, flagged by nothing."""
+    assert result["drc"]["magic"] == []
+    bad, boxes = faults_block.met2_sliver(block.paths(build)["merged"], tmp_path / f"{block.TOP}.gds")
+    faults = magic.drc(bad, block.TOP, tmp_path)
+    x0, y0, x1, y1 = boxes["past"]
+    assert faults and all("(met2.1)" in why and x0 <= b[0] and b[2] <= x1 and y0 <= b[1] and b[3] <= y1
+                          for why, b in faults), (boxes, faults)
 
 
 def test_netgen_verdict_needs_both_lines():

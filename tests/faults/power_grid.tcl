@@ -1,4 +1,5 @@
-# check_power_grid on the routed block after cutting its power grid, one cut after another.
+# Deliberate test fault: the routed block's power grid cut (tests/faults/block.py power_grid_cuts), one
+# cut after another, OpenROAD's check_power_grid after each. Nothing is written back to the database file.
 # Env: ETV_ODB (the routed database), ETV_CUTS (a Tcl list of {kind net}):
 #   strap  the net's first met4 stripe removed (the via stacks under it stay on the rails)
 #   rail   every via of the net on the line of its first met1 followpin rail removed: that rail,
