@@ -192,9 +192,14 @@ def test_met2_sliver_is_caught(result, build, tmp_path):
     assert result["drc"]["magic"] == []
     bad, boxes = faults_block.met2_sliver(block.paths(build)["merged"], tmp_path / f"{block.TOP}.gds")
     faults = magic.drc(bad, block.TOP, tmp_path)
-    x0, y0, x1, y1 = boxes["past"]
-    assert faults and all("(met2.1)" in why and x0 <= b[0] and b[2] <= x1 and y0 <= b[1] and b[3] <= y1
+    assert faults and all("(met2.1)" in why and touches(b, boxes["past"]) and not touches(b, boxes["inside"])
                           for why, b in faults), (boxes, faults)
+
+
+def touches(a, b):
+    """Whether boxes a and b share a point (Magic marks a too-narrow line by the strip beside it that
+    the rule misses: that strip shares an edge with the line)."""
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
 def test_netgen_verdict_needs_both_lines():
