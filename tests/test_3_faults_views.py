@@ -5,7 +5,7 @@ undamaged copy passing the same path.
   names that pin.
 - liberty_delay_halved: for each cell with timing in the Liberty, at each corner, the committed
   Liberty with the first value of that cell's first cell_rise table halved: liberty.compare_views
-  against the Liberty written afresh from the characterisation results names that cell."""
+  against the Liberty regenerated from the characterisation results (build/views) names that cell."""
 import pytest
 
 from etv import LIB, cells, char, flow, liberty, rules, views
@@ -24,9 +24,15 @@ def lef_text():
 
 @pytest.fixture(scope="session")
 def fresh_liberty():
-    """{corner: the Liberty written afresh (in memory) from the characterisation results}, once a
-    session (char.results runs the characterisation only where its result is missing or stale)."""
-    return {k: liberty.write_liberty(k, char.results(k, flow.BUILD)) for k in CORNERS}
+    """{corner: the Liberty regenerated from the characterisation results by `make liberty`}
+    (build/views, the file `make views` compares the committed one with), read once a session; a
+    missing one fails."""
+    out = {}
+    for k in CORNERS:
+        path = liberty.lib_path(k, flow.BUILD)
+        assert path.exists(), f"{path}: not found; run `make liberty` first"
+        out[k] = path.read_text()
+    return out
 
 
 @pytest.fixture(scope="module")
