@@ -12,6 +12,7 @@ import pytest
 
 from etv import COMMITTED, LIB, ROOT, block, flow, kit, template, views
 from etv.run import run
+from tests.faults import block as faults_block
 
 pytestmark = pytest.mark.block
 
@@ -138,7 +139,7 @@ def test_row_reach_one_site_past(recipe, gds_lib, tmp_path):
     reach = [block.row_tap_reach(recipe["def_"], gds_lib)[0]]
     path = tmp_path / "moved.def"
     for k in range(1, 40):
-        path.write_text(block.def_moved(text, first[0], k * site))
+        path.write_text(faults_block.def_moved(text, first[0], k * site))
         reach.append(block.row_tap_reach(path, gds_lib)[0])
         if reach[-1] > block.TAP_REACH_NM:
             break
