@@ -243,7 +243,7 @@ $(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEE
 
 block: $(BLOCK)
 $(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/*) etv/tcl/block.tcl etv/tcl/lvs_block.tcl \
-    etv/tcl/extract.tcl etv/tcl/drc.tcl $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
+    etv/tcl/extract.tcl $(DECK) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
 	$(ETV) block
 
 # GDS=FILE on the command line names the file to check (default: the library's GDS, made first)

@@ -158,8 +158,8 @@ def not_built(spec, built, views, blocks, proofs_done, patches):
         waived = {int(k) for k in c.get("waived", {})}
         for k in c["drives"]:
             if (name, k) not in have and k not in waived:
-                what = c.get("what", c["kind"].replace("_", " "))
-                out.append((full_name(name, k), f"cell ({c['release']} release)", f"not drawn: {what}"))
+                out.append((full_name(name, k), f"cell ({c['release']} release): {c.get('what', c['kind'])}",
+                            "not drawn yet"))
     for name, k in built:
         c = spec["cells"][name]
         full = full_name(name, k)
@@ -202,7 +202,7 @@ def not_built(spec, built, views, blocks, proofs_done, patches):
 
 def skipped(spec):
     """(item, what, reason) of every drive the specification waives."""
-    return [(full_name(name, int(k)), f"cell ({c['release']} release) waived", reason)
+    return [(full_name(name, int(k)), f"cell ({c['release']} release): {c.get('what', c['kind'])}, waived", reason)
             for name, c in spec["cells"].items() for k, reason in sorted(c.get("waived", {}).items())]
 
 

@@ -412,7 +412,7 @@ def everything_but(made, *steps):
     ("rules/corners.toml", lambda m: {s for s in m[1] if s.split()[0] in ("char", "liberty")}
      | {"kitbench", "shiftbench", "resim", "verilog", "datasheet", "views", "unmet"}),
     ("etv/xor.py", lambda m: {"xor"}),
-    ("drc/etv130_hv.drc", lambda m: {s for s in m[1] if s.split()[0] == "drc"} | {"abutment", "probes"}),
+    ("drc/etv130_hv.drc", lambda m: {s for s in m[1] if s.split()[0] == "drc"} | {"abutment", "probes", "block"}),
     ("rules/sky130.tsv", lambda m: everything_but(m, "cdl", "tracks")),
     ("cells/inv/cell.toml", lambda m: everything_but(m, "probes", "tracks")),
     ("cells/lsup_pass/candidates.toml", lambda m: everything_but(m, "probes", "tracks")),

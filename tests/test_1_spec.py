@@ -111,9 +111,10 @@ def items(rows):
 
 def test_a_built_cell_removed_makes_its_rows_appear():
     full = f"{LIB}__inv_2"
-    assert (full, "cell (first release)") not in items(not_built())
+    what = "cell (first release): 3.3 V inverter"
+    assert (full, what) not in items(not_built())
     rows = not_built([c for c in BUILT if c != ("inv", 2)])
-    assert (full, "cell (first release)") in items(rows)
+    assert (full, what) in items(rows)
 
 
 @pytest.mark.parametrize("view", ["cdl", "lef", "verilog", "liberty", "datasheet", "gds"])
@@ -154,8 +155,8 @@ def test_a_target_no_run_measures_is_a_row():
 
 
 def test_a_waived_drive_is_skipped_not_unbuilt():
-    assert (f"{LIB}__fill_1", "cell (first release)") not in items(not_built())
-    assert [r[:2] for r in unmet.skipped(SPEC)] == [(f"{LIB}__fill_1", "cell (first release) waived")]
+    assert f"{LIB}__fill_1" not in {r[0] for r in not_built()}
+    assert [r[:2] for r in unmet.skipped(SPEC)] == [(f"{LIB}__fill_1", "cell (first release): filler, waived")]
 
 
 def test_listed_misses_are_rows():
