@@ -1,8 +1,8 @@
 """The candidate sizings of a level shifter drawn from candidates (cells/<cell>/candidates.toml: the
 pass-gate lsup_pass, the cross-coupled lsup_cross), each drawn, checked and measured on its own R+C
-extraction, and the choice among them (issues 7 and 8: keep the fastest extracted result). Every
-function takes the cell's short name (`cell`, e.g. "lsup_pass"); sized_cells() lists the library's
-cells of candidate sizings.
+extraction, and the choice among them (the specification's size sweep: keep the fastest extracted
+result). Every function takes the cell's short name (`cell`, e.g. "lsup_pass"); sized_cells() lists
+the library's cells of candidate sizings.
 
 Each candidate runs in a folder of its own, build/<cell>/candidates/<name>/:
   gds/<cell>.gds  the cell drawn from the candidate on the fewest sites (cells.draw(..., sizing=name))

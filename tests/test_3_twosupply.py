@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from etv import InputError, cells, char, datasheet, flow, liberty, resim, verilog
+from etv import spec as etv_spec
 from etv.run import ToolError
 from tests.faults import views as faults_views
 
@@ -66,11 +67,11 @@ def compare_all(cell, benches, texts, spec):
 # --- supplies and the cell data --------------------------------------------------------------------
 
 def test_vddl_per_corner():
-    """Each Liberty corner holds VDDL (issue 7: tt 1.80 V, ss 1.60 V), inside the stated range and
+    """Each Liberty corner holds VDDL (tt 1.80 V, ss 1.60 V), inside the specification's range and
     below the corner's VPWR; VDDL is a primary power supply at that level."""
     cfg = char.config()
     assert {k: cfg["corners"][k]["vddl"] for k in CORNERS} == {"tt_025C_3v30": 1.80, "ss_100C_3v00": 1.60}
-    lo, hi = cfg["shifter"]["vddl_range"]
+    lo, hi = etv_spec.vddl_range()
     for k in CORNERS:
         assert lo <= char.supply_level("VDDL", k) <= hi < char.supply_level("VPWR", k)
     assert cfg["supplies"]["VDDL"] == {"pg_type": "primary_power", "level": "vddl"}

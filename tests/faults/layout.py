@@ -478,8 +478,7 @@ def check_soa(path, cell, work):
 def lowest_stated():
     """(the slow corner of the candidates' rule, the lowest VDDL the library states): where the
     pass-to-bleed ratio must hold."""
-    from etv import shiftbench
-    return candidates.SLOW, shiftbench.config()["vddl_range"][0]
+    return candidates.SLOW, spec.vddl_range()[0]
 
 
 def function_faults(path, cell, work):
