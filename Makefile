@@ -233,17 +233,17 @@ $(XOR): $(LIBGDS) $(wildcard ../shared/kit-hvl/cells/*.gds) $(call src,xor) | $(
 	$(ETV) xor
 
 resim: $(RESIM)
-$(RESIM): $(LIBERTY) $(foreach c,$(LOGIC),$(call rc,$(c))) rules/corners.toml $(KIT_SIM) $(call src,resim) | $(SETUP)
+$(RESIM): $(LIBERTY) $(foreach c,$(LOGIC),$(call rc,$(c))) rules/corners.toml $(SPEC) $(KIT_SIM) $(call src,resim) | $(SETUP)
 	$(ETV) resim
 
 views: $(VIEWCHECK)
-$(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEETS) $(wildcard lib/* lib/datasheets/*) \
+$(VIEWCHECK): $(LIBGDS) $(LEF) $(CDL) $(TRACKS) $(LIBERTY) $(VERILOG) $(DATASHEETS) $(SPEC) $(wildcard lib/* lib/datasheets/*) \
     $(call src,views lef liberty verilog datasheet) | $(SETUP)
 	$(ETV) views
 
 block: $(BLOCK)
 $(BLOCK): $(LIBGDS) $(LEF) $(CDL) $(wildcard blocks/*/*) etv/tcl/block.tcl etv/tcl/lvs_block.tcl \
-    etv/tcl/extract.tcl $(DECK) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
+    etv/tcl/extract.tcl $(DECK) $(SPEC) $(KIT_DRC) $(KIT_LVS) $(call src,block) | $(SETUP)
 	$(ETV) block
 
 # GDS=FILE on the command line names the file to check (default: the library's GDS, made first)

@@ -31,9 +31,6 @@ MARGIN_ROWS = 1            # die edge to core, top and bottom
 # tapcell -distance (um), with the tap as endcap too: taps at most twice this apart along a row,
 # staggered row to row, so every point of a row lies within this distance of a tap (row_tap_reach).
 TAP_DISTANCE_UM = 10
-# Every diffusion within this distance (along its row) of a tap's diffusion: our margin under the
-# kit's latch-up rules LU.2/LU.3 (diffusion < 15 um from a tap, Magic drc(full); latchup_limit_nm).
-TAP_REACH_NM = 10_000
 DENSITY = 0.6
 STRAP = (1.6, 9.6, 2.4)    # met4 strap width, pitch, offset (um)
 
@@ -369,13 +366,21 @@ def def_hash(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+def tap_reach_nm():
+    """Every diffusion within this distance (along its row) of a tap's diffusion: the specification's
+    [limits] tap_reach_um, a margin under the kit's latch-up rules LU.2/LU.3 (diffusion < 15 um from a
+    tap, Magic drc(full); latchup_limit_nm)."""
+    from . import spec
+    return round(spec.limit("tap_reach_um") * 1000)
+
+
 def block_ok(result):
     """The block's verdict from its figures: no router violation (counted by the router and in its
     report), the power grid connected, every site filled once, every diffusion and every point of
     every row within reach of a tap, zero DRC, LVS clean."""
     return (result["drt_violations"] == 0 and result["drt_report"] == 0 and result["power_grid_connected"]
-            and not result["row_faults"] and result["tap_reach_nm"] <= TAP_REACH_NM
-            and result["row_tap_reach_nm"] <= TAP_REACH_NM
+            and not result["row_faults"] and result["tap_reach_nm"] <= tap_reach_nm()
+            and result["row_tap_reach_nm"] <= tap_reach_nm()
             and result["drc_total"] == 0 and result["lvs"]["ok"])
 
 

@@ -17,7 +17,7 @@ Each candidate runs in a folder of its own, build/<cell>/candidates/<name>/:
   result.json     the candidate's row
 The rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at
 every load at TYPICAL (VDDL 1.80 V) and SLOW (VDDL 1.60 V), and whose input capacitance one Liberty
-value can stand for (its spread over the index at most CIN_SPREAD: the midpoint, char.pin_capacitance,
+value can stand for (its spread over the index at most cin_spread_limit(): the midpoint, char.pin_capacitance,
 then within resim's capacitance limit of every point), keep the fastest worst edge: the largest of
 rise and fall at the first load (5 fF) over both conditions. If none flips at SLOW: the same at
 TYPICAL alone, and the table says so. A tie goes to the first in candidates.toml's order.
@@ -41,10 +41,13 @@ FAULT_LINES = 20           # DRC faults kept in a candidate's result.json
 # the winner, so its extraction is the candidate's and the figures should agree exactly; allowed: one
 # output digit of a delay (0.1 ps, as the bench rounds) and of a voltage as the table writes it (1 mV).
 REMEASURE = {"ps": 0.1, "volts": 0.001}
-# The most input capacitance spread (the most charge per volt over the least, any edge, over the
-# index) one Liberty value can stand for within resim's capacitance limit: the midpoint is within
-# (1 + lim) / (1 - lim) of both ends.
-CIN_SPREAD = max((1 + resim.LIMITS[k][0]) / (1 - resim.LIMITS[k][0]) for k in ("rise_capacitance", "fall_capacitance"))
+
+
+def cin_spread_limit():
+    """The most input capacitance spread (the most charge per volt over the least, any edge, over the
+    index) one Liberty value can stand for within resim's capacitance limit: the midpoint is within
+    (1 + lim) / (1 - lim) of both ends."""
+    return max((1 + resim.limits()[k][0]) / (1 - resim.limits()[k][0]) for k in ("rise_capacitance", "fall_capacitance"))
 
 
 def sized_cells():
@@ -182,7 +185,7 @@ def why_not(r, conds):
     out += [f"no flip at {c}" for c in conds if not r["flips"].get(c)]
     out += [f"no {e} at {c}" for c in conds if r["flips"].get(c) for e in EDGES if r["edges"][c][e] is None]
     spread = [cin_spread(r, c) for c in conds]
-    out += [] if all(x is not None and x <= CIN_SPREAD for x in spread) else ["input C spread"]
+    out += [] if all(x is not None and x <= cin_spread_limit() for x in spread) else ["input C spread"]
     return out
 
 
@@ -271,7 +274,7 @@ def render(cell, rows):
            "characterisation index.", "",
            "Rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at",
            f"{rule},",
-           f"whose input C one Liberty value can stand for (the most over the least at most {CIN_SPREAD:.4f}: their",
+           f"whose input C one Liberty value can stand for (the most over the least at most {cin_spread_limit():.4f}: their",
            "midpoint then within resim's capacitance limit of both), keep the fastest worst edge (the larger of",
            f"rise and fall at {load} over both); if none flips at {SLOW}, the same at {TYPICAL} alone. A tie",
            "goes to the first listed."]

@@ -574,7 +574,7 @@ def pin_capacitance(points):
     """An input's capacitance per edge from point()'s values over the grid: {edge: the midpoint of the
     least and the most charge per volt}, the one value nearest every point (an inverter's is the same
     at every point; a level shifter's input charge on its fall grows with the input slew: the
-    contention its pass device fights, resim.LIMITS bounds the spread one value can stand for)."""
+    contention its pass device fights, resim.limits() bounds the spread one value can stand for)."""
     return {e: (lo + hi) / 2 for e, (lo, hi) in cin_range(points).items()}
 
 

@@ -24,9 +24,13 @@ SLEW_PER = (2, 3, 4)          # k: slew index points per factor 7.5 (0.2 -> 1.5 
 LOAD_PER = (1, 2, 3)          # m: load index points per factor 4 (5 -> 20 fF)
 SLEW_TOP, SLEW_SPAN, SLEW_DECADES = 1.5, 7.5, 2     # 1.5 ns down to 1.5 / 7.5^2 ns
 LOAD_ANCHOR, LOAD_SPAN, LOAD_BELOW, LOAD_ABOVE = 0.005, 4.0, 1, 3   # 5 fF x 4^-1 .. 5 fF x 4^3
-# (relative, floor ns / pJ): the independent check's limits (etv/resim.py), power with its 1 fJ floor
-LIMITS = {k: resim.LIMITS[k][:2] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                           "rise_power", "fall_power")}
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def limits():
+    """{kind: (relative, floor ns / pJ)}: the independent check's limits (etv/resim.py), power with its
+    floor."""
+    return {k: resim.limits()[k][:2] for k in KINDS}
 
 
 def rounded(x):
@@ -75,7 +79,7 @@ def errors(sim, k, m):
     """{kind: [(slew, load, simulated, interpolated, error / allowed)]} of candidate (k, m)."""
     slews, loads = slew_index(k), load_index(m)
     out = {}
-    for kind, (rel, floor) in LIMITS.items():
+    for kind, (rel, floor) in limits().items():
         tab = table(sim["grid"], kind, slews, loads)
         rows = []
         for s, c, v in sim["off"]:
@@ -92,7 +96,7 @@ def worst(rows):
 def worst_ratios(sims, k, m):
     """{kind: the largest error / allowed of candidate (k, m) over every cell, corner and point}."""
     errs = [errors(sim, k, m) for sim in sims.values()]
-    return {kind: max(worst(e[kind])[-1] for e in errs) for kind in LIMITS}
+    return {kind: max(worst(e[kind])[-1] for e in errs) for kind in KINDS}
 
 
 def size(k, m):
@@ -108,12 +112,12 @@ def choose(sims):
 
 def candidates_table(sims):
     """Markdown: for each candidate, the worst error / allowed per table kind (all cells, corners)."""
-    lines = ["| k (slew per 7.5x) | m (load per 4x) | points | " + " | ".join(LIMITS) + " |",
-             "|---|---|---|" + "---|" * len(LIMITS)]
+    lines = ["| k (slew per 7.5x) | m (load per 4x) | points | " + " | ".join(KINDS) + " |",
+             "|---|---|---|" + "---|" * len(KINDS)]
     for k, m in itertools.product(SLEW_PER, LOAD_PER):
         w = worst_ratios(sims, k, m)
         lines.append(f"| {k} | {m} | {len(slew_index(k))}x{len(load_index(m))} | "
-                     + " | ".join(f"{w[kind]:.2f}" for kind in LIMITS) + " |")
+                     + " | ".join(f"{w[kind]:.2f}" for kind in KINDS) + " |")
     return lines
 
 
@@ -121,7 +125,7 @@ def detail(sims, k, m):
     """Markdown: the worst point of each kind for candidate (k, m)."""
     lines = ["| kind | cell | corner | slew ns | load fF | simulated ns, pJ | interpolated | error | error / allowed |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for kind in LIMITS:
+    for kind in KINDS:
         (cell, corner_name), row = max(((key, worst(errors(sim, k, m)[kind])) for key, sim in sims.items()),
                                        key=lambda x: x[1][-1])
         s, c, v, got, ratio = row

@@ -10,6 +10,7 @@ from liberty.types import EscapedString
 from . import BUILD, LIB, ROOT, InputError
 from .run import write_text
 from . import char
+from . import spec
 
 VIEWS = "views"
 
@@ -369,7 +370,15 @@ def function_value(expr, vector):
 # --- the view check --------------------------------------------------------------------------
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-VIEW_REL, VIEW_FLOOR_NS = 0.01, 0.0005     # committed against regenerated: 1 %, delays also 0.5 ps
+
+
+def view_limits():
+    """(relative, delay floor ns): the committed Liberty against the regenerated one, the
+    specification's [limits] view_compare."""
+    v = spec.limit("view_compare")
+    return v["rel"], v["delay_floor_ps"] / 1000
+
+
 # unnamed groups keyed by the attributes that tell them apart ("timing_sense" only where two groups
 # agree on the rest, as the kit's full adders' SUM arcs do); named groups by their name; a table
 # (a group with values) by its type, its template compared as a value
@@ -489,17 +498,19 @@ def compare_values(va, vb, path, delay, rel, abs_delay):
     return bad
 
 
-def compare_views(committed, fresh, rel=VIEW_REL, abs_delay=VIEW_FLOOR_NS,
-                  names=("committed Liberty", "regenerated Liberty")):
+def compare_views(committed, fresh, rel=None, abs_delay=None, names=("committed Liberty", "regenerated Liberty")):
     """Differences between two Liberty texts, group by group matched by key (not by file order):
     numbers that differ by more than `rel` (delays: or more than `abs_delay` ns, whichever is
-    larger), texts that differ at all, an attribute or group in one file only, and two items with
-    the same key in one file. [(path, why)]"""
+    larger; both default to view_limits()), texts that differ at all, an attribute or group in one
+    file only, and two items with the same key in one file. [(path, why)]"""
     return compare_trees(read_tree(committed, names[0]), read_tree(fresh, names[1]), rel, abs_delay)
 
 
-def compare_trees(a, b, rel=VIEW_REL, abs_delay=VIEW_FLOOR_NS):
+def compare_trees(a, b, rel=None, abs_delay=None):
     """compare_views on two library groups read by read_tree."""
+    lim = view_limits()
+    rel = lim[0] if rel is None else rel
+    abs_delay = lim[1] if abs_delay is None else abs_delay
     top = ("library:" + ",".join(str(scalar(x)) for x in a.args),)
     bad = []
     if a.args != b.args:

@@ -293,9 +293,12 @@ def net_caps(spice, net_of=None):
     return out
 
 
-def cap_faults(rc, c, rel=0.01):
-    """Nets whose total capacitance in `rc` ({net: aF}) differs from `c`'s by more than `rel`,
-    one line each."""
+def cap_faults(rc, c, rel=None):
+    """Nets whose total capacitance in `rc` ({net: aF}) differs from `c`'s by more than `rel` (default
+    the specification's [limits] extraction_cap_rel), one line each."""
+    if rel is None:
+        from . import spec
+        rel = spec.limit("extraction_cap_rel")
     return [f"{n}: {rc.get(n, 0.0):.6g} aF in R+C, {c.get(n, 0.0):.6g} aF in C-only"
             for n in sorted(set(rc) | set(c)) if abs(rc.get(n, 0.0) - c.get(n, 0.0)) > rel * abs(c.get(n, 0.0))]
 

@@ -18,12 +18,13 @@ Thresholds are fractions of each pin's own swing.
 
 Points: for each cell, corner and arc, PER_ARC (slew, load) pairs drawn log-uniformly strictly inside
 the index, off every grid line, one per log-stratum of each axis (a Latin square), from a fixed seed.
-Compared with liberty.lookup() of the Liberty, each within its LIMITS (relative to the Liberty value):
-cell_rise/cell_fall, rise/fall_transition (5 % or 2 ps), rise/fall_power (10 % or 1 fJ: internal energy
-as char.py's docstring defines it), rise/fall_capacitance (10 %: charge into the input over its edge / V),
-leakage_power per `when` state and cell_leakage_power (the mean of the states) (25 %), timing_sense
-(the simulated direction of the output, exactly), max_capacitance (the worse output transition at that
-load and the largest slew of the index within 5 % of max_transition). Where the Liberty splits power by
+Compared with liberty.lookup() of the Liberty, each within its limit (limits(): the specification's
+[limits] resim, relative to the Liberty value; today 5 % or 2 ps, 10 % or 1 fJ, 10 %, 25 %, 5 %):
+cell_rise/cell_fall, rise/fall_transition (the delay limit), rise/fall_power (the power limit: internal
+energy as char.py's docstring defines it), rise/fall_capacitance (charge into the input over its edge
+/ V), leakage_power per `when` state and cell_leakage_power (the mean of the states), timing_sense (the
+simulated direction of the output, exactly), max_capacitance (the worse output transition at that load
+and the largest slew of the index within its limit of max_transition). Where the Liberty splits power by
 related_pg_pin (a two-supply cell) each supply's rise/fall_power and leakage_power is a row of its own
 (Row.pg), the supply's energy at its own level, the load's C V^2 / 2 out of the output's supply's."""
 import concurrent.futures
@@ -37,6 +38,7 @@ import numpy as np
 
 from . import BUILD, InputError, liberty, magic
 from . import char, kit
+from . import spec as spec_mod
 from .run import ToolError, write_text
 
 SEED = 20240606          # the seeded points repeat: numpy default_rng on this and the cell/corner/arc name
@@ -46,18 +48,27 @@ OFF_GRID = 0.1           # a point keeps this fraction of the smallest log-step 
 DRAWS = 1000             # draws allowed per point before the index is called too narrow
 STATIC_BEFORE = 0.1      # ns before the next edge at which the static current and the settled level are read
 
-# entry type: (relative limit, floor in the Liberty's unit or None, the limit as the report writes it)
-DELAY = (0.05, 0.002, "5 % or 2 ps")
-# power has a floor too, 1 fJ: fall_power (the short-circuit energy less the load's C V^2 / 2) crosses
-# zero as the load grows, and 10 % of a value near zero means nothing (as 5 % of a delay near 0 ps)
-POWER = (0.10, 0.001, "10 % or 1 fJ")
-LIMITS = {"cell_rise": DELAY, "cell_fall": DELAY, "rise_transition": DELAY, "fall_transition": DELAY,
-          "rise_power": POWER, "fall_power": POWER,
-          "rise_capacitance": (0.10, None, "10 %"), "fall_capacitance": (0.10, None, "10 %"),
-          "leakage_power": (0.25, None, "25 %"), "cell_leakage_power": (0.25, None, "25 %"),
-          "max_capacitance": (0.05, None, "5 % of max_transition"),
-          "timing_sense": (None, None, "equal")}
-ENTRIES = tuple(LIMITS)
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+           "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power", "max_capacitance",
+           "timing_sense")
+
+
+def limits():
+    """{entry type: (relative limit, floor in the Liberty's unit or None, the limit as the report
+    writes it)}, from the specification's [limits] resim. Power has a floor too: fall_power (the
+    short-circuit energy less the load's C V^2 / 2) crosses zero as the load grows, and a relative
+    limit of a value near zero means nothing (as of a delay near 0 ps)."""
+    r = spec_mod.limit("resim")
+    pct = lambda x: f"{x * 100:g} %"
+    delay = (r["delay_rel"], r["delay_floor_ps"] / 1000, f"{pct(r['delay_rel'])} or {r['delay_floor_ps']:g} ps")
+    power = (r["power_rel"], r["power_floor_fJ"] / 1000, f"{pct(r['power_rel'])} or {r['power_floor_fJ']:g} fJ")
+    cap, leak = (r["capacitance_rel"], None, pct(r["capacitance_rel"])), (r["leakage_rel"], None, pct(r["leakage_rel"]))
+    out = dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), delay)
+    out.update(rise_power=power, fall_power=power, rise_capacitance=cap, fall_capacitance=cap, leakage_power=leak,
+               cell_leakage_power=leak,
+               max_capacitance=(r["max_capacitance_rel"], None, f"{pct(r['max_capacitance_rel'])} of max_transition"),
+               timing_sense=(None, None, "equal"))
+    return {e: out[e] for e in ENTRIES}
 
 
 class Row(typing.NamedTuple):
@@ -82,7 +93,7 @@ class Row(typing.NamedTuple):
 
 def agrees(entry, bench, lib):
     """The bench value agrees with the Liberty's within the entry type's limit."""
-    rel, floor, _ = LIMITS[entry]
+    rel, floor, _ = limits()[entry]
     if rel is None:
         return bench == lib
     if bench is None or lib is None:
@@ -522,7 +533,7 @@ def compare(cell, corner_name, lib_text, res, spec=None):
     rows = []
 
     def row(entry, arc, point, bench, lib_v, pg=""):
-        rows.append(Row(entry, full, corner_name, arc, point, bench, lib_v, LIMITS[entry][2],
+        rows.append(Row(entry, full, corner_name, arc, point, bench, lib_v, limits()[entry][2],
                         agrees(entry, bench, lib_v), pg))
 
     for arc in char.arcs(spec):

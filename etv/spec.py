@@ -11,6 +11,13 @@ PATH = ROOT / "spec" / "etv130_hv.toml"
 KINDS = ("physical", "tie", "row", "up_shifter", "down_shifter", "isolation", "enable_shifter", "flop")
 RELEASES = ("first", "next")
 VIEWS = ("gds", "cdl", "lef", "verilog", "liberty", "datasheet")
+# [limits]: each key and its fields (None: one number)
+LIMITS = {"soa_V": ("lv", "hv"),
+          "resim": ("delay_rel", "delay_floor_ps", "power_rel", "power_floor_fJ", "capacitance_rel", "leakage_rel",
+                    "max_capacitance_rel"),
+          "view_compare": ("rel", "delay_floor_ps"),
+          "extraction_cap_rel": None,
+          "tap_reach_um": None}
 # the cells a damaged copy is applied to ([faults.<id>] on), besides a list of cells: {word: what it takes}
 SELECTORS = {"all": "every library cell", "devices": "every cell with devices",
              "contacts": "every cell with a contact: devices, or a tap that ties a body to its rail",
@@ -138,9 +145,15 @@ def check(data, path):
         named_check(item, t, ("target",))
         if name not in KINDS and not re.fullmatch(r"\w+_\d+", name):
             fail(item, "is neither a kind nor a cell name_drive")
-    soa = data["limits"].get("soa_V", {})
-    if not (set(soa) == {"lv", "hv"} and all(isinstance(v, (int, float)) and v > 0 for v in soa.values())):
-        fail("limits", f"soa_V must be {{lv, hv}} V, each positive, not {soa!r}")
+    lim = data["limits"]
+    positive = lambda v: isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0
+    for key, fields in LIMITS.items():
+        v = lim.get(key)
+        if fields is None:
+            if not positive(v):
+                fail("limits", f"{key} must be a positive number, not {v!r}")
+        elif not (isinstance(v, dict) and set(v) == set(fields) and all(positive(x) for x in v.values())):
+            fail("limits", f"{key} must be {{{', '.join(fields)}}}, each positive, not {v!r}")
     for test, reason in data["listed_misses"].items():
         if "::" not in test or not str(reason).strip():
             fail(f"listed_misses", f"'{test}' must be a pytest node id (file::test) with a reason")
@@ -189,3 +202,8 @@ def fault_cells(entry, built=None):
              "contacts": lambda s: "devices" in s or any(len(g) > 1 for g in s.get("ties", {}).values()),
              "outputs": lambda s: "output" in s.get("pins", {}).values()}[on]
     return [c for c in built if takes(specs[c[0]])]
+
+
+def limit(key, data=None):
+    """One entry of the specification's [limits]."""
+    return (data or load())["limits"][key]

@@ -293,9 +293,13 @@ def view_faults(build=BUILD):
             + function_faults(com, libs, build) + power_faults(com, build))
 
 
-def specify_faults(committed, regenerated, name, rel=liberty.VIEW_REL, floor=liberty.VIEW_FLOOR_NS):
+def specify_faults(committed, regenerated, name, rel=None, floor=None):
     """Faults between two Verilog models: a module in one only, or a specify delay (ns) moved by more
-    than `rel` of the committed one or `floor`, whichever is larger."""
+    than `rel` of the committed one or `floor`, whichever is larger (default: the Liberty's view
+    limits, liberty.view_limits())."""
+    lim = liberty.view_limits()
+    rel = lim[0] if rel is None else rel
+    floor = lim[1] if floor is None else floor
     a, b = parse_specify(committed), parse_specify(regenerated)
     faults = [f"{name}: module {m} only in one file" for m in sorted(a.keys() ^ b.keys())]
     for m in sorted(a.keys() & b.keys()):

@@ -199,10 +199,10 @@ def test_a_row_edited_alone_fails(table):
 
 def test_rule_skips_a_failing_row(table):
     """The winner with a DRC fault, an LVS mismatch, an SOA fault, no flip at the slow condition, or an
-    input capacitance spread past CIN_SPREAD (or not measured) is not chosen again."""
+    input capacitance spread past cin_spread_limit() (or not measured) is not chosen again."""
     rows, winner = table[1], table[2]
     w = next(r for r in rows if r["name"] == winner)
-    wide = {c: {e: [lo, lo * candidates.CIN_SPREAD * 1.001] for e, (lo, hi) in v.items()} for c, v in w["cin"].items()}
+    wide = {c: {e: [lo, lo * candidates.cin_spread_limit() * 1.001] for e, (lo, hi) in v.items()} for c, v in w["cin"].items()}
     for change in (dict(drc=1), dict(lvs=False), dict(soa_ok=False),
                    dict(flips=dict(w["flips"], **{candidates.SLOW: False})), dict(cin=wide), dict(cin=None)):
         got, conds = candidates.choose(made(rows, winner, **change))
@@ -211,12 +211,12 @@ def test_rule_skips_a_failing_row(table):
 
 @pytest.mark.parametrize("factor,ok", [(1.0, True), (1.001, False)])
 def test_input_capacitance_spread_limit(factor, ok):
-    """A row's input C spread at CIN_SPREAD qualifies, 0.1 % past it does not; the limit is where the
+    """A row's input C spread at cin_spread_limit() qualifies, 0.1 % past it does not; the limit is where the
     midpoint of the least and the most sits at resim's capacitance limit of both."""
-    lim = candidates.resim.LIMITS["fall_capacitance"][0]
-    mid = (1 + candidates.CIN_SPREAD) / 2
-    assert (mid - 1) / mid == pytest.approx(lim) and (candidates.CIN_SPREAD - mid) / mid == pytest.approx(lim)
-    cin = {c: {"rise": [10.0, 10.0], "fall": [20.0, 20.0 * candidates.CIN_SPREAD * factor]}
+    lim = candidates.resim.limits()["fall_capacitance"][0]
+    mid = (1 + candidates.cin_spread_limit()) / 2
+    assert (mid - 1) / mid == pytest.approx(lim) and (candidates.cin_spread_limit() - mid) / mid == pytest.approx(lim)
+    cin = {c: {"rise": [10.0, 10.0], "fall": [20.0, 20.0 * candidates.cin_spread_limit() * factor]}
            for c in (candidates.TYPICAL, candidates.SLOW)}
     conds = (candidates.TYPICAL, candidates.SLOW)
     r = dict(drc=0, lvs=True, soa_ok=True, flips={c: True for c in conds}, edges={c: {"rise": 1.0, "fall": 1.0} for c in conds},

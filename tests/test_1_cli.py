@@ -419,7 +419,7 @@ def everything_but(made, *steps):
     ("rules/template.toml", lambda m: everything_but(m, "probes")),
     ("lib/etv130_hv.lef", lambda m: {"views", "unmet"}),
     ("spec/etv130_hv.toml", lambda m: {s for s in m[1] if s.split()[0] == "liberty"}
-     | {"shiftbench", "resim", "verilog", "datasheet", "views", "unmet"}),
+     | {"shiftbench", "resim", "verilog", "datasheet", "views", "block", "unmet"}),
 ])
 def test_a_touched_input_reruns_what_depends_on_it(made, touched, reruns):
     copy, _ = made

@@ -79,6 +79,11 @@ def test_a_check_of_another_role_is_one_error():
     (lambda d: d["faults"]["bits_swapped"].update(on="block:bus9"), r"\[faults\.bits_swapped\] on names the block 'bus9'"),
     (lambda d: d["faults"]["spacing_cut"].update(patch="etv/damage.py:x"), r"\[faults\.spacing_cut\] patch must be tests/faults/"),
     (lambda d: d["library"].update(vddl_range=[1.98, 1.6]), r"\[library\] vddl_range"),
+    (lambda d: d["limits"].pop("tap_reach_um"), r"\[limits\] tap_reach_um must be a positive number"),
+    (lambda d: d["limits"].update(extraction_cap_rel=0), r"\[limits\] extraction_cap_rel must be a positive number"),
+    (lambda d: d["limits"]["resim"].pop("delay_rel"), r"\[limits\] resim must be \{delay_rel, "),
+    (lambda d: d["limits"]["view_compare"].update(rel=-0.01), r"\[limits\] view_compare must be"),
+    (lambda d: d["limits"]["soa_V"].update(mv=1.0), r"\[limits\] soa_V must be \{lv, hv\}"),
     (lambda d: d["listed_misses"].update({"tests/test_x.py": "why"}), r"\[listed_misses\] 'tests/test_x.py'"),
     (lambda d: d["listed_misses"].update({"tests/test_x.py::t": ""}), r"\[listed_misses\] 'tests/test_x.py::t'"),
 ])

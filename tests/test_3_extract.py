@@ -8,10 +8,11 @@ import re
 import pytest
 
 from etv import char, flow, kit, magic
+from etv import spec as etv_spec
 from etv.run import ToolError
 
 LOGIC = char.logic_cells()
-REL = 0.01                              # each net's total C, R+C against C-only
+REL = etv_spec.limit("extraction_cap_rel")     # each net's total C, R+C against C-only: the specification's
 PIN_MIN_AF, MAX_AF_PER_UM2 = 100.0, 1000.0
 # (factor on one net's total, faults): 1.1 % past the limit on each side, 0.9 % inside
 STEPS = [(1.011, 1), (0.989, 1), (1.009, 0), (0.991, 0)]

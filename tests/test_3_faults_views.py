@@ -100,7 +100,7 @@ def test_liberty_undamaged_matches_fresh(committed_liberty, fresh_liberty, corne
 def test_liberty_delay_halved_caught(committed_liberty, fresh_liberty, cell, corner):
     text = committed_liberty[corner]
     v = faults_views.first_delay(text, cell)[2]
-    assert v / 2 > liberty.VIEW_FLOOR_NS, v       # past the 0.5 ps floor as well as the 1 %
+    assert v / 2 > liberty.view_limits()[1], v       # past the 0.5 ps floor as well as the 1 %
     bad = liberty.compare_views(faults_views.liberty_delay_halved(text, cell), fresh_liberty[corner])
     assert len(bad) == 1, bad
     path, why = bad[0]

@@ -452,7 +452,7 @@ def test_result_names_the_extraction(cell, results, build):
 
 # --- the Liberty against the shifter bench, a second deck of its own ---------------------------------
 
-BENCH_LIMIT = (0.05, 2.0)    # 5 % or 2 ps, as resim.LIMITS for delays
+BENCH_LIMIT = (0.05, 2.0)    # 5 % or 2 ps, as resim.limits() for delays
 
 
 def bench_vs_liberty(cell, lib_text, bench, corner):

@@ -76,7 +76,7 @@ def test_row_check_catches_a_missing_filler(build, result, tmp_path):
 
 
 def test_every_diffusion_near_a_tap(result):
-    assert result["tap_reach_nm"] <= block.TAP_REACH_NM, result["tap_reach_worst"]
+    assert result["tap_reach_nm"] <= block.tap_reach_nm(), result["tap_reach_worst"]
 
 
 def test_one_router_violation_fails_the_block(result):
@@ -102,7 +102,7 @@ def test_site_covered_twice_is_caught(build, result, tmp_path):
 
 def test_tap_one_site_past_its_reach(build, result, tmp_path):
     """The first tap of the worst row moved away one site at a time: at the first step where the
-    worst diffusion-to-tap distance passes TAP_REACH_NM it passes by at most one site, and the step
+    worst diffusion-to-tap distance passes tap_reach_nm() it passes by at most one site, and the step
     before is within reach."""
     site = template.default().site
     src = build / "block" / f"{block.TOP}.def"
@@ -115,10 +115,10 @@ def test_tap_one_site_past_its_reach(build, result, tmp_path):
     for k in range(1, 40):
         path.write_text(faults_block.def_moved(src.read_text(), tap[0], -k * site))
         reach.append(block.tap_reach(path, gds)[0])
-        if reach[-1] > block.TAP_REACH_NM:
+        if reach[-1] > block.tap_reach_nm():
             break
     inside, past = reach[-2], reach[-1]
-    assert inside <= block.TAP_REACH_NM < past <= block.TAP_REACH_NM + site, reach
+    assert inside <= block.tap_reach_nm() < past <= block.tap_reach_nm() + site, reach
     assert block.block_ok(dict(result, tap_reach_nm=inside))
     assert not block.block_ok(dict(result, tap_reach_nm=past))
 

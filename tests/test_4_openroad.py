@@ -121,15 +121,15 @@ def test_recipe_fills_every_site(recipe, gds_lib):
 
 
 def test_recipe_taps_at_the_stated_distance(recipe, gds_lib):
-    """Every point of every row, and so every diffusion, within TAP_REACH_NM of a tap diffusion."""
+    """Every point of every row, and so every diffusion, within tap_reach_nm() of a tap diffusion."""
     reach, row = block.row_tap_reach(recipe["def_"], gds_lib)
-    assert reach <= block.TAP_REACH_NM, row
+    assert reach <= block.tap_reach_nm(), row
     assert block.tap_reach(recipe["def_"], gds_lib)[0] <= reach
 
 
 def test_row_reach_one_site_past(recipe, gds_lib, tmp_path):
     """The first tap (the endcap) of a row moved right one site at a time: at the first step where
-    the row's reach passes TAP_REACH_NM it passes by at most one site, and the step before is within."""
+    the row's reach passes tap_reach_nm() it passes by at most one site, and the step before is within."""
     site = template.default().site
     text = recipe["def_"].read_text()
     rows, comps = block.read_def(recipe["def_"])
@@ -141,9 +141,9 @@ def test_row_reach_one_site_past(recipe, gds_lib, tmp_path):
     for k in range(1, 40):
         path.write_text(faults_block.def_moved(text, first[0], k * site))
         reach.append(block.row_tap_reach(path, gds_lib)[0])
-        if reach[-1] > block.TAP_REACH_NM:
+        if reach[-1] > block.tap_reach_nm():
             break
-    assert reach[-2] <= block.TAP_REACH_NM < reach[-1] <= block.TAP_REACH_NM + site, reach
+    assert reach[-2] <= block.tap_reach_nm() < reach[-1] <= block.tap_reach_nm() + site, reach
 
 
 def test_remove_fillers_removes_our_fillers(recipe):
@@ -156,7 +156,7 @@ def test_readme_states_the_library_values():
     tcl = readme_recipe()
     T = template.default()
     assert re.search(r"^tapcell .*-distance (\S+)$", tcl, re.M)[1] == str(block.TAP_DISTANCE_UM)
-    assert block.TAP_REACH_NM == block.TAP_DISTANCE_UM * 1000
+    assert block.tap_reach_nm() == block.TAP_DISTANCE_UM * 1000
     assert f"-layer met1 -width {block.um(T.rail_m1).rstrip('0')} -followpins" in tcl
     assert f"-tapcell_master {block.TAP}{ENDCAP} " in tcl
     assert f"filler_placement {{{' '.join(block.FILLERS)}}}" in tcl
@@ -165,19 +165,19 @@ def test_readme_states_the_library_values():
 
 
 def test_block_verdict_holds_the_row_reach():
-    """The block's verdict (etv/block.py block_ok) takes the row reach: at TAP_REACH_NM it passes,
+    """The block's verdict (etv/block.py block_ok) takes the row reach: at tap_reach_nm() it passes,
     one nm past it fails."""
     ok = dict(drt_violations=0, drt_report=0, power_grid_connected=True, row_faults=[], tap_reach_nm=0,
-              row_tap_reach_nm=block.TAP_REACH_NM, drc_total=0, lvs={"ok": True})
+              row_tap_reach_nm=block.tap_reach_nm(), drc_total=0, lvs={"ok": True})
     assert block.block_ok(ok)
-    assert not block.block_ok(dict(ok, row_tap_reach_nm=block.TAP_REACH_NM + 1))
+    assert not block.block_ok(dict(ok, row_tap_reach_nm=block.tap_reach_nm() + 1))
 
 
 def test_tap_reach_under_the_kit_latchup_rules(openroad_kit):
-    """TAP_REACH_NM is a margin under LU.2/LU.3 as the kit's Magic tech file states them."""
+    """tap_reach_nm() is a margin under LU.2/LU.3 as the kit's Magic tech file states them."""
     limits = block.latchup_limit_nm()
     assert set(limits) == set(block.LU_RULES)
-    assert block.TAP_REACH_NM < min(limits.values())
+    assert block.tap_reach_nm() < min(limits.values())
 
 
 # --- just past: each change caught -------------------------------------------------------------
@@ -191,7 +191,7 @@ def test_fillers_class_core_left_by_remove_fillers(fill_class_core, gds_lib):
 
 def test_tapcell_without_endcap_out_of_reach(no_endcap, gds_lib):
     """Without the tap as endcap, tapcell leaves a row's start twice the distance from a tap:
-    past TAP_REACH_NM and past the kit's latch-up distance, whatever cells land there."""
+    past tap_reach_nm() and past the kit's latch-up distance, whatever cells land there."""
     reach, row = block.row_tap_reach(no_endcap["def_"], gds_lib)
     assert reach > max(block.latchup_limit_nm().values()), (reach, row)
     assert "[INFO TAP-0004]" not in no_endcap["log"]          # no endcaps inserted

@@ -8,8 +8,9 @@ it; a copy that passes is a defect of the check.
 
 FAULTS = {fault id: make}: make(cell, work) -> the damaged GDS. The cells each is made of and the
 checks that must each catch it are the specification's (spec/etv130_hv.toml [faults.<id>] on and
-check: cases(), checks_of()); a check is an entry of CHECKS, run(gds, cell, work) -> (caught, detail). The DRC limit cases (li_spur ... ptap_shortened, LIMITS) are copies at a rule
-value and one grid step past it."""
+check: cases(), checks_of()); a check is an entry of CHECKS, run(gds, cell, work) -> (caught,
+detail). The DRC limit cases (li_spur ... ptap_shortened, limits()) are copies at a rule value and
+one grid step past it."""
 import dataclasses
 import pathlib
 

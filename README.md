@@ -42,7 +42,7 @@ its `unithd` site is not used). In the LEF the tap `tap_1` is CLASS CORE WELLTAP
   within 10 um of a tap diffusion (9.5 um measured on the example below); without it a row's start
   lies up to twice that from one (19.6 um measured). The rule is the kit's latch-up rules LU.2/LU.3 (a
   diffusion less than 15 um from a tap, in Magic's `drc(full)` of `sky130A.tech`); 10 um
-  (`TAP_REACH_NM` in `etv/block.py`) is our margin under it.
+  (the specification's `[limits] tap_reach_um`) is our margin under it.
 - Fill: there is no one-site filler (a one-site hvntm band would be too narrow). OpenROAD 26Q2's
   `detailed_placement` leaves no one-site gap by itself (two cells placed one site apart are moved
   to abut; `check_placement` reports a one-site gap as DPL-0007; the old `-disallow_one_site_gaps`
@@ -120,8 +120,9 @@ filler it placed (`make block` runs the same steps on an 8-bit block and signs i
 - `spec/etv130_hv.toml` — the library's specification: the cells and drives of each release, the views
   of each kind of cell, the blocks, the proofs each kind owes, the weakest driver every input must work
   behind, the damaged copies each check must catch (each made by a patch in `tests/faults/`), the
-  targets, and the test cases that are listed misses. Every target and limit of the library is read
-  from it (`etv/spec.py`); each item names its check.
+  targets, the limits of the checks (the safe operating area, the independent bench, the view
+  compare, the extraction compare, a block's tap reach) and the test cases that are listed misses.
+  Each item names its check; the steps read it through `etv/spec.py`.
 - `rules/sky130.tsv` — the rule table: every width, spacing, enclosure, extension and area the generator
   uses, integer nm, each with the deck and rule name it comes from. No rule value is written anywhere
   else; derived sizes are in `etv/rules.py`.
@@ -195,7 +196,7 @@ so beside it every extracted device's model, W, L, m and connections must equal 
 `cell.toml` lists them: `etv/ports.py`), the order of the Verilog modules and the LEF macros too, on
 which every positional SPICE instance of a cell depends. The block passes only with no router violation, OpenROAD's
 `check_power_grid` verdict connected on VPWR and VGND, every site filled once, every diffusion (and
-every point of every row) within `TAP_REACH_NM` of a tap, zero DRC and LVS clean (`etv/block.py`
+every point of every row) within the specification's `tap_reach_um` of a tap, zero DRC and LVS clean (`etv/block.py`
 `block_ok`).
 
 Pins on drawing: Magic reads a pin-purpose box (li1 67/16) as li1, so a cut in a pin's drawing under
