@@ -55,9 +55,13 @@ CHECKS = {
 }
 
 
+def load(path=None):
+    """The specification (default PATH), checked (see check); read once."""
+    return _load(path or PATH)
+
+
 @functools.cache
-def load(path=PATH):
-    """The specification, checked (see check)."""
+def _load(path):
     _, data = read_toml(path, "the library's specification")
     check(data, path)
     return data

@@ -275,3 +275,19 @@ def test_the_layout_runner_takes_the_spec_list():
 ])
 def test_fault_cells(on, want):
     assert spec.fault_cells({"on": on}, BUILT) == want
+
+
+@pytest.mark.parametrize("text", ["", "[library\n", spec.PATH.read_text().replace('check = "lvs.netgen"', 'check = "lvz"')])
+def test_make_unmet_on_a_bad_spec_is_one_error_line(tmp_path, monkeypatch, capsys, text):
+    """python -m etv unmet with a missing, garbled or wrong specification: exit 2, one error line
+    naming the file, UNMET.md untouched."""
+    from etv import __main__
+    bad = tmp_path / "spec.toml"
+    if text:
+        bad.write_text(text)
+    monkeypatch.setattr(spec, "PATH", bad)
+    before = (ROOT / "UNMET.md").stat().st_mtime_ns
+    assert __main__.main(["unmet"]) == 2
+    out, err = capsys.readouterr()
+    assert len(err.strip().splitlines()) == 1 and err.startswith(f"etv: {bad}"), err
+    assert (ROOT / "UNMET.md").stat().st_mtime_ns == before
