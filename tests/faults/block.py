@@ -46,11 +46,13 @@ def via_removed(gds_path, out):
 
 
 def bits_swapped(routed_text, a=0, b=1):
-    """The routed Verilog with the inputs of bits `a` and `b` swapped: the instance reading in[a]
-    reads in[b] and the other way round."""
-    pins = {k: re.findall(rf"\b(\w+ \(\.A\()in\[{k}\]\)", routed_text) for k in (a, b)}
-    assert all(len(v) == 1 for v in pins.values()), f"the inputs in[{a}], in[{b}] not found once each: {pins}"
-    swap = {f"{pins[a][0]}in[{a}])": f"{pins[a][0]}in[{b}])", f"{pins[b][0]}in[{b}])": f"{pins[b][0]}in[{a}])"}
+    """The routed Verilog with the inputs of bits `a` and `b` swapped: the instance pin that reads
+    in[a] (named connection .A(in[a]), wherever it stands among the instance's pins) reads in[b] and
+    the other way round."""
+    conn = {k: f".A(in[{k}])" for k in (a, b)}
+    counts = {k: routed_text.count(c) for k, c in conn.items()}
+    assert all(n == 1 for n in counts.values()), f"the inputs in[{a}], in[{b}] not found once each: {counts}"
+    swap = {conn[a]: conn[b], conn[b]: conn[a]}
     return re.sub("|".join(map(re.escape, swap)), lambda m: swap[m[0]], routed_text)
 
 
