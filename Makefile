@@ -191,7 +191,7 @@ $(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.to
 	$(ETV) datasheet
 
 unmet: $(UNMET)
-$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml lib/* lib/datasheets/* tests/faults/*.py) \
+$(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml lib/* lib/datasheets/*) \
     $(call src,unmet datasheet shiftbench) | $(SETUP)
 	$(ETV) unmet
 

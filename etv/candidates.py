@@ -15,11 +15,11 @@ Each candidate runs in a folder of its own, build/<cell>/candidates/<name>/:
   cin/<cond>/     the input's charge per volt on each edge at the index's corners (char.simulate at
                   TYPICAL and SLOW): its spread, the most over the least
   result.json     the candidate's row
-The rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at
-every load at TYPICAL (VDDL 1.80 V) and SLOW (VDDL 1.60 V), and whose input capacitance one Liberty
-value can stand for (its spread over the index at most cin_spread_limit(): the midpoint, char.pin_capacitance,
-then within resim's capacitance limit of every point), keep the fastest worst edge: the largest of
-rise and fall at the first load (5 fF) over both conditions. If none flips at SLOW: the same at
+The rule (the specification's size sweep): among the candidates clean in DRC and LVS, without an SOA
+fault, that flip at every load at TYPICAL (VDDL 1.80 V) and SLOW (VDDL 1.60 V), and whose input
+capacitance one Liberty value can stand for (its spread over the index at most cin_spread_limit():
+the midpoint, char.pin_capacitance, then within resim's capacitance limit of every point), keep the
+fastest worst edge: the largest of rise and fall at the first load (5 fF) over both conditions. If none flips at SLOW: the same at
 TYPICAL alone, and the table says so. A tie goes to the first in candidates.toml's order.
 The table (cells/<cell>/candidates.md, `make candidates`) is written from the rows and read back
 by `parse`: the winner it states must be the one `choose` picks from its own rows (table_faults), and
@@ -272,7 +272,7 @@ def render(cell, rows):
            f"device of each class (hv: thick oxide, lv: 1.8 V; limits {soa}) over every run.",
            "Input C: the input's charge per volt on each edge, least and most over the corners of the",
            "characterisation index.", "",
-           "Rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at",
+           "Rule (the specification's size sweep): among the candidates clean in DRC and LVS, without an SOA fault, that flip at",
            f"{rule},",
            f"whose input C one Liberty value can stand for (the most over the least at most {cin_spread_limit():.4f}: their",
            "midpoint then within resim's capacitance limit of both), keep the fastest worst edge (the larger of",

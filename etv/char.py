@@ -669,7 +669,7 @@ def ngspice(deck_text, work):
 
 def simulate(cell, corner_name, work, points=None, gmin=None, build=BUILD, net=None, spec=None):
     """The deck (deck()'s points and gmin) on the cell's R+C netlist, run in `work`; returns the spec.
-    `net`: a netlist file to simulate instead of the extraction (a schematic netlist, a damaged copy),
+    `net`: a netlist file to simulate instead of the extraction (a candidate's or a schematic netlist),
     holding .subckt <cell>; `spec`: the cell data of a cell not in cells/ (spec_of)."""
     spec, _, full = spec_of(cell, spec)
     if spec.get("physical"):

@@ -251,15 +251,14 @@ def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
         areas[full] = cells.load_spec(n)["drives"][k]["sites"] * T.site * T.height / 1e6
     libs = {k: liberty.parse_liberty(liberty.committed_path(k).read_text(), str(liberty.committed_path(k)))
             for k in s["library"]["liberty_corners"]}
-    shifters = {c: t for c, t in targets.items() if c in bench["cells"]}
     figures = (unmet.rows(datasheet.compare_reference(build=build, bench=kb), s["targets"].get("row", {}))
-               + unmet.shifter_rows(bench, shifters, areas, spec.vddl_range(s))
+               + unmet.shifter_rows(bench, targets, areas, spec.vddl_range(s))
                + unmet.input_cap_rows(libs, targets))
-    views = unmet.views_built()
+    views = unmet.views_built(libs)
     views["gds"] = {cells.cell_name(n, k) for n, k in built}
     blocks = {p.name for p in (ROOT / "blocks").iterdir() if p.is_dir()}
     status = lambda check_name, full, name: proof_status(check_name, full, name, bench, kb, libs)
-    return unmet.render([figures, unmet.not_built(s, built, views, blocks, status, unmet.patch_exists),
+    return unmet.render([figures, unmet.not_built(s, built, views, blocks, status),
                          unmet.skipped(s), unmet.failing_tests(s)])
 
 

@@ -58,7 +58,7 @@ falling edge). X drives a load capacitor to ground.
   the condition's own VDDL, delays and power-down ('worst_at_vddl'); device names are those of
   the run's copy of the netlist (char.local_copy numbers them in a fixed order).
 
-The lead's entry for one cell: bench_cell(cell, netlist, pins, ...); step_shiftbench runs every
+The entry for one cell: bench_cell(cell, netlist, pins, ...); step_shiftbench runs every
 library cell with a VDDL supply and the kit's cells of [shifter].kit."""
 import concurrent.futures
 import itertools

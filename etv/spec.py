@@ -18,10 +18,9 @@ LIMITS = {"soa_V": ("lv", "hv"),
           "view_compare": ("rel", "delay_floor_ps"),
           "extraction_cap_rel": None,
           "tap_reach_um": None}
-# the cells a damaged copy is applied to ([faults.<id>] on), besides a list of cells: {word: what it takes}
-SELECTORS = {"all": "every library cell", "devices": "every cell with devices",
-             "contacts": "every cell with a contact: devices, or a tap that ties a body to its rail",
-             "outputs": "every cell with an output pin"}
+# the words [faults.<id>] on may use besides a list of cells (the spec file says what each takes; the
+# tests that make those copies, tests/faults/, read them: the product makes none)
+SELECTORS = ("all", "devices", "contacts", "outputs")
 SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "limits",
             "listed_misses")
 
@@ -183,29 +182,6 @@ def kind_of(name, data=None):
     """The kind of cell `name` (short name), or None when the specification does not list it."""
     c = (data or load())["cells"].get(name)
     return c["kind"] if c else None
-
-
-def fault_checks(entry):
-    """The checks that must each catch the damaged copy `entry` ([faults.<id>]), as a list."""
-    return entry["check"] if isinstance(entry["check"], list) else [entry["check"]]
-
-
-def fault_cells(entry, built=None):
-    """[(name, drive)] of the library's cells (`built`, default every one) that the damaged copy
-    `entry` ([faults.<id>]) is applied to; a block's: []."""
-    from . import cells
-    built = cells.all_cells() if built is None else built
-    on = entry["on"]
-    if isinstance(on, list):
-        return [c for c in built if f"{c[0]}_{c[1]}" in on]
-    if on.startswith("block:"):
-        return []
-    specs = {n: cells.load_spec(n) for n in {n for n, _ in built}}
-    takes = {"all": lambda s: True,
-             "devices": lambda s: "devices" in s,
-             "contacts": lambda s: "devices" in s or any(len(g) > 1 for g in s.get("ties", {}).values()),
-             "outputs": lambda s: "output" in s.get("pins", {}).values()}[on]
-    return [c for c in built if takes(specs[c[0]])]
 
 
 def limit(key, data=None):

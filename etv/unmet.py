@@ -7,7 +7,8 @@ says "nothing" in a section only when that section has no row, and that every se
 when the library is all built and met."""
 import re
 
-from . import LIB, ROOT, spec as spec_mod
+from . import LIB, spec as spec_mod
+from .cells import cell_name
 
 HEAD = """# UNMET
 
@@ -32,10 +33,6 @@ SECTIONS = (
 TARGET_RUNS = {"sites_at_most_kit": "make kitbench", "edges_at_most_kit": "make kitbench",
                "delay_ps": "make shiftbench", "area_um2": "make gds", "static_vpwr_pA": "make shiftbench",
                "min_vddl_V": "make shiftbench", "input_cap_fF": "make liberty", "path_delay_ps": None}
-
-
-def full_name(name, drive):
-    return f"{LIB}__{name}_{drive}"
 
 
 # --- figures not met ---------------------------------------------------------------------------
@@ -131,38 +128,38 @@ def input_cap_rows(libs, targets):
 
 # --- what is built -----------------------------------------------------------------------------
 
-def views_built(lib_dir=None):
-    """{view: set of full cell names} of the committed views in lib/ (gds: filled by the caller from
-    the library's cell list, the generator draws every cell it lists)."""
-    from . import COMMITTED
+def views_built(libs, lib_dir=None):
+    """{view: set of full cell names} of the committed views in lib/; liberty: the cells of every
+    corner's Liberty in `libs` ({corner: library_dict}, read by the caller); gds: filled by the caller
+    from the library's cell list (the generator draws every cell it lists)."""
+    from . import COMMITTED, verilog, views
     d = lib_dir or COMMITTED
     read = lambda p: p.read_text() if p.exists() else ""
-    out = {"cdl": set(re.findall(r"^\.subckt\s+(\S+)", read(d / f"{LIB}.cdl"), re.M | re.I)),
-           "lef": set(re.findall(r"^MACRO\s+(\S+)", read(d / f"{LIB}.lef"), re.M)),
-           "verilog": set(re.findall(r"^module\s+(\w+)", read(d / f"{LIB}.v"), re.M)),
-           "datasheet": {p.stem for p in (d / "datasheets").glob("*.md")}}
-    corners = spec_mod.load()["library"]["liberty_corners"]
-    per_corner = [set(re.findall(r'^\s*cell \("([^"]+)"\)', read(d / f"{LIB}__{k}.lib"), re.M)) for k in corners]
-    out["liberty"] = set.intersection(*per_corner) if per_corner else set()
-    return out
+    return {"cdl": set(re.findall(r"^\.subckt\s+(\S+)", read(d / f"{LIB}.cdl"), re.M | re.I)),
+            "lef": set(views.parse_lef_pins(read(d / f"{LIB}.lef"))),
+            "verilog": set(verilog.parse_specify(read(d / f"{LIB}.v"))),
+            "datasheet": {p.stem for p in (d / "datasheets").glob("*.md")},
+            "liberty": set.intersection(*(set(lib["cells"]) for lib in libs.values())) if libs else set()}
 
 
-def not_built(spec, built, views, blocks, proofs_done, patches):
+def not_built(spec, built, views, blocks, proofs_done):
     """(item, what, reason) of everything the specification asks that is not built.
     built: [(name, drive)] of the library's cells; views: {view: {full names}}; blocks: {names built};
-    proofs_done: callable (check, full name, short name) -> None if done, else the reason it is not;
-    patches: callable ('file:function') -> whether the test fault exists."""
+    proofs_done: callable (check, full name, short name) -> None if done, else the reason it is not.
+    A damaged copy of the specification's [faults] is a test's (tests/faults/): it is built when its
+    entry names the patch that makes it and its cells or block are built (tests/test_1_spec.py holds
+    every named patch to its module); the product reads the list, it makes none."""
     out = []
     have = set(built)
     for name, c in spec["cells"].items():
         waived = {int(k) for k in c.get("waived", {})}
         for k in c["drives"]:
             if (name, k) not in have and k not in waived:
-                out.append((full_name(name, k), f"cell ({c['release']} release): {c.get('what', c['kind'])}",
+                out.append((cell_name(name, k), f"cell ({c['release']} release): {c.get('what', c['kind'])}",
                             "not drawn yet"))
     for name, k in built:
         c = spec["cells"][name]
-        full = full_name(name, k)
+        full = cell_name(name, k)
         for v in spec["views"][c["kind"]]:
             if full not in views.get(v, set()):
                 out.append((full, f"view {v}", "not in the committed views" if v != "gds" else "not drawn"))
@@ -179,7 +176,7 @@ def not_built(spec, built, views, blocks, proofs_done, patches):
     for name, b in spec["blocks"].items():
         if name not in blocks:
             out.append((f"block {name}", "block", f"not built: {b.get('what', '')}".rstrip(": ")))
-    built_full = {full_name(n, k) for n, k in built}
+    built_short = {f"{n}_{k}" for n, k in built}
     for name, f in spec["faults"].items():
         on = f["on"]
         item = f"damaged copy {name}"
@@ -188,35 +185,26 @@ def not_built(spec, built, views, blocks, proofs_done, patches):
                 out.append((item, f["what"], f"its block {on[6:]} is not built"))
                 continue
         elif isinstance(on, list):
-            missing = [x for x in on if full_name(*x.rsplit("_", 1)) not in built_full]
+            missing = [x for x in on if x not in built_short]
             if missing:
                 out.append((item, f["what"], "its cells are not built: " + ", ".join(missing)))
                 if len(missing) == len(on):
                     continue
         if "patch" not in f:
-            out.append((item, f["what"], f"no patch in tests/faults yet (check: {', '.join(spec_mod.fault_checks(f))})"))
-        elif not patches(f["patch"]):
-            out.append((item, f["what"], f"its patch {f['patch']} is not there"))
+            checks = f["check"] if isinstance(f["check"], list) else [f["check"]]
+            out.append((item, f["what"], f"no patch in tests/faults yet (check: {', '.join(checks)})"))
     return out
 
 
 def skipped(spec):
     """(item, what, reason) of every drive the specification waives."""
-    return [(full_name(name, int(k)), f"cell ({c['release']} release): {c.get('what', c['kind'])}, waived", reason)
+    return [(cell_name(name, int(k)), f"cell ({c['release']} release): {c.get('what', c['kind'])}, waived", reason)
             for name, c in spec["cells"].items() for k, reason in sorted(c.get("waived", {}).items())]
 
 
 def failing_tests(spec):
     """(test, reason) of every listed miss."""
     return sorted(spec["listed_misses"].items())
-
-
-def patch_exists(ref, root=None):
-    """Whether tests/faults/<file>.py defines the function of `ref` ('file:function'), read as text:
-    the product imports nothing from tests."""
-    path, _, func = ref.partition(":")
-    p = (root or ROOT) / path
-    return p.exists() and re.search(rf"^def {re.escape(func)}\(", p.read_text(), re.M) is not None
 
 
 def render(sections):

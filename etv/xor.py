@@ -31,8 +31,9 @@ cell of another name; 112 cells): the 17 whose nearest lies at 0 to 0.089 are ce
 from one another (hd nor2b_2 = lpflow_isobufsrc_2 renamed, 0; hvl buf_8/probe_p_8 0.006; hd sdfstp_1/sdfstp_2
 0.045; hd dlxtp_1/dlxtn_1 0.089); next come 0.106 and 0.109 (hvl level-shifter and clock-gate variants),
 then distinct cells drawn in one style (hvl inv_2/nand2_1 0.129, hd inv_2/nand2_1 0.135); median 0.25.
-Damage: a kit cell with any one shape moved 5 nm, in any orientation, stays below 0.009 (every shape
-of 129 kit cells); a 0.6 x 0.6 um met1 patch gives 0.037 (hvl inv_1) to 0.053 (hd nand2_1). Our
+How near an edited copy stays: a kit cell with any one shape moved 5 nm, in any orientation, stays
+below 0.009 (every shape of 129 kit cells); a 0.6 x 0.6 um met1 patch gives 0.037 (hvl inv_1) to
+0.053 (hd nand2_1). Our
 cells are all above 0.36 (build/xor/xor.json), 3.6 times NEAR.
 
     compare(ours_gds) -> report; step_xor(build) writes build/xor/xor.json and returns the report

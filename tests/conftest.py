@@ -126,7 +126,6 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "block: the routed block (OpenROAD, merge, Magic/KLayout DRC, LVS)")
 
 
-
 def mark_listed_misses(items, listed, where):
     """Mark each test case of `listed` ({node id: reason}) among `items` xfail, strict: it runs and must
     fail, and one that passes fails the run until it is taken off the list. A listed case whose file

@@ -9,6 +9,7 @@ import re
 import pytest
 
 from etv import InputError, LIB, ROOT, cells, spec, unmet
+from tests import faults
 
 SPEC = spec.load()
 
@@ -100,14 +101,12 @@ BUILT = cells.all_cells()
 
 
 def everything_built_views(built):
-    names = {unmet.full_name(n, k) for n, k in built}
+    names = {cells.cell_name(n, k) for n, k in built}
     return {v: set(names) for v in spec.VIEWS}
 
 
-def not_built(built=BUILT, views=None, blocks=frozenset({"bus8"}), proofs=lambda *a: None, patches=lambda r: True,
-              data=SPEC):
-    return unmet.not_built(data, built, views if views is not None else everything_built_views(built), blocks,
-                           proofs, patches)
+def not_built(built=BUILT, views=None, blocks=frozenset({"bus8"}), proofs=lambda *a: None, data=SPEC):
+    return unmet.not_built(data, built, views if views is not None else everything_built_views(built), blocks, proofs)
 
 
 def items(rows):
@@ -142,10 +141,13 @@ def test_an_unbuilt_block_and_its_faults_are_rows():
             ("bits_swapped", "vddl_cut", "via_removed", "met2_sliver", "sdc_period_off")} <= rows
 
 
-def test_a_missing_patch_is_a_row():
-    rows = not_built(patches=lambda ref: ref != SPEC["faults"]["spacing_cut"]["patch"])
-    hit = [r for r in rows if r[0] == "damaged copy spacing_cut"]
-    assert len(hit) == 1 and "is not there" in hit[0][2]
+def test_a_copy_without_a_patch_is_a_row():
+    data = copy.deepcopy(SPEC)
+    del data["faults"]["spacing_cut"]["patch"]
+    hit = [r for r in not_built(data=data) if r[0] == "damaged copy spacing_cut"]
+    assert hit == [("damaged copy spacing_cut", SPEC["faults"]["spacing_cut"]["what"],
+                    "no patch in tests/faults yet (check: drc)")]
+    assert not [r for r in not_built() if r[0] == "damaged copy spacing_cut"]
 
 
 def test_a_proof_not_made_is_a_row():
@@ -155,7 +157,7 @@ def test_a_proof_not_made_is_a_row():
 
 def test_a_target_no_run_measures_is_a_row():
     rows = [r for r in not_built() if r[1].startswith("target ")]
-    shifters = sorted(unmet.full_name(n, k) for n, k in BUILT if SPEC["cells"][n]["kind"] == "up_shifter")
+    shifters = sorted(cells.cell_name(n, k) for n, k in BUILT if SPEC["cells"][n]["kind"] == "up_shifter")
     assert sorted(r[0] for r in rows) == shifters and {r[1] for r in rows} == {"target path_delay_ps"}
 
 
@@ -168,14 +170,6 @@ def test_listed_misses_are_rows():
     data = copy.deepcopy(SPEC)
     data["listed_misses"] = {"tests/test_b.py::t[x]": "why b", "tests/test_a.py::t": "why a"}
     assert unmet.failing_tests(data) == [("tests/test_a.py::t", "why a"), ("tests/test_b.py::t[x]", "why b")]
-
-
-def test_patch_exists_reads_the_function(tmp_path):
-    (tmp_path / "tests" / "faults").mkdir(parents=True)
-    (tmp_path / "tests" / "faults" / "x.py").write_text('"""Deliberate test faults."""\ndef cut(cell):\n    pass\n')
-    assert unmet.patch_exists("tests/faults/x.py:cut", tmp_path)
-    assert not unmet.patch_exists("tests/faults/x.py:cu", tmp_path)
-    assert not unmet.patch_exists("tests/faults/y.py:cut", tmp_path)
 
 
 # --- input capacitance: the greatest of a pin's capacitances, just past and just inside ------------
@@ -249,7 +243,6 @@ def test_every_patch_named_exists(fault):
     module = importlib.import_module(path.removesuffix(".py").replace("/", "."))
     assert callable(getattr(module, func, None)), PATCHED[fault]["patch"]
     assert module.__doc__.startswith("Deliberate test fault"), path
-    assert unmet.patch_exists(PATCHED[fault]["patch"])
 
 
 def test_the_layout_runner_takes_the_spec_list():
@@ -260,7 +253,7 @@ def test_the_layout_runner_takes_the_spec_list():
     assert set(layout.FAULTS) == mine
     for f in mine:
         assert layout.FAULTS[f].__name__ == PATCHED[f]["patch"].split(":")[1]
-        assert {c for g, c in layout.cases() if g == f} == {cells.cell_name(n, k) for n, k in spec.fault_cells(PATCHED[f])}
+        assert {c for g, c in layout.cases() if g == f} == {cells.cell_name(n, k) for n, k in faults.cells_of(PATCHED[f])}
         assert set(layout.checks_of(f)) <= set(layout.CHECKS)
     assert {c for g, c in layout.cases() if g == "spacing_cut"} == {cells.cell_name(n, k) for n, k in BUILT}
 
@@ -274,7 +267,15 @@ def test_the_layout_runner_takes_the_spec_list():
     ("block:bus8", []),
 ])
 def test_fault_cells(on, want):
-    assert spec.fault_cells({"on": on}, BUILT) == want
+    assert faults.cells_of({"on": on}, BUILT) == want
+
+
+def test_every_selector_word_is_read():
+    """The words the specification allows in [faults.<id>] on are the ones tests/faults resolves."""
+    for word in spec.SELECTORS:
+        faults.cells_of({"on": word}, BUILT)
+    with pytest.raises(KeyError):
+        faults.cells_of({"on": "nosuchword"}, BUILT)
 
 
 @pytest.mark.parametrize("text", ["", "[library\n", spec.PATH.read_text().replace('check = "lvs.netgen"', 'check = "lvz"')])

@@ -14,3 +14,30 @@ check is a defect of the check. Nothing here is part of the product: etv never i
 The specification (spec/etv130_hv.toml [faults]) lists the damaged copies, the cells each is made of
 and the checks that must catch it.
 """
+
+from etv import cells
+
+
+def checks_of(entry):
+    """The checks that must each catch the damaged copy `entry` (the specification's [faults.<id>]),
+    as a list."""
+    return entry["check"] if isinstance(entry["check"], list) else [entry["check"]]
+
+
+def cells_of(entry, built=None):
+    """[(name, drive)] of the library's cells (`built`, default every one) that the damaged copy
+    `entry` is made of; a block's: []. Besides a list of cells, `on` names every cell ("all"), every
+    cell with devices ("devices"), every cell with a contact: devices, or a tap that ties a body to
+    its rail ("contacts"), every cell with an output pin ("outputs")."""
+    built = cells.all_cells() if built is None else built
+    on = entry["on"]
+    if isinstance(on, list):
+        return [c for c in built if f"{c[0]}_{c[1]}" in on]
+    if on.startswith("block:"):
+        return []
+    specs = {n: cells.load_spec(n) for n in {n for n, _ in built}}
+    takes = {"all": lambda s: True,
+             "devices": lambda s: "devices" in s,
+             "contacts": lambda s: "devices" in s or any(len(g) > 1 for g in s.get("ties", {}).values()),
+             "outputs": lambda s: "output" in s.get("pins", {}).values()}[on]
+    return [c for c in built if takes(specs[c[0]])]

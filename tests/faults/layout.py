@@ -21,6 +21,7 @@ from etv.layers import DRAWING, LABEL, PIN
 from etv.layout import new_layout
 from etv.pins import _Nets
 from etv.probes import sources
+from tests import faults
 
 R, T = rules.default(), template.default()
 G = R.grid
@@ -521,12 +522,12 @@ def library_cells():
 
 def checks_of(fault):
     """The checks (names in CHECKS) that must each catch `fault`: the specification's."""
-    return spec.fault_checks(spec.load()["faults"][fault])
+    return faults.checks_of(spec.load()["faults"][fault])
 
 
 def cases():
     """[(fault id, cell)] of every layout fault on every library cell the specification applies it to."""
-    return [(f, cells.cell_name(n, k)) for f in FAULTS for n, k in spec.fault_cells(spec.load()["faults"][f])]
+    return [(f, cells.cell_name(n, k)) for f in FAULTS for n, k in faults.cells_of(spec.load()["faults"][f])]
 
 
 # --- DRC at the limit: one damaged copy of a real cell per kind of rule, drawn at a value v; at the

@@ -13,7 +13,7 @@ device of each class (hv: thick oxide, lv: 1.8 V; limits lv 1.98 V, hv 5.5 V) ov
 Input C: the input's charge per volt on each edge, least and most over the corners of the
 characterisation index.
 
-Rule (the lead's): among the candidates clean in DRC and LVS, without an SOA fault, that flip at
+Rule (the specification's size sweep): among the candidates clean in DRC and LVS, without an SOA fault, that flip at
 tt_025C_3v30 (VDDL 1.80 V) and ss_100C_3v00 (VDDL 1.60 V),
 whose input C one Liberty value can stand for (the most over the least at most 1.2222: their
 midpoint then within resim's capacitance limit of both), keep the fastest worst edge (the larger of
