@@ -372,11 +372,11 @@ def function_value(expr, vector):
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def view_limits():
+def view_limits(rel=None, floor=None):
     """(relative, delay floor ns): the committed Liberty against the regenerated one, the
-    specification's [limits] view_compare."""
+    specification's [limits] view_compare; a value given instead of None is kept."""
     v = spec.limit("view_compare")
-    return v["rel"], v["delay_floor_ps"] / 1000
+    return (v["rel"] if rel is None else rel), (v["delay_floor_ps"] / 1000 if floor is None else floor)
 
 
 # unnamed groups keyed by the attributes that tell them apart ("timing_sense" only where two groups
@@ -508,9 +508,7 @@ def compare_views(committed, fresh, rel=None, abs_delay=None, names=("committed 
 
 def compare_trees(a, b, rel=None, abs_delay=None):
     """compare_views on two library groups read by read_tree."""
-    lim = view_limits()
-    rel = lim[0] if rel is None else rel
-    abs_delay = lim[1] if abs_delay is None else abs_delay
+    rel, abs_delay = view_limits(rel, abs_delay)
     top = ("library:" + ",".join(str(scalar(x)) for x in a.args),)
     bad = []
     if a.args != b.args:

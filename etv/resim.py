@@ -28,6 +28,7 @@ and the largest slew of the index within its limit of max_transition). Where the
 related_pg_pin (a two-supply cell) each supply's rise/fall_power and leakage_power is a row of its own
 (Row.pg), the supply's energy at its own level, the load's C V^2 / 2 out of the output's supply's."""
 import concurrent.futures
+import functools
 import hashlib
 import json
 import re
@@ -53,6 +54,7 @@ ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise
            "timing_sense")
 
 
+@functools.cache
 def limits():
     """{entry type: (relative limit, floor in the Liberty's unit or None, the limit as the report
     writes it)}, from the specification's [limits] resim. Power has a floor too: fall_power (the

@@ -297,9 +297,7 @@ def specify_faults(committed, regenerated, name, rel=None, floor=None):
     """Faults between two Verilog models: a module in one only, or a specify delay (ns) moved by more
     than `rel` of the committed one or `floor`, whichever is larger (default: the Liberty's view
     limits, liberty.view_limits())."""
-    lim = liberty.view_limits()
-    rel = lim[0] if rel is None else rel
-    floor = lim[1] if floor is None else floor
+    rel, floor = liberty.view_limits(rel, floor)
     a, b = parse_specify(committed), parse_specify(regenerated)
     faults = [f"{name}: module {m} only in one file" for m in sorted(a.keys() ^ b.keys())]
     for m in sorted(a.keys() & b.keys()):

@@ -40,7 +40,7 @@ import re
 import klayout.db as db
 
 from etv import cdl, cells, kit, lvs, rules, template
-from etv.layers import DRAWING
+from tests.faults import layout
 
 
 # --- the kit's tolerance ---------------------------------------------------------------------
@@ -97,46 +97,9 @@ def cdl_devices(cell):
     return out
 
 
-class CellCopy:
-    """One library cell copied out of a GDS file (flattened), with its layers as regions."""
-
-    def __init__(self, gds_path, cell):
-        self.full = cells.cell_name(*cells.parse_cell(cell))
-        src = db.Layout()
-        src.read(str(gds_path))
-        top = src.cell(self.full)
-        assert top is not None, f"{gds_path}: no cell {self.full}"
-        self.layout = db.Layout()
-        self.layout.dbu = src.dbu
-        self.cell = self.layout.create_cell(self.full)
-        self.cell.copy_tree(top)
-        self.cell.flatten(True)
-        self.nm = round(1 / (1000 * self.layout.dbu))     # database units per nm
-        assert self.nm >= 1 and abs(self.nm * 1000 * self.layout.dbu - 1) < 1e-9, self.layout.dbu
-
-    def layer(self, name):
-        return self.layout.layer(*DRAWING[name])
-
-    def region(self, name):
-        return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
-
-    def add(self, name, box):
-        self.cell.shapes(self.layer(name)).insert(box)
-
-    def gates(self):
-        """[(db.Box, is_p)] of every gate (poly AND diff); each must be a rectangle."""
-        nwell = self.region("nwell")
-        out = []
-        for poly in (self.region("poly") & self.region("diff")).merged().each():
-            assert poly.is_box(), f"{self.full}: a gate that is not a rectangle: {poly}"
-            box = poly.bbox()
-            out.append((box, not (db.Region(box) & nwell).is_empty()))
-        return out
-
-    def write(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
+def gates(copy):
+    """[(db.Box, is_p)] of every gate (poly AND diff) of a layout.Copy."""
+    return [(d.gate, d.kind == "pfet") for d in layout.devices(copy)]
 
 
 def gate_size(box, copy):
@@ -144,9 +107,9 @@ def gate_size(box, copy):
     library draws them; anything else is refused)."""
     poly = copy.region("poly").interacting(db.Region(box)).bbox()
     diff = copy.region("diff").interacting(db.Region(box)).bbox()
-    assert poly.bottom < box.bottom and poly.top > box.top, f"{copy.full}: gate {box}: poly does not cross in y"
-    assert diff.left < box.left and diff.right > box.right, f"{copy.full}: gate {box}: diff does not cross in x"
-    return box.height() // copy.nm, box.width() // copy.nm
+    assert poly.bottom < box.bottom and poly.top > box.top, f"{copy.name}: gate {box}: poly does not cross in y"
+    assert diff.left < box.left and diff.right > box.right, f"{copy.name}: gate {box}: diff does not cross in x"
+    return box.height(), box.width()
 
 
 def choose_device(copy, cell, what):
@@ -157,7 +120,7 @@ def choose_device(copy, cell, what):
     spec = cells.load_spec(cells.parse_cell(cell)[0])
     pfet = spec["devices"]["pfet"]
     found = {}
-    for box, is_p in copy.gates():
+    for box, is_p in gates(copy):
         w, l = gate_size(box, copy)
         found.setdefault((is_p, w, l), []).append(box)
     devs = cdl_devices(cell)
@@ -178,39 +141,37 @@ def _inside(box, region):
 def widen(copy, gate, is_p, step):
     """Grow one gate's W by `step` nm: its diffusion widened under the gate and beside it (to half way
     to the next gate over the same diffusion, or to the diffusion's end)."""
-    d = step * copy.nm
     diff = copy.region("diff")
     piece = diff.interacting(db.Region(gate)).bbox()
-    others = [g for g, _ in copy.gates() if g != gate and piece.overlaps(g)]
+    others = [g for g, _ in gates(copy) if g != gate and piece.overlaps(g)]
     left = max([piece.left] + [(g.right + gate.left) // 2 for g in others if g.right <= gate.left])
     right = min([piece.right] + [(g.left + gate.right) // 2 for g in others if g.left >= gate.right])
-    grid = rules.default().grid * copy.nm
+    grid = rules.default().grid
     left, right = -(-left // grid) * grid, right // grid * grid
     poly = copy.region("poly")
     own_poly = poly.interacting(db.Region(gate)).merged()
     other_poly = poly.merged() - own_poly
     implant = copy.region("psdm" if is_p else "nsdm")
     nwell, hvi, tap = copy.region("nwell"), copy.region("hvi"), copy.region("tap")
-    for added in (db.Box(left, gate.bottom - d, right, gate.bottom), db.Box(left, gate.top, right, gate.top + d)):
-        cap = db.Box(gate.left, added.bottom - copy.nm, gate.right, added.top + copy.nm)   # poly past it
+    for added in (db.Box(left, gate.bottom - step, right, gate.bottom), db.Box(left, gate.top, right, gate.top + step)):
+        cap = db.Box(gate.left, added.bottom - 1, gate.right, added.top + 1)   # poly past it (1 nm units)
         in_well = _inside(added, nwell) if is_p else (db.Region(added) & nwell).is_empty()
         if (_inside(added, implant) and _inside(added, hvi) and in_well and _inside(cap, own_poly)
                 and (db.Region(added) & other_poly).is_empty()
-                and (db.Region(added.enlarged(copy.nm, copy.nm)) & tap).is_empty()):
+                and (db.Region(added.enlarged(1, 1)) & tap).is_empty()):
             copy.add("diff", added)
             return added
-    raise AssertionError(f"{copy.full}: gate {gate}: no side where its diffusion can grow {step} nm")
+    raise AssertionError(f"{copy.name}: gate {gate}: no side where its diffusion can grow {step} nm")
 
 
 def lengthen(copy, gate, step):
     """Grow one gate's L by `step` nm: its poly widened over its diffusion only, on the side farther from
     the nearest contact (and clear of it and of every other poly)."""
-    d = step * copy.nm
     licon = copy.region("licon")
     poly = copy.region("poly")
     other_poly = poly.merged() - poly.interacting(db.Region(gate)).merged()
-    sides = [db.Box(gate.left - d, gate.bottom, gate.left, gate.top),
-             db.Box(gate.right, gate.bottom, gate.right + d, gate.top)]
+    sides = [db.Box(gate.left - step, gate.bottom, gate.left, gate.top),
+             db.Box(gate.right, gate.bottom, gate.right + step, gate.top)]
     row = [c.bbox() for c in licon.each() if c.bbox().top > gate.bottom and c.bbox().bottom < gate.top]
 
     def room(side):
@@ -219,7 +180,7 @@ def lengthen(copy, gate, step):
             return min([side.left - c.right for c in row if c.right <= side.left] or [10 ** 9])
         return min([c.left - side.right for c in row if c.left >= side.right] or [10 ** 9])
     ok = [s for s in sides if (db.Region(s) & licon).is_empty() and (db.Region(s) & other_poly).is_empty()]
-    assert ok, f"{copy.full}: gate {gate}: no side where its poly can grow {step} nm"
+    assert ok, f"{copy.name}: gate {gate}: no side where its poly can grow {step} nm"
     added = max(ok, key=room)
     copy.add("poly", added)
     return added
@@ -242,7 +203,7 @@ class Case:
 
 def _changed(cell, what, out, gds_path, step_of):
     assert what in ("W", "L"), what
-    copy = CellCopy(gds_path, cell)
+    copy = layout.Copy(cell, gds_path)
     dev = choose_device(copy, cell, what)
     size = dev.netgen_size(what)
     step = step_of(dev, size)
@@ -255,7 +216,7 @@ def _changed(cell, what, out, gds_path, step_of):
             lengthen(copy, g, step)
         grown = dev.l + step
     tag = f"{what.lower()}_{step}nm"
-    return Case(cell, what, dev, size, step, copy.write(out / f"{copy.full}_{tag}.gds"), grown)
+    return Case(cell, what, dev, size, step, copy.write(out / f"{copy.name}_{tag}.gds"), grown)
 
 
 def past_step(dev, size, what):
