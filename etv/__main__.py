@@ -166,8 +166,8 @@ def run_candidates(a):
              for r in rows]
     lines += [f"candidates: {path} ({len(rows)} candidates); winner {win['name'] if win else 'none'} "
               f"at {' and '.join(conds)}"]
-    lines += [f"candidates: {f} (set it by hand: the table is the step's only output)"
-              for f in candidates.cell_faults(name, path.read_text())]
+    lines += [f"candidates: {f} (this step writes only the table, {path}; the drive's sizing and sites are "
+              f"chosen in cells/{name}/cell.toml)" for f in candidates.cell_faults(name, path.read_text())]
     return 0, lines
 
 

@@ -294,7 +294,7 @@ def unit(text, what):
 
 
 def scalar(v):
-    """A value as we use it: a number as float, anything else (quoted string, name, expression,
+    """A value as this module uses it: a number as float, anything else (quoted string, name, expression,
     number with unit, bus bit) as its text, a quoted string without its quotes."""
     if isinstance(v, (int, float)):
         return float(v)

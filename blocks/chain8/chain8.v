@@ -1,7 +1,8 @@
 // chain8: eight bits, each in[i] (a 1.8 V input, swinging to VDDL) -> an up-shifter -> etv130_hv__inv_1
 // -> etv130_hv__inv_2 -> out[i] (3.3 V): bits 0-3 through etv130_hv__lsup_pass_1, bits 4-7 through
 // etv130_hv__lsup_cross_1; every row cell of the library is placed (the flow adds the taps and fillers).
-// Written by hand (no synthesis). VPB is tied to VPWR and VNB to VGND; VDDL is the 1.8 V supply.
+// Structural Verilog, written directly (not produced by a synthesis tool). VPB is tied to VPWR and VNB
+// to VGND; VDDL is the 1.8 V supply.
 module chain8 (in, out, VPWR, VGND, VDDL);
   input [7:0] in;
   output [7:0] out;

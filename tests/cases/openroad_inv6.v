@@ -1,6 +1,6 @@
 // inv6: three bits, each in[i] -> etv130_hv__inv_1 -> etv130_hv__inv_2 -> out[i]; a design without
 // level shifters, run through the README's recipe in place of its example (tests/test_4_openroad.py).
-// Written by hand.
+// Structural Verilog, written directly (not produced by a synthesis tool).
 module inv6 (in, out, VPWR, VGND);
   input [2:0] in;
   output [2:0] out;
