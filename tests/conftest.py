@@ -126,20 +126,35 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "block: the routed block (OpenROAD, merge, Magic/KLayout DRC, LVS)")
 
 
+class VerdictMiss(AssertionError):
+    """A test case's stated verdict failed (the cell ran and does not do what the case asks). Only a
+    test's verdict raises it (verdict()); a listed miss is this and nothing else."""
+
+
+def verdict(ok, message):
+    """The stated verdict of a test case: VerdictMiss(message) unless `ok`."""
+    if not ok:
+        raise VerdictMiss(message)
+
+
 def mark_listed_misses(items, listed, where):
-    """Mark each test case of `listed` ({node id: reason}) among `items` xfail, strict: it runs and must
-    fail, and one that passes fails the run until it is taken off the list. A listed case whose file
-    was collected but that names no collected test is a UsageError naming `where`."""
+    """Mark each test case of `listed` ({node id: reason}) among `items` xfail, strict, raising
+    VerdictMiss: it runs and its verdict must fail. Any other exception (an input that cannot be read,
+    a tool that crashes or times out, a missing file) fails the run, and so does a listed case that
+    passes, until it is taken off the list. A listed case whose file was collected but that names no
+    collected test is a UsageError naming `where`."""
     ids = {item.nodeid: item for item in items}
     files = {item.nodeid.split("::")[0] for item in items}
     for test, reason in listed.items():
         if test in ids:
-            ids[test].add_marker(pytest.mark.xfail(reason=f"listed miss (the specification): {reason}", strict=True))
+            ids[test].add_marker(pytest.mark.xfail(reason=f"listed miss (the specification): {reason}", strict=True,
+                                                   raises=VerdictMiss))
         elif test.split("::")[0] in files:
             raise pytest.UsageError(f"{where}: [listed_misses] '{test}' names no test case")
 
 
 def pytest_collection_modifyitems(config, items):
-    """The specification's listed misses (spec/etv130_hv.toml [listed_misses]) run as strict xfail."""
+    """The specification's listed misses (spec/etv130_hv.toml [listed_misses]) run as strict xfail on
+    their verdict (VerdictMiss) alone."""
     from etv import spec
     mark_listed_misses(items, spec.load()["listed_misses"], spec.PATH)

@@ -4,7 +4,10 @@ or an unknown one, each one clear error naming the file and the item; a built ce
 build makes its rows appear; the input capacitance target just past and just inside, the greatest
 of a pin's capacitances judged whichever it is."""
 import copy
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -220,12 +223,13 @@ class Item:
 
 
 def test_a_listed_miss_is_marked_strict_xfail():
-    from conftest import mark_listed_misses
+    from conftest import VerdictMiss, mark_listed_misses
     items = [Item("tests/test_a.py::t[1]"), Item("tests/test_a.py::t[2]")]
     mark_listed_misses(items, {"tests/test_a.py::t[2]": "too slow"}, "spec.toml")
     assert items[0].markers == []
     (m,) = items[1].markers
     assert m.name == "xfail" and m.kwargs["strict"] is True and "too slow" in m.kwargs["reason"]
+    assert m.kwargs["raises"] is VerdictMiss
 
 
 def test_a_listed_miss_naming_no_case_is_an_error():
@@ -233,6 +237,46 @@ def test_a_listed_miss_naming_no_case_is_an_error():
     with pytest.raises(pytest.UsageError, match=r"^spec\.toml: \[listed_misses\] 'tests/test_a\.py::u' names no test case$"):
         mark_listed_misses([Item("tests/test_a.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")
     mark_listed_misses([Item("tests/test_b.py::t")], {"tests/test_a.py::u": "why"}, "spec.toml")   # its file not run
+
+
+# A pytest run of its own on these tests, the listed ones marked by the project's mark_listed_misses:
+# only a listed test whose verdict fails (VerdictMiss) is the listed miss; one that cannot run (an
+# input it cannot read, a tool that crashes, a plain assertion) fails the run, as does one that passes.
+LISTED_RUN = {
+    "test_verdict_fails": ("verdict(False, 'X never falls')", "XFAIL"),
+    "test_bad_input": ("float('hot')", "FAILED"),
+    "test_tool_crashes": ("raise RuntimeError('ngspice: crashed')", "FAILED"),
+    "test_plain_assertion": ("assert False, 'SOA'", "FAILED"),
+    "test_missing_file": ("open('no-such-driver.spice')", "FAILED"),
+    "test_passes": ("pass", "FAILED"),
+}
+
+
+def test_only_a_failed_verdict_is_the_listed_miss(tmp_path):
+    (tmp_path / "pytest.ini").write_text("[pytest]\naddopts = -p no:cacheprovider\n")
+    listed = {f"test_listed.py::{t}": "why" for t in LISTED_RUN}
+    (tmp_path / "conftest.py").write_text(
+        "import importlib.util, sys\n"
+        f"spec = importlib.util.spec_from_file_location('project_conftest', {str(ROOT / 'tests' / 'conftest.py')!r})\n"
+        "project = importlib.util.module_from_spec(spec)\n"
+        "sys.modules['project_conftest'] = project\n"
+        "spec.loader.exec_module(project)\n\n\n"
+        "def pytest_collection_modifyitems(config, items):\n"
+        f"    project.mark_listed_misses(items, {listed!r}, 'spec.toml')\n")
+    (tmp_path / "test_listed.py").write_text(
+        "from project_conftest import verdict\n"
+        + "".join(f"\n\ndef {t}():\n    {body}\n" for t, (body, _) in LISTED_RUN.items())
+        + "\n\ndef test_unlisted_verdict():\n    verdict(False, 'X never falls')\n")
+    env = {**os.environ, "PYTHONPATH": str(ROOT), "COLUMNS": "400"}     # the summary's lines in full
+    run = subprocess.run([sys.executable, "-m", "pytest", "-rA", "-q"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300, env=env)
+    got = {t: outcome for outcome, t in re.findall(r"^(PASSED|FAILED|XFAIL|XPASS|ERROR|SKIPPED) test_listed\.py::(\w+)",
+                                                   run.stdout, re.M)}
+    want = {t: w for t, (_, w) in LISTED_RUN.items()} | {"test_unlisted_verdict": "FAILED"}
+    assert got == want, run.stdout + run.stderr
+    assert run.returncode == 1, run.stdout
+    assert re.search(r"^FAILED test_listed\.py::test_bad_input - ValueError: could not convert string to float: 'hot'",
+                     run.stdout, re.M), run.stdout
 
 
 # --- the damaged copies: each patch the specification names is there, and runs on its cells --------

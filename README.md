@@ -185,7 +185,9 @@ with DRC and LVS).
   (`etv/unmet.py`) in four sections: figures not met (target, measured, the run that measured it),
   items not built (cells and drives, views, blocks, damaged copies, proofs, targets no run measures
   yet), checks skipped or waived (with the reason), and test cases that fail (the specification's
-  listed misses, run as strict xfail). CI prints it at its end. Row cells are held to the kit's
+  listed misses, run as strict xfail: only the case's stated verdict failing counts as the miss; any
+  other error, such as a run whose input cannot be read, a tool that crashes or times out or a
+  missing file, fails the run, as does a listed case that passes). CI prints it at its end. Row cells are held to the kit's
   thick-oxide cells of the same drive (`sky130_fd_sc_hvl`, from `../shared/kit-hvl`, read at run
   time) extracted by our recipe and simulated in the same deck as ours (`make kitbench`), each edge at
   0.2 ns input slew and 5 and 20 fF, and FO4, at both corners; the kit's published figures, made with
