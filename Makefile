@@ -61,10 +61,11 @@ VIEWCHECK := $(B)/viewcheck/ok
 BLOCK     := $(B)/block/ok
 UNMET     := UNMET.md
 RATIO     := cells/lsup_pass/ratio-report.md
+DRIVERS   := rules/driver-report.md
 CANDIDATES = $(SIZED:%=cells/%/candidates.md)
 
 .PHONY: help setup lib gds lef cdl tracks kitbench shiftbench resim drc abutment lvs pins check extract char liberty verilog datasheet \
-        views probes xor block unmet ratio candidates test clean
+        views probes xor block unmet ratio drivers candidates test clean
 
 help:
 	@echo "etv130_hv - SKY130 thick-oxide standard cells"
@@ -89,6 +90,8 @@ help:
 	@echo "  make datasheet  $(VIEWS)/datasheets/<cell>.md (ours, hvl on our bench, hvl published)"
 	@echo "  make unmet      $(UNMET): the specification ($(SPEC)) against what is built and measured"
 	@echo "  make ratio      $(RATIO): lsup_pass's pass-to-bleed ratio, open loop (committed)"
+	@echo "  make drivers    $(DRIVERS): what each output of the kit's hd cells sinks held at 0.3 V in every"
+	@echo "                  input state, each Liberty corner: the weakest 1.8 V driver (committed)"
 	@echo "  make candidates cells/<name>/candidates.md of each cell drawn from candidate sizings (lsup_pass,"
 	@echo "                  lsup_cross): each candidate drawn, DRC, LVS, R+C, on the shifter bench"
 	@echo "                  (build/<name>/candidates/<c>/); the winner (committed)"
@@ -195,13 +198,19 @@ $(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.to
 
 unmet: $(UNMET)
 $(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml lib/* lib/datasheets/*) \
-    $(call src,unmet datasheet shiftbench) | $(SETUP)
+    $(call src,unmet datasheet shiftbench drivers) | $(SETUP)
 	$(ETV) unmet
 
 ratio: $(RATIO)
 $(RATIO): cells/lsup_pass/candidates.toml cells/lsup_pass/cell.toml cells/lsup_pass/lsup_pass.cdl rules/corners.toml $(SPEC) \
     rules/sky130.tsv rules/template.toml $(KIT_SIM) $(call src,ratio) | $(SETUP)
 	$(ETV) ratio
+
+drivers: $(DRIVERS)
+$(DRIVERS): rules/corners.toml $(call kitfiles,combined/sky130.lib.spice) \
+    $(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib) $(call src,drivers) | $(SETUP)
+	$(ETV) drivers
 
 candidates: $(CANDIDATES)
 define candidates_table   # $(1): a cell drawn from candidate sizings (short name)

@@ -149,6 +149,14 @@ def run_block(a):
                                    f"lvs={r['lvs']['summary']}"]
 
 
+def run_drivers(a):
+    path, res = flow.step_drivers()
+    from . import drivers
+    lines = [f"{k}: the weakest {c} ({w['sinks_uA']:g} uA at output {w['output']}, inputs {w['vector']})"
+             for k, rows in res.items() for c, w in drivers.ordered(rows)[:1]]
+    return 0, lines + [f"drivers: {path}"]
+
+
 def run_ratio(a):
     path, res = flow.step_ratio()
     lines = [f"{', '.join(p['members'])}: switching point {p['vm']:.4f} V, threshold ratio "
@@ -208,6 +216,8 @@ STEPS = {s.name: s for s in [
     Step("views", "committed lib/ views against the regenerated ones; LEF pins on GDS pins", run_views,
          stamped=True),
     Step("block", "OpenROAD block of library cells, routed, merged, DRC + LVS", run_block, stamped=True),
+    Step("drivers", "rules/driver-report.md: what each output of the kit's hd cells sinks held at 0.3 V, "
+         "every input state, each Liberty corner (the weakest 1.8 V driver)", run_drivers),
     Step("ratio", "cells/lsup_pass/ratio-report.md: the pass-to-bleed ratio, open loop, at the slow "
          "condition and the lowest VDDL", run_ratio),
     Step("candidates", "cells/<name>/candidates.md of one cell drawn from candidate sizings: every candidate "

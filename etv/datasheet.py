@@ -257,7 +257,8 @@ def range_section(full, bench):
                 f"not offered, {len(v['faults'])} faults, the first: {v['faults'][0]}") for k, v in x["corners"].items()]
     return ["", f"Stated VDDL range of each Liberty corner, proved at {bench['range_points']} points at the corner's "
             f"condition and at those naming it (rules/corners.toml): X must follow the ideal ramp on A and the "
-            f"weakest 1.8 V driver ({bench['driver']} on VDDL, its input a {bench['slew']} ns ramp; X follows its "
+            f"weakest 1.8 V driver ({bench['driver']} on VDDL, its toggled input a {bench['slew']} ns ramp, its other "
+            "inputs held (rules/driver-report.md); X follows its "
             f"output), each ideal edge at most {bench['vddl_range_delay_rel']:.0%} slower than at the corner's own "
             "VDDL. Delays at the first load, rise/fall of X, ps; behind the driver from its input at 50 % of VDDL.",
             ""] + table(["corner", "condition", "VDDL V", "ideal A rise/fall ps", "behind the driver rise/fall ps"],

@@ -184,6 +184,13 @@ def step_block(build=BUILD):
     return block.step_block(build)
 
 
+def step_drivers(build=BUILD):
+    """rules/driver-report.md: the kit's hd cells as drivers (etv/drivers.py); returns (report path,
+    {corner: {cell: weakest pull-down}})."""
+    from . import drivers
+    return drivers.step_drivers(build)
+
+
 def step_ratio(build=BUILD):
     """cells/lsup_pass/ratio-report.md: the pass-to-bleed ratio by the lecture's open-loop sweep
     (etv/ratio.py); returns (report path, the measured figures)."""
@@ -263,8 +270,9 @@ def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
     status = lambda check_name, full, name: proof_status(check_name, full, name, bench, kb, libs)
     absent = lambda view, full: "; ".join(f"not offered at {k}: {why}" for k, why in
                                           char.not_offered(char.spec_of(full)[0]).items()) if view == "liberty" else None
+    from . import drivers
     return unmet.render([figures, unmet.not_built(s, built, views, blocks, status, absent),
-                         unmet.skipped(s), unmet.failing_tests(s)])
+                         unmet.skipped(s) + drivers.unmet_rows(), unmet.failing_tests(s)])
 
 
 # --- before a step, and after a check ---------------------------------------------------------
@@ -274,7 +282,7 @@ SIGNOFF_KIT = {"drc": ("drc",), "abutment": ("drc",), "probes": ("drc",), "lvs":
                "block": ("drc", "lvs"), "candidates": ("drc", "lvs")}
 # Magic's R+C extraction (liberty: where a result is missing); ngspice on the kit's models
 EXTRACTS = {"extract", "char", "liberty", "kitbench", "resim", "shiftbench", "candidates"}
-SIMULATES = {"char", "liberty", "kitbench", "resim", "shiftbench", "ratio", "candidates"}
+SIMULATES = {"char", "liberty", "kitbench", "resim", "shiftbench", "ratio", "candidates", "drivers"}
 RULES_ONLY = {"probes"}                                 # steps that read the rule table but not the template
 STAMP_DIR = {"abutment": "abutment/drc", "views": "viewcheck"}
 

@@ -55,9 +55,10 @@ falling edge). X drives a load capacitor to ground.
   specification's vddl_range high], the Liberty's input_voltage_range. At [shifter].range_points
   VDDL values evenly spaced over it (both ends among them), at K's condition and at each condition
   naming K: one pulse from the ideal ramp on A, and one from the weakest 1.8 V driver (the
-  specification's [input_drive] vddl, a kit cell of libs.ref/<its library>/spice, powered from VDDL:
-  its VPWR and VPB on VDDL, VGND and VNB on the bench's; its own input IN the bench's ramp 0..VDDL,
-  its output on A), each at the first load on transients of [shifter].flip_max_step. Each must flip
+  specification's [input_drive.vddl], a kit cell of libs.ref/<its library>/spice that sinks the
+  least at its output of the kit's hd cells, rules/driver-report.md; powered from VDDL: its VPWR and
+  VPB on VDDL, VGND and VNB on the bench's; its toggled input IN the bench's ramp 0..VDDL, its other
+  inputs held on their rails, its output on A: driver()), each at the first load on transients of [shifter].flip_max_step. Each must flip
   (X follows A, and behind the driver X follows the driver's output, the inverse of IN), and no
   edge of an ideal pulse may be slower than the same edge at K's own VDDL and condition by more than
   the specification's [limits] vddl_range_delay_rel: inside the range the corner's Liberty
@@ -93,8 +94,11 @@ DIR = "shiftbench"
 ROLES = ("A", "X", "VPWR", "VGND", "VPB", "VNB", "VDDL")
 SOURCES = ("VPWR", "VGND", "VPB", "VNB", "VDDL", "A")     # each on a source v_<role>
 DRIVEN = ("VPWR", "VGND", "VPB", "VNB", "VDDL", "IN")     # behind the driver: its input IN on a source, A on its output
-# the weakest 1.8 V driver's pins -> the bench's nodes: powered from VDDL, its output on A
-DRIVER_NODES = {"A": "in", "Y": "a", "VGND": "vgnd", "VNB": "vnb", "VPB": "vddl", "VPWR": "vddl"}
+# a 1.8 V driver's supplies -> the bench's nodes: powered from VDDL (drivers.POWER's supplies; its
+# output on A, its toggled input on IN, each held input on VDDL or VGND: driver())
+DRIVER_SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vddl", "VPWR": "vddl", "KAPWR": "vddl", "LOWLVPWR": "vddl",
+                   "VPWRIN": "vddl"}
+HELD_NODES = {"VDDL": "vddl", "VGND": "vgnd"}
 EDGES = ("rise", "fall")
 BISECT = "bisect_"         # the minimum-VDDL runs: bisect_0 (at the bisection's high), bisect_1, ...
 RANGE, DRIVEN_RUN = "range_", "driven_"     # the stated-range runs: from the ideal ramp, behind the driver
@@ -277,39 +281,63 @@ def node_of(terminal, role_of):
 
 # --- the deck --------------------------------------------------------------------------------
 
-def driver():
-    """(cell, its kit netlist, its ports) of the weakest 1.8 V driver: the specification's
-    [input_drive] vddl, a cell of the kit's library its name starts with (libs.ref/<library>/spice),
-    an inverter with the pins of DRIVER_NODES; an InputError naming the specification otherwise."""
-    name = spec.load()["input_drive"]["vddl"]
+def kit_ports(name, where):
+    """(netlist, ports) of kit cell `name`: a .subckt of libs.ref/<its library>/spice/<library>.spice;
+    an InputError naming `where` otherwise."""
     lib = name.split("__")[0]
     net = kit.path(f"libs.ref/{lib}/spice/{lib}.spice")
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", net.read_text(), re.M | re.I)
     if not m:
-        raise InputError(f"{spec.PATH}: [input_drive] vddl '{name}' is no .subckt of {net}")
-    ports = m.group(1).split()
-    if sorted(ports) != sorted(DRIVER_NODES):
-        raise InputError(f"{spec.PATH}: [input_drive] vddl '{name}' has pins {' '.join(ports)}, not an "
-                         f"inverter's {' '.join(sorted(DRIVER_NODES))}")
-    return name, net, ports
+        raise InputError(f"{where}: '{name}' is no .subckt of {net}")
+    return net, m.group(1).split()
+
+
+def driver(drive=None, where=None):
+    """The 1.8 V driver of a driven bench: `drive` {cell, output, toggled, held: {input: 'VDDL' or
+    'VGND'}} (default: the specification's weakest, [input_drive.vddl]), a cell of the kit's library
+    its name starts with (libs.ref/<library>/spice). Returns {cell, net, nodes: the bench's node of
+    each port in port order}: its supplies on VDDL and the bench's grounds (DRIVER_SUPPLIES), its
+    output on A, its toggled input on IN, each held input on its rail. Every port must be placed
+    once: an InputError naming `where` (default the specification) otherwise. With the held inputs
+    so, the cell must invert its toggled input (X then follows IN's inverse): the flip check fails
+    a driver that does not."""
+    where = where or f"{spec.PATH}: [input_drive.vddl]"
+    d = drive or spec.load()["input_drive"]["vddl"]
+    name = d.get("cell")
+    if not isinstance(name, str) or "__" not in name:
+        raise InputError(f"{where}: cell {name!r} is no kit cell name")
+    net, ports = kit_ports(name, where)
+    held = d.get("held", {})
+    place = {d.get("output"): "a", d.get("toggled"): "in"}
+    place.update({p: HELD_NODES.get(v) for p, v in held.items()})
+    bad = [p for p in held if held[p] not in HELD_NODES]
+    nodes = [DRIVER_SUPPLIES.get(p) or place.get(p) for p in ports]
+    signals = [d.get("output"), d.get("toggled"), *held]
+    if bad or None in nodes or len(set(signals)) != len(signals) or not set(signals) <= set(ports):
+        raise InputError(f"{where}: output {d.get('output')!r}, toggled {d.get('toggled')!r}, held "
+                         f"{held!r} do not place each signal port of {name} ({' '.join(ports)}) once "
+                         f"(held at VDDL or VGND)")
+    return dict(cell=name, net=net, nodes=nodes)
 
 
 def deck(cond, driven=False):
     """The bench of one condition (a [shifter] condition's name, or a condition of its own: {section,
-    temperature, ...}); the same text for every cell (the cell is dut.spice). `driven`: A on the
-    weakest driver's output, the driver's input IN on a source (DRIVEN) instead of A."""
+    temperature, ...}); the same text for every cell (the cell is dut.spice). `driven`: A on a 1.8 V
+    driver's output (True: the specification's weakest; or driver()'s dict of another), the driver's
+    toggled input IN on a source (DRIVEN) instead of A."""
     c = condition(cond) if isinstance(cond, str) else cond
     where = cond if isinstance(cond, str) else f"{c['section']}, {c['temperature']:g} C"
     lines = [f"* level shifter bench at {where} (etv/shiftbench.py): dut.spice is the cell"
-             + (", A behind the weakest 1.8 V driver" if driven else ""),
+             + (f", A behind {driven['cell'] if isinstance(driven, dict) else 'the weakest 1.8 V driver'}"
+                if driven else ""),
              f".lib {kit.spice_lib()} {c['section']}",
              ".include dut.spice",
              f".temp {c['temperature']}",
              char.gmin_option(),
              f"X1 {' '.join(r.lower() for r in ROLES)} dut"]
     if driven:
-        name, net, ports = driver()
-        lines += [f".include {net}", f"x_drv {' '.join(DRIVER_NODES[p] for p in ports)} {name}"]
+        d = driven if isinstance(driven, dict) else driver()
+        lines += [f".include {d['net']}", f"x_drv {' '.join(d['nodes'])} {d['cell']}"]
     lines += [f"v_{r.lower()} {r.lower()} 0 pwl(0 0 1n 0)" for r in (DRIVEN if driven else SOURCES)]
     lines += [f"c_x x 0 {config()['loads'][0]:.9g}p", ".end"]
     return "\n".join(lines) + "\n"
@@ -573,7 +601,7 @@ def bisect(flips, low, high, steps):
 
 class Run:
     """The runs of one cell at one condition in one ngspice session; `driven`: the session's deck has A
-    behind the weakest driver (deck(driven=True))."""
+    behind a driver (deck(driven=...))."""
 
     def __init__(self, spice, devs, role_of, cond, driven=False):
         self.spice, self.devs, self.role_of, self.driven = spice, devs, role_of, driven
@@ -703,7 +731,7 @@ def run_condition(cell, netlist, pmap, cond_name, out, ranges=True):
         run.seen.update(seen)       # char.local_copy names the devices alike in every copy
         for p, d in zip(points, behind):
             p["driver"] = d
-        res["range"] = dict(corner=corner, range=char.stated_vddl_range(corner), driver=driver()[0], points=points)
+        res["range"] = dict(corner=corner, range=char.stated_vddl_range(corner), driver=driver()['cell'], points=points)
     worst, faults = soa_worst(devs, run.seen, config()["soa"])
     but = lambda *skip: soa_worst(devs, {k: v for k, v in run.seen.items() if not k.startswith(skip)}, config()["soa"])[0]
     res.update(soa=dict(worst=worst, worst_at_vddl=but(BISECT, RANGE, DRIVEN_RUN), worst_proofs=but(RANGE, DRIVEN_RUN),
@@ -717,7 +745,8 @@ def pulse_runs(cell, netlist, pmap, cond, vddls, driven, work, prefix="pulse_"):
     """One ngspice session in `work` on a copy of `netlist` (`pmap` its port map): one pulse at each
     VDDL of `vddls` (Run.range_point: the first load, flip_max_step), at condition `cond` (a
     [shifter] condition's name or {section, temperature, voltage}), A from the ideal ramp or
-    (`driven`) behind the weakest 1.8 V driver, the runs named `prefix`<k>: ([{flips, faults,
+    (`driven`) behind a 1.8 V driver (True: the specification's weakest; a driver() dict: that one),
+    the runs named `prefix`<k>: ([{flips, faults,
     delays}], {run name: stress()}, the copy's devices: the names stress() uses)."""
     c = dict(condition(cond) if isinstance(cond, str) else cond)
     work.mkdir(parents=True, exist_ok=True)
@@ -885,7 +914,7 @@ def step_shiftbench(build=BUILD, shared=None, jobs=2):
     res = dict(conditions=config()["conditions"], loads=config()["loads"], slew=config()["slew"],
                window=config()["window"], band=config()["band"], soa=config()["soa"],
                bisection=config()["bisection"], vddl_range=spec.vddl_range(), range_points=config()["range_points"],
-               vddl_range_delay_rel=spec.limit("vddl_range_delay_rel"), driver=driver()[0], cells=cells)
+               vddl_range_delay_rel=spec.limit("vddl_range_delay_rel"), driver=driver()['cell'], cells=cells)
     write_results(res, build)
     return res
 

@@ -131,9 +131,13 @@ def check(data, path):
         bad = [k for k in p.get("kinds", []) if k not in KINDS]
         if not p.get("kinds") or bad:
             fail(f"proofs.{name}", f"kinds must name kinds of cells, not {p.get('kinds')!r}")
-    for side in ("vddl", "vpwr"):
-        if not isinstance(data["input_drive"].get(side), str):
-            fail("input_drive", f"names no driver for {side}")
+    if not isinstance(data["input_drive"].get("vpwr"), str):
+        fail("input_drive", "names no driver for vpwr")
+    low = data["input_drive"].get("vddl")
+    if not isinstance(low, dict) or not all(isinstance(low.get(k), str) for k in ("cell", "output", "toggled")) \
+            or not isinstance(low.get("held"), dict) or not all(v in ("VDDL", "VGND") for v in low["held"].values()):
+        fail("input_drive.vddl", "must name the driver's cell, output and toggled input, and each held input "
+             "on VDDL or VGND")
     for name, f in data["faults"].items():
         item = f"faults.{name}"
         named_check(item, f, ("fault",))

@@ -90,6 +90,10 @@ def test_a_check_of_another_role_is_one_error():
     (lambda d: d["limits"]["resim"].pop("delay_rel"), r"\[limits\] resim must be \{delay_rel, "),
     (lambda d: d["limits"]["view_compare"].update(rel=-0.01), r"\[limits\] view_compare must be"),
     (lambda d: d["limits"]["soa_V"].update(mv=1.0), r"\[limits\] soa_V must be \{lv, hv\}"),
+    (lambda d: d["input_drive"].update(vddl="sky130_fd_sc_hd__inv_1"), r"\[input_drive\.vddl\] must name"),
+    (lambda d: d["input_drive"]["vddl"].pop("toggled"), r"\[input_drive\.vddl\] must name"),
+    (lambda d: d["input_drive"]["vddl"]["held"].update(B1="VPWR"), r"\[input_drive\.vddl\] must name"),
+    (lambda d: d["input_drive"].update(vpwr=1), r"\[input_drive\] names no driver for vpwr"),
     (lambda d: d["listed_misses"].update({"tests/test_x.py": "why"}), r"\[listed_misses\] 'tests/test_x.py'"),
     (lambda d: d["listed_misses"].update({"tests/test_x.py::t": ""}), r"\[listed_misses\] 'tests/test_x.py::t'"),
 ])
