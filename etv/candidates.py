@@ -11,17 +11,23 @@ Each candidate runs in a folder of its own, build/<cell>/candidates/<name>/:
   lvs/            LVS against the candidate's own CDL (check.lvs_cell(..., sizing=name))
   rc/             the R+C netlist by our recipe (magic.extract, mode rc)
   bench/          the shifter proof bench (shiftbench.bench_cell) at every [shifter] condition: delays
-                  and flips at the full conditions, the minimum VDDL at all three, SOA (not the stated
-                  VDDL ranges behind the weakest driver: the library's cell runs those, make shiftbench)
+                  and flips at the full conditions, the minimum VDDL at all three, SOA, and each
+                  Liberty corner's stated VDDL range from the ideal ramp and behind the specification's
+                  weakest 1.8 V driver (the corner's verdict: offered or not), as for the library's cell
   cin/<cond>/     the input's charge per volt on each edge at the index's corners (char.simulate at
                   TYPICAL and SLOW): its spread, the most over the least
   result.json     the candidate's row
 The rule (the specification's size sweep): among the candidates clean in DRC and LVS, without an SOA
-fault, that flip at every load at TYPICAL (VDDL 1.80 V) and SLOW (VDDL 1.60 V), and whose input
-capacitance one Liberty value can stand for (its spread over the index at most cin_spread_limit():
-the midpoint, char.pin_capacitance, then within resim's capacitance limit of every point), keep the
-fastest worst edge: the largest of rise and fall at the first load (5 fF) over both conditions. If none flips at SLOW: the same at
-TYPICAL alone, and the table says so. A tie goes to the first in candidates.toml's order.
+fault, that flip at every load at TYPICAL (VDDL 1.80 V) and SLOW (VDDL 1.60 V), that the bench offers
+at both as Liberty corners (each corner's stated VDDL range, from the ideal ramp and behind the
+weakest 1.8 V driver: a cell whose input the driver cannot pull through is not offered), and whose
+input capacitance one Liberty value can stand for (its spread over the index at most
+cin_spread_limit(): the midpoint, char.pin_capacitance, then within resim's capacitance limit of
+every point), keep the fastest worst edge: the largest of rise and fall at the first load (5 fF)
+over both conditions, from the ideal ramp on A and behind the weakest driver (its input at 50 % of
+VDDL to X at 50 %: the path a block sees, at each corner's own VDDL). If none qualifies at both: the
+same at TYPICAL alone, and the table says so.
+A tie goes to the first in candidates.toml's order.
 The table (cells/<cell>/candidates.md, `make candidates`) is written from the rows and read back
 by `parse`: the winner it states must be the one `choose` picks from its own rows (table_faults), and
 cell.toml's drive names that winner and its sites (cell_faults)."""
@@ -37,6 +43,7 @@ from .run import write_text
 DRIVE = 1                  # the drive the candidates are drawn at
 TYPICAL, SLOW = "tt_025C_3v30", "ss_100C_3v00"     # the rule's conditions ([shifter].conditions)
 EDGES = shiftbench.EDGES
+BEHIND = "behind the driver"
 FAULT_LINES = 20           # DRC faults kept in a candidate's result.json
 # The winner's row measured again on the library cell (tests/test_3_candidates.py): the library draws
 # the winner, so its extraction is the candidate's and the figures should agree exactly; allowed: one
@@ -102,7 +109,7 @@ def measure(cell, name, size, drawing, build=BUILD, jobs=1):
     drc = check.check(path, full, out / "check", parts=("drc",)).faults()
     lvs_ok, lvs_summary = check.lvs_cell(path, full, out / "lvs", T, sizing=name)
     net = magic.extract(path, full, out / "rc", "rc")
-    bench = shiftbench.bench_cell(full, net, out=out / "bench", jobs=jobs, ranges=False)
+    bench = shiftbench.bench_cell(full, net, out=out / "bench", jobs=jobs, ranges=True)
     r = row(name, size, drawing, drc, lvs_ok, bench, input_caps(cell, net, out / "cin"))
     write_text(out / "result.json", json.dumps(dict(r, lvs_summary=lvs_summary, drc_faults=drc[:FAULT_LINES],
                                                     bench_faults=bench["faults"], misses=bench["misses"]), indent=1))
@@ -140,7 +147,9 @@ def row(name, size, drawing, drc_faults, lvs_ok, bench, cin=None):
     at every load of a full condition, the minimum VDDL of every condition (None: no flip at the
     bisection's high), the worst SOA volts of each device class (over the runs a candidate's bench
     makes: the bench's 'worst_proofs'), whether any device is past its SOA
-    limit, and the input capacitance range (input_caps; None where not measured)."""
+    limit, the input capacitance range (input_caps; None where not measured), and whether the bench
+    offers it at each Liberty corner of the rule's conditions (its stated range, ideal and driven)
+    and the path delay behind the weakest driver there (None: no flip)."""
     first = load_name(shiftbench.config()["loads"][0])
     conds = bench["conditions"]
     full = [c for c, r in conds.items() if "loads" in r]
@@ -150,7 +159,8 @@ def row(name, size, drawing, drc_faults, lvs_ok, bench, cin=None):
                 flips={c: all(x["flips"] for x in conds[c]["loads"].values()) for c in full},
                 min_vddl={c: r["min_vddl"]["value"] for c, r in conds.items()},
                 soa={k: w["volts"] for k, w in sorted(bench["soa"]["worst_proofs"].items())}, soa_ok=not bench["faults"],
-                cin=cin)
+                cin=cin, offered={c: bench["corners"][c]["offered"] for c in (TYPICAL, SLOW)},
+                path={c: {e: bench["corners"][c]["path_delay_ps"][e] for e in EDGES} for c in (TYPICAL, SLOW)})
 
 
 def close(a, b, tol):
@@ -172,6 +182,11 @@ def remeasure_faults(committed, today):
             if c not in today["min_vddl"] or not close(v, today["min_vddl"][c], REMEASURE["volts"])]
     out += [f"worst SOA {k}: {today['soa'].get(k)} V, the table {v} V" for k, v in committed["soa"].items()
             if not close(v, today["soa"].get(k), REMEASURE["volts"])]
+    out += [f"offered at {c}: {today['offered'].get(c)}, the table {v}" for c, v in committed["offered"].items()
+            if today["offered"].get(c) != v]
+    out += [f"{c} {e} behind the driver: {today['path'].get(c, {}).get(e)} ps, the table {v} ps"
+            for c, edges in committed["path"].items() for e, v in edges.items()
+            if not close(v, today["path"].get(c, {}).get(e), REMEASURE["ps"])]
     if today["soa_ok"] != committed["soa_ok"]:
         out.append(f"SOA fault: {not today['soa_ok']}, the table {not committed['soa_ok']}")
     return out
@@ -185,6 +200,7 @@ def why_not(r, conds):
     out += [] if r["lvs"] else ["LVS"]
     out += [] if r["soa_ok"] else ["SOA"]
     out += [f"no flip at {c}" for c in conds if not r["flips"].get(c)]
+    out += [f"not offered at {c}" for c in conds if not r["offered"].get(c)]
     out += [f"no {e} at {c}" for c in conds if r["flips"].get(c) for e in EDGES if r["edges"][c][e] is None]
     spread = [cin_spread(r, c) for c in conds]
     out += [] if all(x is not None and x <= cin_spread_limit() for x in spread) else ["input C spread"]
@@ -192,16 +208,18 @@ def why_not(r, conds):
 
 
 def worst_edge(r, conds):
-    """(ps, condition, edge) of the slowest edge of row `r` at `conds`; None if one is missing."""
+    """(ps, condition, edge) of the slowest edge of row `r` at `conds`, from the ideal ramp ('rise',
+    'fall') and behind the weakest driver ('rise behind the driver', ...); None if one is missing."""
     edges = [(r["edges"].get(c, {}).get(e), c, e) for c in conds for e in EDGES]
+    edges += [(r["path"].get(c, {}).get(e), c, f"{e} {BEHIND}") for c in conds for e in EDGES]
     return None if any(v is None for v, _, _ in edges) else max(edges, key=lambda x: x[0])
 
 
 def choose(rows):
     """(winner's row or None, the conditions the rule was applied at): the fastest worst edge among
-    the rows that qualify at TYPICAL and SLOW, else (none flips at SLOW) at TYPICAL alone; a tie goes
-    to the first row."""
-    rules_ = [(TYPICAL, SLOW)] + ([(TYPICAL,)] if not any(r["flips"].get(SLOW) for r in rows) else [])
+    the rows that qualify at TYPICAL and SLOW, else (none qualifies at both) at TYPICAL alone; a tie
+    goes to the first row."""
+    rules_ = [(TYPICAL, SLOW), (TYPICAL,)]
     for conds in rules_:
         ok = [r for r in rows if not why_not(r, conds)]
         if ok:
@@ -231,7 +249,8 @@ def header(devs, cond_names):
     lowest-VDDL column."""
     full = [TYPICAL, SLOW]
     return ["candidate", *devs, *HEAD_TAIL] + [f"{c} rise / fall (ps)" for c in full] + \
-        [f"flips {' / '.join(full)}"] + [f"lowest VDDL {' / '.join(cond_names)} (V)"] + \
+        [f"{c} {BEHIND} rise / fall (ps)" for c in full] + \
+        [f"flips {' / '.join(full)}", f"offered {' / '.join(full)}"] + [f"lowest VDDL {' / '.join(cond_names)} (V)"] + \
         [f"input C (fF) {' / '.join(full)}", "worst edge (ps)", "qualifies"]
 
 
@@ -243,7 +262,9 @@ def cells_of(r, conds, cond_names):
     return [r["name"], *(size_text(v) for v in r["sizes"].values()), str(r["sites"]), f"{r['area_um2']:.2f}",
             "clean" if r["drc"] == 0 else f"{r['drc']} faults", "match" if r["lvs"] else "differ", soa] + \
         [" / ".join(ps_text(r["edges"].get(c, {}).get(e)) for e in EDGES) for c in (TYPICAL, SLOW)] + \
+        [" / ".join(ps_text(r["path"].get(c, {}).get(e)) for e in EDGES) for c in (TYPICAL, SLOW)] + \
         [" / ".join("yes" if r["flips"].get(c) else "no" for c in (TYPICAL, SLOW))] + \
+        [" / ".join("yes" if r["offered"].get(c) else "no" for c in (TYPICAL, SLOW))] + \
         [" / ".join(v_text(r["min_vddl"].get(c)) for c in cond_names)] + \
         [" / ".join(cin_text((r.get("cin") or {}).get(c)) for c in (TYPICAL, SLOW))] + \
         ["-" if w is None else f"{w[0]:.1f} ({w[1]} {w[2]})", "yes" if not why else "no: " + ", ".join(why)]
@@ -266,19 +287,24 @@ def render(cell, rows):
            f"in build/{cell}/candidates/<name>/: drawn on the fewest sites (a GDS of its own), DRC as the",
            "library's (Magic drc(full), the kit's KLayout decks and ours, the cell between tap cells), LVS",
            "against its own CDL, Magic R+C extraction by our recipe, and the shifter proof bench",
-           "(etv/shiftbench.py) on that netlist at every [shifter] condition of rules/corners.toml. Devices:",
+           "(etv/shiftbench.py) on that netlist at every [shifter] condition of rules/corners.toml, with each",
+           "Liberty corner's stated VDDL range from the ideal ramp and behind the specification's weakest 1.8 V",
+           f"driver ({shiftbench.driver()['cell']}): 'offered' when every point flips both ways and no ideal edge slows past",
+           "the specification's vddl_range_delay_rel. Devices:",
            "W/L nm per finger x fingers. Delays: 50 % of VDDL on A to 50 % of VPWR on X at",
-           f"{load} and {cfg['slew']:g} ns input slew, rise / fall; '-': X did not cross. Flips: at every load, both",
+           f"{load} and {cfg['slew']:g} ns input slew, rise / fall; '-': X did not cross; behind the driver: from its",
+           "input at 50 % of VDDL (the same ramp), at the corner's own VDDL. Flips: at every load, both",
            "edges, settled in the window. Lowest VDDL: the bisection's least VDDL that still flips; 'none':",
            "no flip even at its high. Worst SOA: the largest voltage across any two terminals of any",
            f"device of each class (hv: thick oxide, lv: 1.8 V; limits {soa}) over every run.",
            "Input C: the input's charge per volt on each edge, least and most over the corners of the",
            "characterisation index.", "",
            "Rule (the specification's size sweep): among the candidates clean in DRC and LVS, without an SOA fault, that flip at",
-           f"{rule},",
+           f"{rule} and that the bench offers at both Liberty corners,",
            f"whose input C one Liberty value can stand for (the most over the least at most {cin_spread_limit():.4f}: their",
            "midpoint then within resim's capacitance limit of both), keep the fastest worst edge (the larger of",
-           f"rise and fall at {load} over both); if none flips at {SLOW}, the same at {TYPICAL} alone. A tie",
+           f"rise and fall at {load} over both, from the ideal ramp and behind the driver); if none qualifies at",
+           f"both, the same at {TYPICAL} alone. A tie",
            "goes to the first listed."]
     for c in [c for c in cond_names if cfg["conditions"][c].get("min_vddl_only")]:
         low = [r["min_vddl"].get(c) for r in rows if r["min_vddl"].get(c) is not None]
@@ -297,7 +323,7 @@ def render(cell, rows):
         w = worst_edge(win, conds)
         out += [f"Winner: **{win['name']}**: the fastest worst edge, {w[0]:.1f} ps ({w[1]} {w[2]}), among the",
                 f"candidates that qualify at {' and '.join(conds)}"
-                + ("." if conds == (TYPICAL, SLOW) else f": none flips at {SLOW}, chosen at {TYPICAL} alone.")]
+                + ("." if conds == (TYPICAL, SLOW) else f": none qualifies at {SLOW}, chosen at {TYPICAL} alone.")]
     out += ["", "Series pass stages: every candidate has one (N = 1: the pass device's fingers are in parallel),",
             "so the Elmore estimate N(N+1)/2 is 1 for each and there is nothing to set beside the measured",
             "delays; cells/lsup_pass/screening.md compares N = 2..8 series gates (schematic, the weak pMOS) with N(N+1)/2."]
@@ -316,7 +342,7 @@ def parse(text, path):
     if "sites" not in head:
         raise InputError(f"{path}:{k + 1}: the table's header has no 'sites' column")
     devs = head[1:head.index("sites")]
-    m = re.fullmatch(r"lowest VDDL (.+) \(V\)", head[1 + len(devs) + len(HEAD_TAIL) + 3])
+    m = re.fullmatch(r"lowest VDDL (.+) \(V\)", head[1 + len(devs) + len(HEAD_TAIL) + 6])
     cond_names = m.group(1).split(" / ") if m else []
     rows = []
     for n in range(k + 2, len(lines)):
@@ -333,23 +359,25 @@ def parse(text, path):
 
 def parse_row(c, devs, cond_names):
     n = len(devs)
-    if len(c) != 1 + n + len(HEAD_TAIL) + 7:
-        raise ValueError(f"{len(c)} cells, not {1 + n + len(HEAD_TAIL) + 7}")
+    if len(c) != 1 + n + len(HEAD_TAIL) + 10:
+        raise ValueError(f"{len(c)} cells, not {1 + n + len(HEAD_TAIL) + 10}")
     sizes = {}
     for dev, x in zip(devs, c[1:1 + n]):
         w, l, m = re.fullmatch(r"(\d+)/(\d+) x(\d+)", x).groups()
         sizes[dev] = dict(w=int(w), l=int(l), m=int(m))
     num = lambda s: None if s in ("-", "none") else float(s)    # noqa: E731
-    sites, area, drc, lvs, soa_text, e_typ, e_slow, flips, low, cin = c[1 + n:1 + n + 10]
+    sites, area, drc, lvs, soa_text, e_typ, e_slow, p_typ, p_slow, flips, offered, low, cin = c[1 + n:1 + n + 13]
     soa = {k: float(v) for k, v in re.findall(r"(\w+) (\d+\.\d+)", soa_text)}
     edges = {cond: dict(zip(EDGES, map(num, x.split(" / ")))) for cond, x in ((TYPICAL, e_typ), (SLOW, e_slow))}
+    path = {cond: dict(zip(EDGES, map(num, x.split(" / ")))) for cond, x in ((TYPICAL, p_typ), (SLOW, p_slow))}
     flips = {cond: f == "yes" for cond, f in zip((TYPICAL, SLOW), flips.split(" / "))}
+    offered = {cond: f == "yes" for cond, f in zip((TYPICAL, SLOW), offered.split(" / "))}
     low = dict(zip(cond_names, map(num, low.split(" / "))))
     caps = [None if x == "-" else {e: [float(lo), float(hi)] for e, lo, hi in re.findall(r"(\w+) ([\d.]+)-([\d.]+)", x)}
             for x in cin.split(" / ")]
     return dict(name=c[0], sizes=sizes, sites=int(sites), area_um2=float(area),
                 drc=0 if drc == "clean" else int(drc.split()[0]), lvs=lvs == "match", soa=soa,
-                soa_ok="FAULT" not in soa_text, edges=edges, flips=flips, min_vddl=low,
+                soa_ok="FAULT" not in soa_text, edges=edges, path=path, flips=flips, offered=offered, min_vddl=low,
                 cin=None if None in caps else dict(zip((TYPICAL, SLOW), caps)))
 
 

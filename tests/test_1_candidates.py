@@ -159,9 +159,9 @@ def edited(text, rows, name, **changes):
     return "".join(row if x.startswith(f"| {name} |") else x for x in text.splitlines(keepends=True))
 
 
-def at(row, conds, ps):
-    """Row `row`'s edges with every edge at `conds` set to `ps` (its worst edge there is then `ps`)."""
-    return {c: {e: (ps if c in conds else v) for e, v in row["edges"][c].items()} for c in row["edges"]}
+def at(row, conds, ps, what="edges"):
+    """Row `row`'s edges (or `what`: its paths behind the driver) with every one at `conds` set to `ps`."""
+    return {c: {e: (ps if c in conds else v) for e, v in row[what][c].items()} for c in row[what]}
 
 
 def test_another_row_made_faster_fails(table):
@@ -171,9 +171,11 @@ def test_another_row_made_faster_fails(table):
     win, conds = candidates.choose(rows)
     best = candidates.worst_edge(win, conds)[0]
     other = next(r for r in rows if r["name"] != winner)
-    fix = dict(drc=0, lvs=True, soa_ok=True, flips=dict(other["flips"], **{c: True for c in conds}), cin=win["cin"])
+    fix = dict(drc=0, lvs=True, soa_ok=True, flips=dict(other["flips"], **{c: True for c in conds}),
+               offered=dict(other["offered"], **{c: True for c in conds}), cin=win["cin"])
     for delta, caught in ((-0.1, True), (0.1, False)):
-        bad = edited(text, rows, other["name"], edges=at(other, conds, round(best + delta, 1)), **fix)
+        ps = round(best + delta, 1)
+        bad = edited(text, rows, other["name"], edges=at(other, conds, ps), path=at(other, conds, ps, "path"), **fix)
         faults = candidates.table_faults(bad, path)
         assert bool(faults) == caught, (delta, faults)
         if caught:
@@ -183,14 +185,16 @@ def test_another_row_made_faster_fails(table):
 
 def test_a_row_edited_alone_fails(table):
     """A figure changed without its derived cells (the worst edge column) is caught on its line: the
-    first row's edges at the condition of its worst edge, 1 ns slower."""
+    winner's figures that hold its worst edge (ideal, or behind the driver), 1 ns slower."""
     text, rows, winner, _, _, path = table
-    r = rows[0]
-    c = candidates.worst_edge(r, candidates.choose(rows)[1])[1]
-    old = " / ".join(candidates.ps_text(r["edges"][c][e]) for e in candidates.EDGES)
-    new = " / ".join(candidates.ps_text(None if v is None else v + 1000) for v in r["edges"][c].values())
-    bad = text.replace(f"| {old} |", f"| {new} |", 1)
-    assert bad != text
+    r = next(r for r in rows if r["name"] == winner)
+    _, c, label = candidates.worst_edge(r, candidates.choose(rows)[1])
+    what = "path" if candidates.BEHIND in label else "edges"
+    old = " / ".join(candidates.ps_text(r[what][c][e]) for e in candidates.EDGES)
+    new = " / ".join(candidates.ps_text(None if v is None else v + 1000) for v in r[what][c].values())
+    line = next(x for x in text.splitlines() if x.startswith(f"| {winner} |"))
+    assert line.count(f"| {old} |") == 1
+    bad = text.replace(line, line.replace(f"| {old} |", f"| {new} |"))
     faults = candidates.table_faults(bad, path)
     assert faults and all("differs from its figures" in f or "names" in f for f in faults), faults
 
@@ -198,13 +202,16 @@ def test_a_row_edited_alone_fails(table):
 # --- the rule on rows made up from the table's ---------------------------------------------------
 
 def test_rule_skips_a_failing_row(table):
-    """The winner with a DRC fault, an LVS mismatch, an SOA fault, no flip at the slow condition, or an
-    input capacitance spread past cin_spread_limit() (or not measured) is not chosen again."""
+    """The winner with a DRC fault, an LVS mismatch, an SOA fault, no flip or not offered at a condition
+    of the rule, or an input capacitance spread past cin_spread_limit() (or not measured) is not chosen
+    again."""
     rows, winner = table[1], table[2]
     w = next(r for r in rows if r["name"] == winner)
     wide = {c: {e: [lo, lo * candidates.cin_spread_limit() * 1.001] for e, (lo, hi) in v.items()} for c, v in w["cin"].items()}
-    for change in (dict(drc=1), dict(lvs=False), dict(soa_ok=False),
-                   dict(flips=dict(w["flips"], **{candidates.SLOW: False})), dict(cin=wide), dict(cin=None)):
+    conds = candidates.choose(rows)[1]
+    for change in (dict(drc=1), dict(lvs=False), dict(soa_ok=False), dict(cin=wide), dict(cin=None),
+                   *(dict(flips=dict(w["flips"], **{c: False})) for c in conds),
+                   *(dict(offered=dict(w["offered"], **{c: False})) for c in conds)):
         got, conds = candidates.choose(made(rows, winner, **change))
         assert got is None or got["name"] != winner, change
 
@@ -219,22 +226,23 @@ def test_input_capacitance_spread_limit(factor, ok):
     cin = {c: {"rise": [10.0, 10.0], "fall": [20.0, 20.0 * candidates.cin_spread_limit() * factor]}
            for c in (candidates.TYPICAL, candidates.SLOW)}
     conds = (candidates.TYPICAL, candidates.SLOW)
-    r = dict(drc=0, lvs=True, soa_ok=True, flips={c: True for c in conds}, edges={c: {"rise": 1.0, "fall": 1.0} for c in conds},
-             cin=cin)
+    r = dict(drc=0, lvs=True, soa_ok=True, flips={c: True for c in conds}, offered={c: True for c in conds},
+             edges={c: {"rise": 1.0, "fall": 1.0} for c in conds}, cin=cin)
     assert candidates.why_not(r, conds) == ([] if ok else ["input C spread"])
 
 
-def test_rule_falls_back_to_typical_when_none_flips_slow(table):
-    """No row flips at the slow condition: the fastest worst edge at the typical one alone; one row
-    flips there again: the rule is back at both (and that row, if alone, wins)."""
-    rows = [dict(r, flips=dict(r["flips"], **{candidates.SLOW: False})) for r in table[1]]
+@pytest.mark.parametrize("term", ["flips", "offered"])
+def test_rule_falls_back_to_typical_when_none_qualifies_slow(table, term):
+    """No row flips (or is offered) at the slow condition: the fastest worst edge at the typical one
+    alone; one row qualifies there again: the rule is back at both (and that row, if alone, wins)."""
+    rows = [dict(r, **{term: dict(r[term], **{candidates.SLOW: False})}) for r in table[1]]
     got, conds = candidates.choose(rows)
     assert conds == (candidates.TYPICAL,)
     ok = [r for r in rows if not candidates.why_not(r, conds)]
     assert got["name"] == min(ok, key=lambda r: candidates.worst_edge(r, conds)[0])["name"]
     last = rows[-1]
     back = made(rows, last["name"], drc=0, lvs=True, soa_ok=True, cin=got["cin"],
-                flips={c: True for c in last["flips"]},
+                flips={c: True for c in last["flips"]}, offered={c: True for c in last["offered"]},
                 edges={c: {e: 1.0 for e in v} for c, v in last["edges"].items()})
     got, conds = candidates.choose(back)
     assert conds == (candidates.TYPICAL, candidates.SLOW) and got["name"] == last["name"]
@@ -267,8 +275,10 @@ def test_remeasure_limits(table):
         for sign in (1, -1):
             assert candidates.remeasure_faults(w, moved(w, what, sign * tol)) == [], what
             assert len(candidates.remeasure_faults(w, moved(w, what, sign * 1.5 * tol))) == 1, what
-    flipped = dict(w, flips=dict(w["flips"], **{candidates.SLOW: not w["flips"][candidates.SLOW]}))
-    assert len(candidates.remeasure_faults(w, flipped)) == 1
+    for term in ("flips", "offered"):
+        for c in (candidates.TYPICAL, candidates.SLOW):
+            other = dict(w, **{term: dict(w[term], **{c: not w[term][c]})})
+            assert len(candidates.remeasure_faults(w, other)) == 1, (term, c)
 
 
 def test_rule_conditions_must_be_full(monkeypatch):
