@@ -27,9 +27,9 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.69 L=0.5 m=2
 XMIN N1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=2
 XMPASS N2 VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=4
 XMP1 N1 N2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.76 L=0.5 m=1
-XMP2 N2 N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.7 m=1
+XMP2 N2 N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.8 m=1
 XMON X N1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=1
-XMOP X N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 m=1
+XMOP X N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 .ends etv130_hv__lsup_cross_1
 
 * etv130_hv pass-gate up-shifter (1.8 V -> 3.3 V), hand-kept: the lecture's level restorer.
@@ -39,7 +39,7 @@ XMOP X N1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 m=1
 XMPASS PASS VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=3
 XMRN XB PASS VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=3
 XMRP XB PASS VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=3.5 m=1
-XMBLEED PASS XB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 m=1
+XMBLEED PASS XB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.75 m=1
 XMON X XB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 m=1
 XMOP X XB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 m=1
 .ends etv130_hv__lsup_pass_1

@@ -158,7 +158,7 @@ module etv130_hv__lsup_cross_1 (
     assign X = A;
 `endif
     specify
-        (A => X) = (0.343, 0.365);
+        (A => X) = (0.334, 0.373);
     endspecify
 endmodule
 `endcelldefine
@@ -198,7 +198,7 @@ module etv130_hv__lsup_pass_1 (
     assign X = A;
 `endif
     specify
-        (A => X) = (4.055, 2.174);
+        (A => X) = (4.597, 1.980);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,7 @@
 """The shared cases on the up-shifters, run as they stand from ../shared/cases (never copied): each run
-of c-01-real-driver (the cell behind the specification's weakest 1.8 V driver) and of
-c-02-stated-vddl-range (each up-shifter at VDDL values of its stated range) with its own verdict.
+of c-01-real-driver (the cell behind the kit's hd inv_1, as the case states), of c-02-stated-vddl-range
+(each up-shifter at VDDL values of its stated range) and of c-06-1v8-gates (the cell behind the kit's
+hd nand2_1, nand4_1 and inv_1, the run's input toggled and the others at VDDL), each with its own verdict.
 A run the cell cannot meet is a listed miss of the specification ([listed_misses]: strict xfail, an
 UNMET.md row); it stays in and runs every time. Only the verdict failing (VerdictMiss, tests/conftest.py)
 is the listed miss: every value of a run is read and checked first (read_run: a bad one is a CaseError
@@ -19,6 +20,7 @@ import tomllib
 
 import pytest
 
+import etv
 from conftest import verdict
 from etv import ROOT, char, liberty, shiftbench
 from etv import spec as etv_spec
@@ -38,10 +40,16 @@ def case(name):
     return tomllib.loads(case_path(name).read_text())
 
 
+# c-01's driver, as its header states: the kit's hd inv_1 powered from VDDL, its Y on A
+C01_DRIVER, C01_TOGGLED = "sky130_fd_sc_hd__inv_1", "A"
+# c-06's drivers (its header): the run's kit cell powered from VDDL, its output Y on A, the run's
+# toggled input on the ramp, every other input held at VDDL
+CASE_OUTPUT, CASE_HELD = "Y", "VDDL"
+
+
 def test_bench_uses_the_cases_numbers():
     c = shiftbench.config()
     assert (c["slew"], c["loads"][0], c["window"], c["band"]) == (CASE_SLEW, CASE_LOAD, CASE_WINDOW, CASE_BAND)
-    assert etv_spec.load()["input_drive"]["vddl"] == "sky130_fd_sc_hd__inv_1"
 
 
 # --- reading a case's run ---------------------------------------------------------------------------
@@ -169,6 +177,7 @@ def runs_of(name):
 
 
 C01, C02, C07 = runs_of("c-01-real-driver"), runs_of("c-02-stated-vddl-range"), runs_of("c-07-listed-miss-garbled")
+C06 = runs_of("c-06-1v8-gates")
 NETLISTS = {}
 
 
@@ -194,14 +203,34 @@ def run_as_c01(name, i, netlist_of, work):
     where = f"{path}: run '{r['name']}'"
     if r["expect"] != "X follows":
         raise CaseError(f"{where}: expect {r['expect']!r} is not c-01's verdict 'X follows'")
-    drv = etv_spec.load()["input_drive"]["vddl"]
-    if r["driver"] not in ("", drv) or r["toggled"] not in ("", "A"):
+    if r["driver"] not in ("", C01_DRIVER) or r["toggled"] not in ("", C01_TOGGLED):
         raise CaseError(f"{where}: driver {r['driver']!r}, toggled {r['toggled']!r}: c-01's bench drives A "
-                        f"from {drv} alone")
+                        f"from {C01_DRIVER} alone")
+    behind(r, case_driver(C01_DRIVER, C01_TOGGLED, where), netlist_of, work)
+
+
+def case_driver(cell, toggled, where):
+    """The driver a case describes (shiftbench.driver's dict): kit cell `cell` powered from VDDL, its
+    output CASE_OUTPUT on A, `toggled` on the ramp, every other input held at CASE_HELD. A cell
+    without that output or input is a CaseError naming `where`."""
+    try:
+        _, ports = shiftbench.kit_ports(cell, where)
+    except etv.InputError as e:
+        raise CaseError(str(e)) from None
+    inputs = [p for p in ports if p not in shiftbench.DRIVER_SUPPLIES and p != CASE_OUTPUT]
+    if CASE_OUTPUT not in ports or toggled not in inputs:
+        raise CaseError(f"{where}: driver {cell} ({' '.join(ports)}) has no output {CASE_OUTPUT} or no input {toggled}")
+    return shiftbench.driver(dict(cell=cell, output=CASE_OUTPUT, toggled=toggled,
+                                  held={p: CASE_HELD for p in inputs if p != toggled}), where)
+
+
+def behind(r, drv, netlist_of, work):
+    """Run `r` (read_run) behind driver `drv`: one pulse of the driver's toggled input; SOA faults are
+    errors, X not following the driver the verdict (VerdictMiss)."""
     cell = r["cell"]
-    (got,), soa = shiftbench.pulses(cell, netlist_of(cell), condition(r), r["vddls"], True, work)
+    (got,), soa = shiftbench.pulses(cell, netlist_of(cell), condition(r), r["vddls"], drv, work)
     assert not soa, soa
-    verdict(got["flips"], f"{cell} at {r['name']} behind the driver: {'; '.join(got['faults'])}")
+    verdict(got["flips"], f"{cell} at {r['name']} behind {drv['cell']}: {'; '.join(got['faults'])}")
 
 
 @pytest.mark.parametrize("i", range(len(C01)), ids=[r.get("name", "missing") for r in C01])
@@ -230,6 +259,20 @@ def test_c07_garbled_run_is_no_listed_miss(i, netlist_of, tmp_path):
     else:
         assert run.get("expect") == "X follows", f"{path}: run {run.get('name')}: expect {run.get('expect')!r}"
         run_as_c01("c-07-listed-miss-garbled", i, netlist_of, tmp_path)
+
+
+@pytest.mark.parametrize("i", range(len(C06)), ids=[str(r.get("name", "missing")) for r in C06])
+def test_c06_1v8_gates(i, netlist_of, tmp_path):
+    """c-06: the up-shifter behind ordinary 1.8 V cells of the kit's hd library (the run's driver, its
+    toggled input on the ramp, the others at VDDL); X must follow the driver's output at each edge."""
+    path = case_path("c-06-1v8-gates")
+    r = read_run(path, tomllib.loads(path.read_text()), i)
+    where = f"{path}: run '{r['name']}'"
+    if r["expect"] != "X follows":
+        raise CaseError(f"{where}: expect {r['expect']!r} is not c-06's verdict 'X follows'")
+    if not r["driver"] or not r["toggled"]:
+        raise CaseError(f"{where}: no driver or toggled input")
+    behind(r, case_driver(r["driver"], r["toggled"], where), netlist_of, tmp_path)
 
 
 def stated(cell, vpwr):

@@ -167,6 +167,10 @@ with DRC and LVS).
 - `rules/corners.toml` — characterisation corners, ngspice's gmin and the NLDM index; the index is
   the one `python -m etv.indexstudy` chose from its measured interpolation errors
   (`rules/index-report.md`).
+- `rules/driver-report.md` — the kit's hd cells as drivers of a 1.8 V input (`make drivers`,
+  `etv/drivers.py`): what each output sinks when held 0.3 V above ground, in every input state, at each
+  Liberty corner; its first row is the specification's weakest 1.8 V driver (`tests/test_1_drivers.py`
+  holds that, `tests/test_3_drivers.py` simulates its first rows again).
 - `cells/<name>/` — each cell's data (`cell.toml`: pins, function, drives) and hand-kept CDL template.
 - `etv/` — the steps: `cells.py` (drawing), `gds.py`, `lef.py`, `cdl.py`, `magic.py` (DRC, extraction),
   `kdrc.py` (KLayout decks), `lvs.py` (netgen), `char.py`/`liberty.py`/`verilog.py`/`datasheet.py`,
@@ -229,32 +233,50 @@ Where each shifter may be used. A corner's Liberty states for every shifter it c
 tables are characterised at its low end and bound the cell's delays over all of it. `make shiftbench`
 proves each corner's range before its Liberty may carry a cell: at 4 VDDL points over it (both ends),
 at the corner's condition and, for ss, also at ss -40 C (the slow corner's cold end), X must follow A
-from an ideal 0.2 ns ramp and from the specification's weakest 1.8 V driver (the kit's
-`sky130_fd_sc_hd__inv_1` powered from VDDL, its output on A), and no edge may be more than the
-specification's `vddl_range_delay_rel` (5 %) slower than at the corner's own VDDL. A cell that fails is
-not offered at that corner: `cells/<name>/cell.toml` `not_offered` keeps it out of that Liberty (a test
-holds that table to the bench's verdict), its datasheet says so and UNMET.md lists the corner. The
-path delay behind that driver (its input at 50 % of VDDL to X at 50 %) is UNMET.md's `path_delay_ps`
-figure. The ranges are sampled at those points, not proved between them.
+from an ideal 0.2 ns ramp and from the specification's weakest 1.8 V driver, and no edge may be more
+than the specification's `vddl_range_delay_rel` (5 %) slower than at the corner's own VDDL. A cell that
+fails is not offered at that corner: `cells/<name>/cell.toml` `not_offered` keeps it out of that
+Liberty (a test holds that table to the bench's verdict), its datasheet says so and UNMET.md lists the
+corner. The path delay behind that driver (its input at 50 % of VDDL to X at 50 %) is UNMET.md's
+`path_delay_ps` figure. The ranges are sampled at those points, not proved between them.
 
-- `lsup_cross_1` is offered at both corners (`make shiftbench`: every point flips; behind the driver at
-  5 fF its path takes 517 / 431 ps at tt, 760 / 637 ps at ss, rise / fall of X).
-- `lsup_pass_1` is offered at tt only, and this cannot be mended in its topology. At ss 100 C, VDDL
-  1.60 V, the kit's 1.8 V inverter cannot pull A low against the bleed's current coming back through
-  the pass device, so X never falls; at ss -40 C it does not flip below about 1.97 V even from an
-  ideal ramp (the lowest VDDL that flips, `make shiftbench`: 1.974 V), because the pass device hands
-  the restoring inverter only VDDL less a body-affected threshold, below the thick-oxide inverter's
-  own threshold when cold: that limit is the topology's on thick-oxide devices (no sizing turns on an
-  nMOS whose gate stays under its threshold, and a 1.8 V device at PASS would see VPWR). The first
-  limit is its sizing's (the open-loop ratio sweep, `cells/lsup_pass/ratio-report.md`, held A at an
-  ideal 0 V); no resizing behind the driver has been run, and one would still leave the cold limit.
-  It is not in the ss Liberty, and the shared cases that ask it to work there (c-01 at ss,
-  c-02 at ss -40 C and at VDDL below 1.80 V at tt) stay in the test suite as listed misses.
+The weakest 1.8 V driver is measured, not assumed: `make drivers` (`etv/drivers.py`,
+`rules/driver-report.md`) powers every cell of the kit's hd library from VDDL, holds each output 0.3 V
+above ground in every input state and reads the current it sinks, at each Liberty corner. The least is
+`sky130_fd_sc_hd__o311ai_0` with only A3 of its OR inputs high (37.5 uA at tt, 20.8 uA at ss 100 C;
+`nand4_1` and `a41oi_1` sink 46.3 uA, `nand2_1` 90.1 uA, `inv_1` 170.7 uA at tt). The specification
+names it (`[input_drive.vddl]`: its A3 takes the ramp, A1 and A2 are held at VGND, B1 and C1 at VDDL);
+`tests/test_1_drivers.py` fails if it is not the report's first row at every corner, and
+`tests/test_3_drivers.py` simulates the first rows again. The survey covers the hd library only, and
+leaves out the cells UNMET.md lists with the reason (five whose kit netlist has no port for a Liberty
+output or whose output no input state pulls down, and `dlygate4sd3_1` at ss, where ngspice refuses one
+of its pMOS models). A driver from another library, or one of those cells, is not covered by the proof.
+
+- `lsup_cross_1` is offered at both corners (`make shiftbench`: every point flips). Behind the weakest
+  driver at 5 fF its path takes 1246 / 809 ps at tt and 1926 / 1638 ps at ss, rise / fall of X: the
+  driver's own slow edges (it sources 25 uA, sinks 37.5 uA at tt) dominate.
+- `lsup_pass_1` is offered at tt only. Its bleed must lose to the driver: on a falling input the
+  driver pulls A low while the bleed's current comes back through the pass device. The sizing chosen
+  first (bleed 840/500) was held against an ideal 0 V on A (the open-loop ratio sweep,
+  `cells/lsup_pass/ratio-report.md`, still does that) and lost to the kit's `nand2_1` and `nand4_1` at
+  tt (shared case c-06). The candidates' rule now keeps only a sizing the bench offers behind the
+  weakest driver, and judges the worst edge behind it too (`make candidates`,
+  `cells/lsup_pass/candidates.md`): the bleed is 420/750, and behind the driver the path takes
+  5162 / 3576 (rise / fall of X) ps at tt. At ss 100 C, VDDL 1.60 V, the weakest driver still cannot pull A low enough
+  (X never falls), and at ss -40 C the cell does not flip below about 1.98 V even from an ideal ramp
+  (the lowest VDDL that flips, `make shiftbench`: 1.978 V), because the pass device hands the
+  restoring inverter only VDDL less a body-affected threshold, below the thick-oxide inverter's own
+  threshold when cold: that limit is the topology's on thick-oxide devices (no sizing turns on an nMOS
+  whose gate stays under its threshold, and a 1.8 V device at PASS would see VPWR). So it is not in the
+  ss Liberty, and the shared cases that ask it to work there (c-02 at ss -40 C and at VDDL below
+  1.80 V at tt) stay in the test suite as listed misses.
 
 Sizing: `cells/<name>/screening.md` (the topologies screened on schematics), `make ratio` (the
 lecture's open-loop pass-to-bleed sweep of `lsup_pass`, `cells/lsup_pass/ratio-report.md`), `make
 candidates` (for each shifter every candidate of `cells/<name>/candidates.toml` drawn, checked,
-extracted and measured; `cells/<name>/candidates.md` and the choice: the fastest worst edge). The
+extracted and measured, with each Liberty corner's range proof behind the weakest 1.8 V driver;
+`cells/<name>/candidates.md` and the choice: among those offered, the fastest worst edge, from the
+ideal ramp and behind that driver). The
 published figures of the kit's up-shifters shown beside ours: `rules/kit-shifters.toml`.
 
 ## Sign-off

@@ -13,24 +13,24 @@ specification's targets on the extracted R+C netlist.
 
 | item | figure | target | measured | run |
 |---|---|---|---|---|
-| etv130_hv__lsup_cross_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 365.2 ps | make shiftbench |
-| etv130_hv__lsup_cross_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 501.8 ps | make shiftbench |
-| etv130_hv__lsup_cross_1 | tt_025C_3v30 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.219 V | make shiftbench |
-| etv130_hv__lsup_cross_1 | ss_100C_3v00 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.170 V | make shiftbench |
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 373.2 ps | make shiftbench |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 504.1 ps | make shiftbench |
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.224 V | make shiftbench |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.171 V | make shiftbench |
 | etv130_hv__lsup_cross_1 | ss_n40C_3v00 lowest VDDL that flips | <= 0.9 V | flips only at VDDL >= 1.310 V | make shiftbench |
-| etv130_hv__lsup_cross_1 | tt_025C_3v30 path delay behind sky130_fd_sc_hd__inv_1, 0.2 ns at its input, 5 fF, VDDL 1.8 V | <= 300 ps | 517.1 ps | make shiftbench |
-| etv130_hv__lsup_cross_1 | ss_100C_3v00 path delay behind sky130_fd_sc_hd__inv_1, 0.2 ns at its input, 5 fF, VDDL 1.6 V | <= 450 ps | 759.9 ps | make shiftbench |
-| etv130_hv__lsup_pass_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 4054.9 ps | make shiftbench |
-| etv130_hv__lsup_pass_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 11599.8 ps | make shiftbench |
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 path delay behind sky130_fd_sc_hd__o311ai_0, 0.2 ns at its input, 5 fF, VDDL 1.8 V | <= 300 ps | 1245.9 ps | make shiftbench |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 path delay behind sky130_fd_sc_hd__o311ai_0, 0.2 ns at its input, 5 fF, VDDL 1.6 V | <= 450 ps | 1926.3 ps | make shiftbench |
+| etv130_hv__lsup_pass_1 | tt_025C_3v30 worst edge, 0.2 ns in, 5 fF, VDDL 1.8 V | <= 200 ps | 4596.5 ps | make shiftbench |
+| etv130_hv__lsup_pass_1 | ss_100C_3v00 worst edge, 0.2 ns in, 5 fF, VDDL 1.6 V | <= 350 ps | 13322.0 ps | make shiftbench |
 | etv130_hv__lsup_pass_1 | tt_025C_3v30 static I(VPWR), A=0 | <= 10 pA | 11.1 pA | make shiftbench |
-| etv130_hv__lsup_pass_1 | tt_025C_3v30 VDDL range | 1.6-1.98 V | flips only at VDDL >= 1.642 V | make shiftbench |
-| etv130_hv__lsup_pass_1 | ss_n40C_3v00 VDDL range | 1.6-1.98 V | flips only at VDDL >= 1.974 V | make shiftbench |
-| etv130_hv__lsup_pass_1 | ss_100C_3v00 stated VDDL range 1.6-1.98 V, A ideal and behind sky130_fd_sc_hd__inv_1 | X follows at every point; no edge over 5% slower than at 1.6 V | 25 faults, the first: ss_100C_3v00, VDDL 1.6 V, A from sky130_fd_sc_hd__inv_1: fall: X does not cross 1.5 V in its window | make shiftbench |
-| etv130_hv__lsup_pass_1 | tt_025C_3v30 path delay behind sky130_fd_sc_hd__inv_1, 0.2 ns at its input, 5 fF, VDDL 1.8 V | <= 300 ps | 4256.4 ps | make shiftbench |
-| etv130_hv__lsup_pass_1 | ss_100C_3v00 path delay behind sky130_fd_sc_hd__inv_1, 0.2 ns at its input, 5 fF, VDDL 1.6 V | <= 450 ps | no flip | make shiftbench |
-| etv130_hv__lsup_cross_1 | tt_025C_3v30 input capacitance of A | <= 5 fF | 25.08 fF | make liberty |
-| etv130_hv__lsup_pass_1 | tt_025C_3v30 input capacitance of A | <= 5 fF | 140.95 fF | make liberty |
-| etv130_hv__lsup_cross_1 | ss_100C_3v00 input capacitance of A | <= 5 fF | 24.79 fF | make liberty |
+| etv130_hv__lsup_pass_1 | tt_025C_3v30 VDDL range | 1.6-1.98 V | flips only at VDDL >= 1.656 V | make shiftbench |
+| etv130_hv__lsup_pass_1 | ss_n40C_3v00 VDDL range | 1.6-1.98 V | flips only at VDDL >= 1.978 V | make shiftbench |
+| etv130_hv__lsup_pass_1 | ss_100C_3v00 stated VDDL range 1.6-1.98 V, A ideal and behind sky130_fd_sc_hd__o311ai_0 | X follows at every point; no edge over 5% slower than at 1.6 V | 25 faults, the first: ss_100C_3v00, VDDL 1.6 V, A from sky130_fd_sc_hd__o311ai_0: fall: X does not cross 1.5 V in its window | make shiftbench |
+| etv130_hv__lsup_pass_1 | tt_025C_3v30 path delay behind sky130_fd_sc_hd__o311ai_0, 0.2 ns at its input, 5 fF, VDDL 1.8 V | <= 300 ps | 5161.5 ps | make shiftbench |
+| etv130_hv__lsup_pass_1 | ss_100C_3v00 path delay behind sky130_fd_sc_hd__o311ai_0, 0.2 ns at its input, 5 fF, VDDL 1.6 V | <= 450 ps | no flip | make shiftbench |
+| etv130_hv__lsup_cross_1 | tt_025C_3v30 input capacitance of A | <= 5 fF | 24.50 fF | make liberty |
+| etv130_hv__lsup_pass_1 | tt_025C_3v30 input capacitance of A | <= 5 fF | 64.41 fF | make liberty |
+| etv130_hv__lsup_cross_1 | ss_100C_3v00 input capacitance of A | <= 5 fF | 24.30 fF | make liberty |
 
 ## Not built (39)
 
@@ -64,7 +64,7 @@ specification's targets on the extracted R+C netlist.
 | etv130_hv__inv_1 | proof weakest_driver | no run makes it yet |
 | etv130_hv__inv_2 | proof weakest_driver | no run makes it yet |
 | etv130_hv__lsup_cross_1 | proof weakest_driver | simulated behind the weakest driver at each corner (make shiftbench, UNMET's path delays); OpenSTA's path delay beside the simulated one: no run makes it yet |
-| etv130_hv__lsup_pass_1 | view liberty | not offered at ss_100C_3v00: does not follow A behind the weakest 1.8 V driver at VDDL 1.60 V (ss 100 C), nor flip below VDDL 1.974 V at ss -40 C (make shiftbench) |
+| etv130_hv__lsup_pass_1 | view liberty | not offered at ss_100C_3v00: does not follow A behind the weakest 1.8 V driver at VDDL 1.60 V (ss 100 C), nor flip below VDDL 1.978 V at ss -40 C (make shiftbench) |
 | etv130_hv__lsup_pass_1 | proof input_capacitance | no input capacitance in the ss_100C_3v00 Liberty |
 | etv130_hv__lsup_pass_1 | proof weakest_driver | simulated behind the weakest driver at each corner (make shiftbench, UNMET's path delays); OpenSTA's path delay beside the simulated one: no run makes it yet |
 | block bus8 | block | not built: 8 bits from the 1.8 V domain through up-shifters and an isolation enable into 3.3 V registers of our own cells, routed with VDDL, UPF, spec-checked SDC, STA, gate-level simulation |
@@ -76,19 +76,23 @@ specification's targets on the extracted R+C netlist.
 | damaged copy met2_sliver | a met2 sliver | its block bus8 is not built |
 | damaged copy sdc_period_off | an SDC clock period off the spec | its block bus8 is not built |
 
-## Skipped or waived (1)
+## Skipped or waived (7)
 
 | item | what | reason |
 |---|---|---|
 | etv130_hv__fill_1 | cell (first release): filler, waived | cannot be drawn: a one-site hvntm band is narrower than hvntm.1 allows, and without it the neighbours' bands are closer than hvntm.2 allows |
+| sky130_fd_sc_hd__dlygate4sd3_1 | not surveyed as a 1.8 V driver (make drivers) | ss_100C_3v00: the kit's model x0.x6:phighvt_model.46 of m.x0.x6.msky130_fd_pr__pfet_01v8_hvt fails ngspice's BSIM4v5.5.0 parameter check at ss, 100 C |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | not surveyed as a 1.8 V driver (make drivers) | its .subckt has ports A SLEEP KAPWR VGND VNB VPB VPWR, not its Liberty pins A SLEEP X and supplies |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | not surveyed as a 1.8 V driver (make drivers) | tt_025C_3v30: no input state pulls an output down at 0.3 V; ss_100C_3v00: no input state pulls an output down at 0.3 V |
+| sky130_fd_sc_hd__sdfbbn_1 | not surveyed as a 1.8 V driver (make drivers) | its .subckt has ports CLK_N D RESET_B SCD SCE SET_B VGND VNB VPB VPWR, not its Liberty pins CLK_N D RESET_B SCD SCE SET_B Q Q_N and supplies |
+| sky130_fd_sc_hd__sdfbbn_2 | not surveyed as a 1.8 V driver (make drivers) | its .subckt has ports CLK_N D RESET_B SCD SCE SET_B VGND VNB VPB VPWR, not its Liberty pins CLK_N D RESET_B SCD SCE SET_B Q Q_N and supplies |
+| sky130_fd_sc_hd__sdfbbp_1 | not surveyed as a 1.8 V driver (make drivers) | its .subckt has ports CLK D RESET_B SCD SCE SET_B VGND VNB VPB VPWR Q, not its Liberty pins CLK D RESET_B SCD SCE SET_B Q Q_N and supplies |
 
-## Test cases that fail (6)
+## Test cases that fail (4)
 
 | test | reason |
 |---|---|
-| tests/test_3_cases_shifter.py::test_c01_real_driver[ss_100C_VDDL_1v60] | lsup_pass_1 behind the kit's hd inv_1 at ss 100 C, VDDL 1.60 V: the driver cannot pull A low against the bleed's current through the pass device, X never falls; the cell is not offered at ss_100C_3v00 (README, Level shifters) |
-| tests/test_3_cases_shifter.py::test_c01_real_driver[ss_100C_VDDL_1v65] | lsup_pass_1 behind the kit's hd inv_1 at ss 100 C, VDDL 1.65 V: as at 1.60 V, X never falls; not offered at ss_100C_3v00 |
 | tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_cross_1_ss_-40C_1.22-1.25-1.3] | lsup_cross_1 at ss -40 C flips only from VDDL 1.31 V; these VDDL lie below the 1.60-1.98 V the ss Liberty states |
-| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_cross_1_tt_25C_1.22] | lsup_cross_1 at tt, VDDL 1.22 V: 1.22 V lies below the 1.80-1.98 V the tt Liberty states, where its tables bound the delay (this test measures a rise of 19.2 ns against the table's 343 ps); the library states no delay for it |
-| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_pass_1_ss_-40C_1.65-1.8-1.96] | lsup_pass_1 at ss -40 C does not flip below VDDL 1.974 V (the pass device leaves PASS under the cold thick-oxide inverter's threshold: a limit of the topology); not offered at ss_100C_3v00, whose stated range holds at -40 C too |
-| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_pass_1_tt_25C_1.65] | lsup_pass_1 at tt, VDDL 1.65 V: below the 1.80-1.98 V the tt Liberty states (this test measures a rise of 18.0 ns against the table's 4.05 ns); the library states no delay for it |
+| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_cross_1_tt_25C_1.22] | lsup_cross_1 at tt, VDDL 1.22 V: X does not flip; 1.22 V lies below its lowest VDDL that flips at tt (1.224 V, make shiftbench) and below the 1.80-1.98 V the tt Liberty states |
+| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_pass_1_ss_-40C_1.65-1.8-1.96] | lsup_pass_1 at ss -40 C does not flip below VDDL 1.978 V (the pass device leaves PASS under the cold thick-oxide inverter's threshold: a limit of the topology); not offered at ss_100C_3v00, whose stated range holds at -40 C too |
+| tests/test_3_cases_shifter.py::test_c02_stated_vddl_range[lsup_pass_1_tt_25C_1.65] | lsup_pass_1 at tt, VDDL 1.65 V: X does not flip; 1.65 V lies below its lowest VDDL that flips at tt (1.656 V, make shiftbench) and below the 1.80-1.98 V the tt Liberty states |
