@@ -291,3 +291,15 @@ def test_rule_conditions_must_be_full(monkeypatch):
         monkeypatch.setattr(candidates.shiftbench, "config", lambda: dict(cfg, conditions=bad))
         with pytest.raises(InputError, match=rf"corners.toml: \[shifter.conditions.{candidates.SLOW}\] must be a full"):
             candidates.conditions()
+
+
+@pytest.mark.parametrize("ideal,behind,want", [(400.0, 900.0, (900.0, "rise behind the driver")),
+                                               (900.0, 400.0, (900.0, "rise"))])
+def test_worst_edge_counts_the_path_behind_the_driver(ideal, behind, want):
+    """The worst edge is the greatest of the ideal edges and those behind the driver, whichever is the
+    greater (unequal inputs, both orders); a path missing (no flip behind the driver) leaves none."""
+    c = candidates.TYPICAL
+    r = dict(edges={c: {"rise": ideal, "fall": 100.0}}, path={c: {"rise": behind, "fall": 200.0}})
+    ps, cond, edge = candidates.worst_edge(r, (c,))
+    assert (ps, edge) == want and cond == c
+    assert candidates.worst_edge(dict(r, path={c: {"rise": None, "fall": 200.0}}), (c,)) is None
