@@ -121,7 +121,7 @@ def test_ratio_inverted_is_inverted():
     """The inverted candidate's pass-to-bleed ratio is below 1, the drawn one above the sweep's
     threshold; the numbers the fault's docstring quotes are these."""
     own = cells.sizing_of(cells.load_spec(sizing.CELL), sizing.DRIVE)[1]
-    assert round(sizing.ratio(own), 2) == 3.04 and round(sizing.ratio(sizing.inverted_size()), 2) == 0.25
+    assert round(sizing.ratio(own), 2) == 9.11 and round(sizing.ratio(sizing.inverted_size()), 2) == 0.25
     assert sizing.ratio(sizing.inverted_size()) < 1 < sizing.ratio(own)
 
 

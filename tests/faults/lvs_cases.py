@@ -113,21 +113,27 @@ def gate_size(box, copy):
 
 
 def choose_device(copy, cell, what):
-    """The device faulted: of the CDL devices whose (model, W, L) no other CDL device has and whose
-    gates the GDS holds exactly m of, the one of the largest netgen size of `what` (for W the combined
-    W x m, for L the gate length, then the combined W), the first in the CDL on a tie: the one whose
-    tolerance is the most grid steps wide."""
+    """The device faulted: the CDL devices grouped by (model, W, L), a group usable when its devices
+    have one finger count m (so its netgen size is the same whichever of them a gate belongs to) and
+    the GDS holds exactly their fingers' gates of that size; of those, the one of the largest netgen
+    size of `what` (for W the combined W x m, for L the gate length, then the combined W), the first
+    in the CDL on a tie: the one whose tolerance is the most grid steps wide. A group of more than
+    one device is named by all of them (e.g. XMPASS/XMRN): the fault grows one gate (W) or every
+    gate of the group (L)."""
     spec = cells.load_spec(cells.parse_cell(cell)[0])
     pfet = spec["devices"]["pfet"]
     found = {}
     for box, is_p in gates(copy):
         w, l = gate_size(box, copy)
         found.setdefault((is_p, w, l), []).append(box)
-    devs = cdl_devices(cell)
-    keys = [(model, w, l) for _, model, w, l, _ in devs]
-    usable = [Device(name, model, w, l, m, found.get((model == pfet, w, l), []))
-              for name, model, w, l, m in devs
-              if keys.count((model, w, l)) == 1 and len(found.get((model == pfet, w, l), [])) == m]
+    groups = {}
+    for name, model, w, l, m in cdl_devices(cell):
+        groups.setdefault((model, w, l), []).append((name, m))
+    usable = []
+    for (model, w, l), members in groups.items():
+        boxes = found.get((model == pfet, w, l), [])
+        if len({m for _, m in members}) == 1 and len(boxes) == sum(m for _, m in members):
+            usable.append(Device("/".join(n for n, _ in members), model, w, l, members[0][1], boxes))
     assert usable, f"{cell}: no CDL device whose gates can be told apart by their size"
     return max(usable, key=lambda d: (d.netgen_size(what), d.w * d.m))     # max keeps the first of equals
 

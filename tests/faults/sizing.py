@@ -2,10 +2,10 @@
 cell data (cells/ copied to the test's work folder, a candidate added to the copy's
 lsup_pass/candidates.toml); the cell is drawn from the copy and written alone to a GDS file.
 
-The library's lsup_pass_1 is drawn with candidate c7: pass 3 x 850/500, bleed 1 x 840/500, a
-pass-to-bleed W/L ratio of (3 * 850 / 500) / (840 / 500) = 3.04, where the open-loop sweep's
-threshold for c7's restoring inverter is 2.07 (the ratio report of lsup_pass). The inverted
-candidate keeps c7's other devices and takes one narrow pass finger and one wide bleed finger:
+The library's lsup_pass_1 is drawn with candidate c9: pass 3 x 850/500, bleed 1 x 420/750, a
+pass-to-bleed W/L ratio of (3 * 850 / 500) / (420 / 750) = 9.11, where the open-loop sweep's
+threshold for c9's restoring inverter and bleed is 2.01 (the ratio report of lsup_pass). The inverted
+candidate keeps c9's other devices and takes one narrow pass finger and one wide bleed finger:
 (420 / 500) / (1690 / 500) = 0.25. The bleed then overpowers the pass device, PASS never falls below
 the restoring inverter's switching point and X never falls. LVS passes it against its own CDL: only
 the extracted function check catches it."""
@@ -49,7 +49,7 @@ def reading(cells_dir):
 
 
 def inverted_size():
-    """The drive's own sizing (c7) with INVERTED over it."""
+    """The drive's own sizing (c9) with INVERTED over it."""
     spec = cells.load_spec(CELL)
     return dict(cells.sizing_of(spec, DRIVE)[1], **INVERTED)
 

@@ -71,5 +71,5 @@ Where each candidate sits (PASS settled with its own devices, the same open loop
 | c11 | 18.21 | 2.005 | 9.083 | 0.0402 | 0.8092 | yes |
 | c12 | 24.29 | 1.968 | 12.34 | 0.0290 | 0.8092 | yes |
 
-The library's etv130_hv__lsup_pass_1 is drawn with c4 (cell.toml, the winner of cells/lsup_pass/candidates.md):
-ratio 8.095, 3.952 times its threshold.
+The library's etv130_hv__lsup_pass_1 is drawn with c9 (cell.toml, the winner of cells/lsup_pass/candidates.md):
+ratio 9.107, 4.524 times its threshold.
