@@ -262,8 +262,9 @@ of its pMOS models). A driver from another library, or one of those cells, is no
   tt (shared case c-06). The candidates' rule now keeps only a sizing the bench offers behind the
   weakest driver, and judges the worst edge behind it too (`make candidates`,
   `cells/lsup_pass/candidates.md`): the bleed is 420/750, and behind the driver the path takes
-  5162 / 3576 (rise / fall of X) ps at tt. At ss 100 C, VDDL 1.60 V, the weakest driver still cannot pull A low enough
-  (X never falls), and at ss -40 C the cell does not flip below about 1.98 V even from an ideal ramp
+  5162 / 3576 ps at tt (rise / fall of X). Case c-06 (the kit's `nand2_1`, `nand4_1` and `inv_1` at tt)
+  and case c-01 (behind `inv_1`, ss 100 C included) now pass (`tests/test_3_cases_shifter.py`). At ss
+  100 C, VDDL 1.60 V, the weakest driver still cannot pull A low enough (X never falls), and at ss -40 C the cell does not flip below about 1.98 V even from an ideal ramp
   (the lowest VDDL that flips, `make shiftbench`: 1.978 V), because the pass device hands the
   restoring inverter only VDDL less a body-affected threshold, below the thick-oxide inverter's own
   threshold when cold: that limit is the topology's on thick-oxide devices (no sizing turns on an nMOS
