@@ -170,23 +170,21 @@ def close(a, b, tol):
 
 def remeasure_faults(committed, today):
     """Where row `today` differs from row `committed` beyond REMEASURE: the flips and delays of every
-    full condition, the lowest VDDL of every condition, the worst SOA. One line each."""
-    out = []
-    for c, edges in committed["edges"].items():
-        if today["flips"].get(c) != committed["flips"][c]:
-            out.append(f"{c}: flips {today['flips'].get(c)}, the table {committed['flips'][c]}")
-        got = today["edges"].get(c, {})
-        out += [f"{c} {e}: {got.get(e)} ps, the table {v} ps" for e, v in edges.items()
-                if e not in got or not close(v, got[e], REMEASURE["ps"])]
+    full condition (ideal and behind the driver), the lowest VDDL of every condition, the worst SOA,
+    where it is offered. One line each."""
+    out = [f"{c}: flips {today['flips'].get(c)}, the table {committed['flips'][c]}" for c in committed["edges"]
+           if today["flips"].get(c) != committed["flips"][c]]
+    for what, label in (("edges", ""), ("path", f" {BEHIND}")):
+        for c, edges in committed[what].items():
+            got = today[what].get(c, {})
+            out += [f"{c} {e}{label}: {got.get(e)} ps, the table {v} ps" for e, v in edges.items()
+                    if e not in got or not close(v, got[e], REMEASURE["ps"])]
     out += [f"lowest VDDL {c}: {today['min_vddl'].get(c)} V, the table {v} V" for c, v in committed["min_vddl"].items()
             if c not in today["min_vddl"] or not close(v, today["min_vddl"][c], REMEASURE["volts"])]
     out += [f"worst SOA {k}: {today['soa'].get(k)} V, the table {v} V" for k, v in committed["soa"].items()
             if not close(v, today["soa"].get(k), REMEASURE["volts"])]
     out += [f"offered at {c}: {today['offered'].get(c)}, the table {v}" for c, v in committed["offered"].items()
             if today["offered"].get(c) != v]
-    out += [f"{c} {e} behind the driver: {today['path'].get(c, {}).get(e)} ps, the table {v} ps"
-            for c, edges in committed["path"].items() for e, v in edges.items()
-            if not close(v, today["path"].get(c, {}).get(e), REMEASURE["ps"])]
     if today["soa_ok"] != committed["soa_ok"]:
         out.append(f"SOA fault: {not today['soa_ok']}, the table {not committed['soa_ok']}")
     return out

@@ -87,17 +87,16 @@ import time
 
 import numpy as np
 
-from . import BUILD, InputError, cells, char, gds_path, kit, kitbench, magic, spec
+from . import BUILD, InputError, cells, char, drivers, gds_path, kit, kitbench, magic, spec
 from .run import ToolError, fresh_json, write_text
 
 DIR = "shiftbench"
 ROLES = ("A", "X", "VPWR", "VGND", "VPB", "VNB", "VDDL")
 SOURCES = ("VPWR", "VGND", "VPB", "VNB", "VDDL", "A")     # each on a source v_<role>
 DRIVEN = ("VPWR", "VGND", "VPB", "VNB", "VDDL", "IN")     # behind the driver: its input IN on a source, A on its output
-# a 1.8 V driver's supplies -> the bench's nodes: powered from VDDL (drivers.POWER's supplies; its
+# a 1.8 V driver's supplies -> the bench's nodes: powered from VDDL as the survey powers it (drivers.POWER; its
 # output on A, its toggled input on IN, each held input on VDDL or VGND: driver())
-DRIVER_SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vddl", "VPWR": "vddl", "KAPWR": "vddl", "LOWLVPWR": "vddl",
-                   "VPWRIN": "vddl"}
+DRIVER_SUPPLIES = {p: ("vddl" if node == "vddl" else p.lower()) for p, node in drivers.POWER.items()}
 HELD_NODES = {"VDDL": "vddl", "VGND": "vgnd"}
 EDGES = ("rise", "fall")
 BISECT = "bisect_"         # the minimum-VDDL runs: bisect_0 (at the bisection's high), bisect_1, ...
@@ -286,10 +285,10 @@ def kit_ports(name, where):
     an InputError naming `where` otherwise."""
     lib = name.split("__")[0]
     net = kit.path(f"libs.ref/{lib}/spice/{lib}.spice")
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", net.read_text(), re.M | re.I)
-    if not m:
+    ports = drivers.subckt_ports(net.read_text()).get(name)
+    if ports is None:
         raise InputError(f"{where}: '{name}' is no .subckt of {net}")
-    return net, m.group(1).split()
+    return net, ports
 
 
 def driver(drive=None, where=None):
@@ -302,7 +301,7 @@ def driver(drive=None, where=None):
     so, the cell must invert its toggled input (X then follows IN's inverse): the flip check fails
     a driver that does not."""
     where = where or f"{spec.PATH}: [input_drive.vddl]"
-    d = drive or spec.load()["input_drive"]["vddl"]
+    d = drive or drivers.spec_driver()
     name = d.get("cell")
     if not isinstance(name, str) or "__" not in name:
         raise InputError(f"{where}: cell {name!r} is no kit cell name")

@@ -251,10 +251,12 @@ def test_rule_falls_back_to_typical_when_none_qualifies_slow(table, term):
 # --- the re-measure's comparison (tests/test_3_candidates.py): at its limit passes, past it fails ----
 
 def moved(row, what, by):
-    """Row `row` with one figure moved: ('edge', cond, edge), ('vddl', cond) or ('soa', kind)."""
+    """Row `row` with one figure moved: ('edge', cond, edge), ('path', cond, edge), ('vddl', cond) or
+    ('soa', kind)."""
     r = {k: (dict(v) if isinstance(v, dict) else v) for k, v in row.items()}
-    if what[0] == "edge":
-        r["edges"] = dict(r["edges"], **{what[1]: dict(r["edges"][what[1]], **{what[2]: r["edges"][what[1]][what[2]] + by})})
+    if what[0] in ("edge", "path"):
+        key = "edges" if what[0] == "edge" else "path"
+        r[key] = dict(r[key], **{what[1]: dict(r[key][what[1]], **{what[2]: r[key][what[1]][what[2]] + by})})
     elif what[0] == "vddl":
         r["min_vddl"][what[1]] = r["min_vddl"][what[1]] + by
     else:
@@ -268,6 +270,8 @@ def test_remeasure_limits(table):
     assert candidates.remeasure_faults(w, w) == []
     cases = [(("edge", c, e), candidates.REMEASURE["ps"]) for c in w["edges"] for e in candidates.EDGES
              if w["edges"][c][e] is not None]
+    cases += [(("path", c, e), candidates.REMEASURE["ps"]) for c in w["path"] for e in candidates.EDGES
+              if w["path"][c][e] is not None]
     cases += [(("vddl", c), candidates.REMEASURE["volts"]) for c, v in w["min_vddl"].items() if v is not None]
     cases += [(("soa", k), candidates.REMEASURE["volts"]) for k in w["soa"]]
     assert len(cases) >= 8
