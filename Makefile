@@ -88,7 +88,8 @@ help:
 	@echo "                  range, ideal input and behind the weakest 1.8 V driver), on the R+C netlist;"
 	@echo "                  written when ours pass"
 	@echo "  make datasheet  $(VIEWS)/datasheets/<cell>.md (ours, hvl on our bench, hvl published)"
-	@echo "  make unmet      $(UNMET): the specification ($(SPEC)) against what is built and measured"
+	@echo "  make unmet      $(UNMET): the specification ($(SPEC)) against what is built and measured, with"
+	@echo "                  the test suite's rows (python -m tests.faults: the damaged copies not built)"
 	@echo "  make ratio      $(RATIO): lsup_pass's pass-to-bleed ratio, open loop (committed)"
 	@echo "  make drivers    $(DRIVERS): what each output of the kit's hd cells sinks held at 0.3 V in every"
 	@echo "                  input state, each Liberty corner: the weakest 1.8 V driver (committed)"
@@ -197,9 +198,12 @@ $(DATASHEETS) &: $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(wildcard cells/*/cell.to
 	$(ETV) datasheet
 
 unmet: $(UNMET)
+# the test suite's rows (the specification's damaged copies not built: tests/faults) first, then UNMET.md
 $(UNMET): $(LIBERTY) $(KITBENCH) $(SHIFTBENCH) $(SPEC) $(wildcard cells/*/reference.toml cells/*/cell.toml lib/* lib/datasheets/*) \
-    $(call src,unmet datasheet shiftbench drivers) | $(SETUP)
-	$(ETV) unmet
+    $(call src,unmet datasheet shiftbench drivers) tests/faults/__init__.py tests/faults/__main__.py | $(SETUP)
+	@mkdir -p $(B)/unmet
+	$(PY) -m tests.faults $(B)/unmet/test-rows.tsv
+	$(ETV) unmet --rows $(B)/unmet/test-rows.tsv
 
 ratio: $(RATIO)
 $(RATIO): cells/lsup_pass/candidates.toml cells/lsup_pass/cell.toml cells/lsup_pass/lsup_pass.cdl rules/corners.toml $(SPEC) \

@@ -20,11 +20,11 @@ class Step:
     name: str
     help: str
     run: Callable               # (parsed arguments) -> (exit code, [output lines])
-    needs: tuple = ()           # arguments it cannot run without: 'cell', 'corner', 'gds'
+    needs: tuple = ()           # arguments it cannot run without: 'cell', 'corner', 'gds', 'rows'
     stamped: bool = False       # a check: writes flow.stamp(name, cell) when it passes
 
 
-NEEDS = {"cell": "--cell NAME", "corner": "--corner NAME", "gds": "--gds FILE"}
+NEEDS = {"cell": "--cell NAME", "corner": "--corner NAME", "gds": "--gds FILE", "rows": "--rows FILE"}
 
 
 def faults_code(faults, summary):
@@ -94,9 +94,13 @@ def run_liberty(a):
 
 
 def run_view(a):
-    """verilog, datasheet, unmet: one view written from the Liberty files."""
+    """verilog, datasheet: one view written from the Liberty files."""
     out = getattr(flow, f"step_{a.step}")()
     return 0, [str(p) for p in (out if isinstance(out, list) else [out])]
+
+
+def run_unmet(a):
+    return 0, [str(flow.step_unmet(a.rows))]
 
 
 def run_resim(a):
@@ -222,7 +226,8 @@ STEPS = {s.name: s for s in [
          "condition and the lowest VDDL", run_ratio),
     Step("candidates", "cells/<name>/candidates.md of one cell drawn from candidate sizings: every candidate "
          "drawn, DRC, LVS, R+C, on the shifter bench; the fastest worst edge kept", run_candidates, ("cell",)),
-    Step("unmet", "UNMET.md from the measured figures against the kit's", run_view),
+    Step("unmet", "UNMET.md from the measured figures against the kit's, with the test suite's rows of items "
+         "not built (--rows FILE: python -m tests.faults writes it)", run_unmet, ("rows",)),
     Step("check", "every sign-off of one cell of any GDS (--gds FILE --cell NAME [--out DIR])", run_check,
          ("gds", "cell")),
 ]}
@@ -295,6 +300,7 @@ def parser():
     ap.add_argument("--rule", action="append", help="with probes: only this row of the rule table (repeatable)")
     ap.add_argument("--gds", type=pathlib.Path, help="with check: the GDS file holding the cell")
     ap.add_argument("--out", type=pathlib.Path, help="with check: results folder (default build/check/<cell>)")
+    ap.add_argument("--rows", type=pathlib.Path, help="with unmet: the test suite's rows of items not built")
     return ap
 
 

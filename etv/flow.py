@@ -207,9 +207,16 @@ def step_candidates(cell, build=BUILD):
     return candidates.step_candidates(cells.parse_cell(cell)[0], build)
 
 
-def step_unmet(build=BUILD):
-    """UNMET.md: the specification against what is built and measured (etv/unmet.py)."""
-    return write_text(ROOT / "UNMET.md", unmet_text(build))
+def step_unmet(rows, build=BUILD):
+    """UNMET.md: the specification against what is built and measured (etv/unmet.py), with the test
+    suite's rows of items not built from the file `rows` (unmet.read_rows; `make unmet` writes it)."""
+    from . import unmet
+    return write_text(ROOT / "UNMET.md", unmet_text(build, also=unmet.read_rows(rows)))
+
+
+def blocks_built():
+    """The blocks built: each folder of blocks/."""
+    return {p.name for p in (ROOT / "blocks").iterdir() if p.is_dir()}
 
 
 def proof_status(check_name, full, name, shift_bench, kit_bench, libs):
@@ -242,9 +249,10 @@ def proof_status(check_name, full, name, shift_bench, kit_bench, libs):
     raise InputError(f"{spec.PATH}: no way to judge the proof check '{check_name}' (etv/flow.py proof_status)")
 
 
-def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
+def unmet_text(build=BUILD, kit_bench=None, shift_bench=None, also=()):
     """UNMET.md's text: the specification against the library's cells, the committed views, the kit
-    bench and the shifter bench (their results, or run if None) and the committed Liberty."""
+    bench and the shifter bench (their results, or run if None) and the committed Liberty; `also`:
+    more rows of items not built (item, what, reason), after the product's."""
     from . import char, datasheet, kitbench, liberty, shiftbench, spec, unmet
     s = spec.load()
     bench = shift_bench or shiftbench.results(build)
@@ -266,12 +274,12 @@ def unmet_text(build=BUILD, kit_bench=None, shift_bench=None):
                + unmet.input_cap_rows(libs, targets))
     views = unmet.views_built(libs)
     views["gds"] = {cells.cell_name(n, k) for n, k in built}
-    blocks = {p.name for p in (ROOT / "blocks").iterdir() if p.is_dir()}
+    blocks = blocks_built()
     status = lambda check_name, full, name: proof_status(check_name, full, name, bench, kb, libs)
     absent = lambda view, full: "; ".join(f"not offered at {k}: {why}" for k, why in
                                           char.not_offered(char.spec_of(full)[0]).items()) if view == "liberty" else None
     from . import drivers
-    return unmet.render([figures, unmet.not_built(s, built, views, blocks, status, absent),
+    return unmet.render([figures, unmet.not_built(s, built, views, blocks, status, absent) + list(also),
                          unmet.skipped(s) + drivers.unmet_rows(), unmet.failing_tests(s)])
 
 

@@ -21,11 +21,9 @@ LIMITS = {"soa_V": ("lv", "hv"),
           "extraction_cap_rel": None,
           "vddl_range_delay_rel": None,
           "tap_reach_um": None}
-# the words [faults.<id>] on may use besides a list of cells (the spec file says what each takes; the
-# tests that make those copies, tests/faults/, read them: the product makes none)
-SELECTORS = ("all", "devices", "contacts", "outputs")
-SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "faults", "targets", "limits",
-            "listed_misses")
+# the sections the product reads (the specification's other sections are the test suite's: tests/
+# reads and checks them)
+SECTIONS = ("library", "cells", "views", "blocks", "proofs", "input_drive", "targets", "limits", "listed_misses")
 
 # The checks an item may name: {name: (the items it may serve, the run that makes it, what it is)}.
 # A proof check that no step runs yet has run None: UNMET.md lists it as not built.
@@ -41,19 +39,6 @@ CHECKS = {
     "size_sweep": (("proof",), "make candidates", "the size sweep with the Elmore estimate beside"),
     "kitbench": (("proof", "target"), "make kitbench", "beside the kit's hvl cell on our bench"),
     "shiftbench": (("target",), "make shiftbench", "the shifter bench's figures"),
-    "drc": (("fault",), "make drc", "Magic drc(full) and the KLayout decks"),
-    "lvs": (("fault",), "make lvs", "Magic extraction and netgen, with the exact size check"),
-    "lvs.netgen": (("fault",), "make lvs", "netgen's own verdict"),
-    "lvs.port_order": (("fault",), "make lvs", "the CDL's port order against the library's pin order"),
-    "pins": (("fault",), "make pins", "the kit's pin deck and ours"),
-    "view.lef": (("fault",), "make views", "LEF pins on the GDS pins"),
-    "view.liberty": (("fault",), "make views", "the committed Liberty against the regenerated one"),
-    "function": (("fault",), "make shiftbench", "the extracted function check"),
-    "soa": (("fault",), "make shiftbench", "the safe operating area of every device"),
-    "strap": (("fault",), "make test", "the VDDL strap (etv/vddl.py)"),
-    "block.lvs": (("fault",), "make block", "the block's LVS"),
-    "block.drc": (("fault",), "make block", "the block's DRC"),
-    "block.sdc": (("fault",), None, "the block's SDC against its spec"),
 }
 
 
@@ -69,30 +54,34 @@ def _load(path):
     return data
 
 
+def check_names(path, item, entry, allowed, checks=None, several=False):
+    """InputError naming `path` and `item` unless `entry` names a known check (of `checks`, default
+    CHECKS) that serves one of the roles `allowed`; `several`: it may name a list of checks, each of
+    which must hold."""
+    checks = CHECKS if checks is None else checks
+    named = entry.get("check") if isinstance(entry, dict) else None
+    if isinstance(named, list) and several:
+        named = named or None
+    else:
+        named = [named] if named else None
+    if not named:
+        raise InputError(f"{path}: [{item}] names no check")
+    for c in named:
+        if c not in checks:
+            raise InputError(f"{path}: [{item}] names the unknown check '{c}' (known: {', '.join(sorted(checks))})")
+        if not set(checks[c][0]) & set(allowed):
+            raise InputError(f"{path}: [{item}] check '{c}' serves {', '.join(checks[c][0])}, not {', '.join(allowed)}")
+
+
 def check(data, path):
-    """InputError naming `path` and the item at the first fault of the specification `data`."""
+    """InputError naming `path` and the item at the first flaw of the specification `data` (the sections
+    the product reads, SECTIONS)."""
     missing = [s for s in SECTIONS if s not in data]
     if missing:
         raise InputError(f"{path}: no [{missing[0]}] section")
 
     def fail(item, what):
         raise InputError(f"{path}: [{item}] {what}")
-
-    def named_check(item, entry, allowed):
-        """The item names a known check of its role (a damaged copy: one, or a list of checks that
-        must each catch it)."""
-        named = entry.get("check") if isinstance(entry, dict) else None
-        if isinstance(named, list) and "fault" in allowed:
-            named = named or None
-        else:
-            named = [named] if named else None
-        if not named:
-            fail(item, "names no check")
-        for c in named:
-            if c not in CHECKS:
-                fail(item, f"names the unknown check '{c}' (known: {', '.join(sorted(CHECKS))})")
-            if not set(CHECKS[c][0]) & set(allowed):
-                fail(item, f"check '{c}' serves {', '.join(CHECKS[c][0])}, not {', '.join(allowed)}")
 
     lib = data["library"]
     rng = lib.get("vddl_range")
@@ -103,7 +92,7 @@ def check(data, path):
         fail("library", "liberty_corners must be a list of corner names")
     for name, c in data["cells"].items():
         item = f"cells.{name}"
-        named_check(item, c, ("cell",))
+        check_names(path, item, c, ("cell",))
         if c.get("kind") not in KINDS:
             fail(item, f"kind '{c.get('kind')}' is not one of {', '.join(KINDS)}")
         if c.get("release") not in RELEASES:
@@ -125,9 +114,9 @@ def check(data, path):
     for kind in {c["kind"] for c in data["cells"].values()} - set(data["views"]):
         fail(f"views", f"no views for kind '{kind}'")
     for name, b in data["blocks"].items():
-        named_check(f"blocks.{name}", b, ("block",))
+        check_names(path, f"blocks.{name}", b, ("block",))
     for name, p in data["proofs"].items():
-        named_check(f"proofs.{name}", p, ("proof",))
+        check_names(path, f"proofs.{name}", p, ("proof",))
         bad = [k for k in p.get("kinds", []) if k not in KINDS]
         if not p.get("kinds") or bad:
             fail(f"proofs.{name}", f"kinds must name kinds of cells, not {p.get('kinds')!r}")
@@ -138,21 +127,9 @@ def check(data, path):
             or not isinstance(low.get("held"), dict) or not all(v in ("VDDL", "VGND") for v in low["held"].values()):
         fail("input_drive.vddl", "must name the driver's cell, output and toggled input, and each held input "
              "on VDDL or VGND")
-    for name, f in data["faults"].items():
-        item = f"faults.{name}"
-        named_check(item, f, ("fault",))
-        on = f.get("on")
-        if not ((isinstance(on, str) and on in SELECTORS) or (isinstance(on, str) and on.startswith("block:"))
-                or (isinstance(on, list) and on and all(isinstance(x, str) and re.fullmatch(r"\w+_\d+", x) for x in on))):
-            fail(item, f"on must be one of {', '.join(SELECTORS)}, 'block:<name>' or a list of cells name_drive, "
-                       f"not {on!r}")
-        if isinstance(on, str) and on.startswith("block:") and on[6:] not in data["blocks"]:
-            fail(item, f"on names the block '{on[6:]}' the specification does not list")
-        if "patch" in f and not re.fullmatch(r"tests/faults/\w+\.py:\w+", f["patch"]):
-            fail(item, f"patch must be tests/faults/<file>.py:<function>, not {f['patch']!r}")
     for name, t in data["targets"].items():
         item = f"targets.{name}"
-        named_check(item, t, ("target",))
+        check_names(path, item, t, ("target",))
         if name not in KINDS and not re.fullmatch(r"\w+_\d+", name):
             fail(item, "is neither a kind nor a cell name_drive")
     lim = data["limits"]

@@ -1,13 +1,14 @@
 """UNMET.md: the specification (spec/etv130_hv.toml, etv/spec.py) against what is built and measured.
 
 Four sections, each a table: figures not met (target, measured, the run that measured it); items not
-built (cells and drives, views, blocks, damaged copies, proofs, targets without a measurement); checks
+built (cells and drives, views, blocks, proofs, targets without a measurement, and the rows the test
+suite gives for the specification's sections it reads: read_rows, `make unmet`); checks
 skipped or waived, with the reason; test cases that fail (the specification's listed misses). The file
 says "nothing" in a section only when that section has no row, and that every section is empty only
 when the library is all built and met."""
 import re
 
-from . import LIB, spec as spec_mod
+from . import LIB, InputError, spec as spec_mod
 from .cells import cell_name
 
 HEAD = """# UNMET
@@ -173,10 +174,7 @@ def not_built(spec, built, views, blocks, proofs_done, absent=None):
     """(item, what, reason) of everything the specification asks that is not built.
     built: [(name, drive)] of the library's cells; views: {view: {full names}}; blocks: {names built};
     proofs_done: callable (check, full name, short name) -> None if done, else the reason it is not;
-    absent: callable (view, full name) -> why a view is missing on purpose (None: not known).
-    A damaged copy of the specification's [faults] is a test's (tests/faults/): it is built when its
-    entry names the patch that makes it and its cells or block are built (tests/test_1_spec.py holds
-    every named patch to its module); the product reads the list, it makes none."""
+    absent: callable (view, full name) -> why a view is missing on purpose (None: not known)."""
     out = []
     have = set(built)
     for name, c in spec["cells"].items():
@@ -205,23 +203,20 @@ def not_built(spec, built, views, blocks, proofs_done, absent=None):
     for name, b in spec["blocks"].items():
         if name not in blocks:
             out.append((f"block {name}", "block", f"not built: {b.get('what', '')}".rstrip(": ")))
-    built_short = {f"{n}_{k}" for n, k in built}
-    for name, f in spec["faults"].items():
-        on = f["on"]
-        item = f"damaged copy {name}"
-        if isinstance(on, str) and on.startswith("block:"):
-            if on[6:] not in blocks:
-                out.append((item, f["what"], f"its block {on[6:]} is not built"))
-                continue
-        elif isinstance(on, list):
-            missing = [x for x in on if x not in built_short]
-            if missing:
-                out.append((item, f["what"], "its cells are not built: " + ", ".join(missing)))
-                if len(missing) == len(on):
-                    continue
-        if "patch" not in f:
-            checks = f["check"] if isinstance(f["check"], list) else [f["check"]]
-            out.append((item, f["what"], f"no patch in tests/faults yet (check: {', '.join(checks)})"))
+    return out
+
+
+def read_rows(path):
+    """[(item, what, reason)] of a file of rows, one a line, its three fields tab-separated (the test
+    suite's rows of UNMET.md: `make unmet`); an InputError names the file and the line not read."""
+    if not path.is_file():
+        raise InputError(f"{path}: the test suite's rows not found (make unmet writes them: python -m tests.faults)")
+    out = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != 3 or not all(f.strip() for f in fields):
+            raise InputError(f"{path}:{n}: not three tab-separated fields: {line!r}")
+        out.append(tuple(fields))
     return out
 
 

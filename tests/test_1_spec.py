@@ -17,6 +17,13 @@ from tests import faults
 SPEC = spec.load()
 
 
+def check_all(data, path):
+    """The specification checked whole: the product's sections (etv/spec.py) and the test suite's
+    [faults] (tests/faults check_spec)."""
+    spec.check(data, path)
+    faults.check_spec(data, path)
+
+
 def write(tmp_path, text):
     p = tmp_path / "spec.toml"
     p.write_text(text)
@@ -24,6 +31,7 @@ def write(tmp_path, text):
 
 
 def test_the_committed_spec_loads():
+    faults.check_spec(SPEC, spec.PATH)
     assert spec.vddl_range() == [1.60, 1.98]
     assert {n for n, _ in cells.all_cells()} <= set(SPEC["cells"])
 
@@ -39,12 +47,12 @@ def test_garbled_spec_is_one_error(tmp_path):
         spec.load(p)
 
 
-@pytest.mark.parametrize("section", spec.SECTIONS)
+@pytest.mark.parametrize("section", spec.SECTIONS + (faults.SECTION,))
 def test_a_missing_section_is_one_error(tmp_path, section):
     data = copy.deepcopy(SPEC)
     del data[section]
     with pytest.raises(InputError, match=rf"^x\.toml: no \[{section}\] section$"):
-        spec.check(data, "x.toml")
+        check_all(data, "x.toml")
 
 
 ITEMS = [("cells", "inv"), ("blocks", "bus8"), ("proofs", "shifter_delay"), ("faults", "spacing_cut"),
@@ -56,7 +64,7 @@ def test_an_item_naming_no_check_is_one_error(section, item):
     data = copy.deepcopy(SPEC)
     del data[section][item]["check"]
     with pytest.raises(InputError, match=rf"^x\.toml: \[{section}\.{item}\] names no check$"):
-        spec.check(data, "x.toml")
+        check_all(data, "x.toml")
 
 
 @pytest.mark.parametrize("section,item", ITEMS)
@@ -64,14 +72,14 @@ def test_an_item_naming_an_unknown_check_is_one_error(section, item):
     data = copy.deepcopy(SPEC)
     data[section][item]["check"] = "nosuchcheck"
     with pytest.raises(InputError, match=rf"^x\.toml: \[{section}\.{item}\] names the unknown check 'nosuchcheck'"):
-        spec.check(data, "x.toml")
+        check_all(data, "x.toml")
 
 
 def test_a_check_of_another_role_is_one_error():
     data = copy.deepcopy(SPEC)
     data["faults"]["spacing_cut"]["check"] = "shiftbench.delay"
     with pytest.raises(InputError, match=r"\[faults\.spacing_cut\] check 'shiftbench.delay' serves proof, not fault"):
-        spec.check(data, "x.toml")
+        check_all(data, "x.toml")
 
 
 @pytest.mark.parametrize("edit,words", [
@@ -101,7 +109,7 @@ def test_an_ill_formed_item_is_one_error(edit, words):
     data = copy.deepcopy(SPEC)
     edit(data)
     with pytest.raises(InputError, match=r"^x\.toml: " + words):
-        spec.check(data, "x.toml")
+        check_all(data, "x.toml")
 
 
 # --- not built -------------------------------------------------------------------------------------
@@ -115,7 +123,10 @@ def everything_built_views(built):
 
 
 def not_built(built=BUILT, views=None, blocks=frozenset({"bus8"}), proofs=lambda *a: None, data=SPEC):
-    return unmet.not_built(data, built, views if views is not None else everything_built_views(built), blocks, proofs)
+    """UNMET.md's rows of items not built: the product's (etv/unmet.py) and the test suite's damaged
+    copies (tests/faults unbuilt), as `make unmet` puts them together."""
+    return (unmet.not_built(data, built, views if views is not None else everything_built_views(built), blocks, proofs)
+            + faults.unbuilt(data, built, blocks))
 
 
 def items(rows):
@@ -326,13 +337,16 @@ def test_fault_cells(on, want):
 
 def test_every_selector_word_is_read():
     """The words the specification allows in [faults.<id>] on are the ones tests/faults resolves."""
-    for word in spec.SELECTORS:
+    for word in faults.TAKES:
         faults.cells_of({"on": word}, BUILT)
     with pytest.raises(KeyError):
         faults.cells_of({"on": "nosuchword"}, BUILT)
 
 
-@pytest.mark.parametrize("text", ["", "[library\n", spec.PATH.read_text().replace('check = "lvs.netgen"', 'check = "lvz"')])
+ROWS = "damaged copy x\ta copy\tits block b is not built\n"
+
+
+@pytest.mark.parametrize("text", ["", "[library\n", spec.PATH.read_text().replace('check = "shiftbench.delay"', 'check = "shiftbenchz"')])
 def test_make_unmet_on_a_bad_spec_is_one_error_line(tmp_path, monkeypatch, capsys, text):
     """python -m etv unmet with a missing, garbled or wrong specification: exit 2, one error line
     naming the file, UNMET.md untouched."""
@@ -341,8 +355,60 @@ def test_make_unmet_on_a_bad_spec_is_one_error_line(tmp_path, monkeypatch, capsy
     if text:
         bad.write_text(text)
     monkeypatch.setattr(spec, "PATH", bad)
+    rows = tmp_path / "rows.tsv"
+    rows.write_text(ROWS)
     before = (ROOT / "UNMET.md").stat().st_mtime_ns
-    assert __main__.main(["unmet"]) == 2
+    assert __main__.main(["unmet", "--rows", str(rows)]) == 2
     out, err = capsys.readouterr()
     assert len(err.strip().splitlines()) == 1 and err.startswith(f"etv: {bad}"), err
     assert (ROOT / "UNMET.md").stat().st_mtime_ns == before
+
+
+@pytest.mark.parametrize("rows,words", [(None, "needs --rows FILE"), ("missing", "rows.tsv: the test suite's rows not found"),
+                                        (ROWS.replace("\t", " ", 1), "rows.tsv:1: not three tab-separated fields"),
+                                        (ROWS + "a\tb\t\n", "rows.tsv:2: not three tab-separated fields")])
+def test_make_unmet_without_or_with_garbled_rows_is_one_error_line(tmp_path, capsys, rows, words):
+    """python -m etv unmet without the test suite's rows, or with a file missing or garbled: exit 2,
+    one error line naming it, UNMET.md untouched."""
+    from etv import __main__
+    path = tmp_path / "rows.tsv"
+    if rows not in (None, "missing"):
+        path.write_text(rows)
+    before = (ROOT / "UNMET.md").stat().st_mtime_ns
+    assert __main__.main(["unmet"] + ([] if rows is None else ["--rows", str(path)])) == 2
+    out, err = capsys.readouterr()
+    assert len(err.strip().splitlines()) == 1 and words in err, err
+    assert (ROOT / "UNMET.md").stat().st_mtime_ns == before
+
+
+def test_read_rows(tmp_path):
+    p = tmp_path / "rows.tsv"
+    p.write_text(ROWS)
+    assert unmet.read_rows(p) == [("damaged copy x", "a copy", "its block b is not built")]
+
+
+@pytest.mark.parametrize("text", ["", "[library\n", spec.PATH.read_text().replace('check = "lvs.netgen"', 'check = "lvz"')])
+def test_test_rows_on_a_bad_spec_is_one_error_line(tmp_path, monkeypatch, capsys, text):
+    """python -m tests.faults (the test suite's rows for make unmet) with a missing, garbled or wrong
+    specification: exit 2, one error line naming the file, the rows file not written."""
+    from tests.faults import __main__ as rows_main
+    bad = tmp_path / "spec.toml"
+    if text:
+        bad.write_text(text)
+    monkeypatch.setattr(spec, "PATH", bad)
+    out_path = tmp_path / "rows.tsv"
+    assert rows_main.main([str(out_path)]) == 2
+    out, err = capsys.readouterr()
+    assert len(err.strip().splitlines()) == 1 and err.startswith(f"tests.faults: {bad}"), err
+    assert not out_path.exists()
+
+
+def test_test_rows_are_the_unbuilt_copies(tmp_path):
+    """python -m tests.faults writes the damaged copies not built, as UNMET.md lists them."""
+    from tests.faults import __main__ as rows_main
+    from etv import flow
+    out_path = tmp_path / "rows.tsv"
+    assert rows_main.main([str(out_path)]) == 0
+    assert unmet.read_rows(out_path) == faults.unbuilt(SPEC, cells.all_cells(), flow.blocks_built())
+    text = (ROOT / "UNMET.md").read_text()
+    assert all(f"| {r[0]} | {r[1]} | {r[2]} |" in text for r in unmet.read_rows(out_path))

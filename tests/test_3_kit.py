@@ -9,7 +9,8 @@ import subprocess
 import pytest
 from conftest import check_nokit
 
-from etv import InputError, char, datasheet, flow, kit, kitbench, magic, unmet
+from etv import InputError, cells, char, datasheet, flow, kit, kitbench, magic, spec, unmet
+from tests import faults
 
 CORNERS = char.corner_names()
 PAIRS = kitbench.pairs()
@@ -210,8 +211,9 @@ def check_rows(bench):
 
 def test_unmet_rows_recomputed(kit_bench, shift_bench):
     check_rows(kit_bench)
-    assert (kitbench.ROOT / "UNMET.md").read_text() == flow.unmet_text(kit_bench=kit_bench, shift_bench=shift_bench), \
-        "UNMET.md is not regenerated (make unmet)"
+    also = faults.unbuilt(spec.load(), cells.all_cells(), flow.blocks_built())     # the test suite's rows, as make unmet
+    assert (kitbench.ROOT / "UNMET.md").read_text() == flow.unmet_text(kit_bench=kit_bench, shift_bench=shift_bench,
+                                                                      also=also), "UNMET.md is not regenerated (make unmet)"
 
 
 @pytest.mark.parametrize("corner,figure,edge", list(itertools.product(CORNERS, FIGURES, kitbench.EDGES)))

@@ -158,7 +158,8 @@ with DRC and LVS).
   behind, the damaged copies each check must catch (each made by a patch in `tests/faults/`), the
   targets, the limits of the checks (the safe operating area, the independent bench, the view
   compare, the extraction compare, a block's tap reach) and the test cases that are listed misses.
-  Each item names its check; the steps read it through `etv/spec.py`.
+  Each item names its check; the steps read it through `etv/spec.py`, all but the damaged copies,
+  which only the test suite reads and checks (`tests/faults/__init__.py`).
 - `rules/sky130.tsv` — the rule table: every width, spacing, enclosure, extension and area the generator
   uses, integer nm, each with the deck and rule name it comes from. No rule value is written anywhere
   else; derived sizes are in `etv/rules.py`.
@@ -187,8 +188,8 @@ with DRC and LVS).
   `tests/test_3_faults.py` runs each once a session.
 - `UNMET.md` — what the specification asks that is not built or not met, written by `make unmet`
   (`etv/unmet.py`) in four sections: figures not met (target, measured, the run that measured it),
-  items not built (cells and drives, views, blocks, damaged copies, proofs, targets no run measures
-  yet), checks skipped or waived (with the reason), and test cases that fail (the specification's
+  items not built (cells and drives, views, blocks, proofs, targets no run measures yet, and the
+  damaged copies not built, rows the test suite gives it: `python -m tests.faults`), checks skipped or waived (with the reason), and test cases that fail (the specification's
   listed misses, run as strict xfail: only the case's stated verdict failing counts as the miss; any
   other error, such as a run whose input cannot be read, a tool that crashes or times out or a
   missing file, fails the run, as does a listed case that passes). CI prints it at its end. Row cells are held to the kit's
