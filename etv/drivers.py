@@ -149,21 +149,20 @@ def survey_cell(cell, pins, net, cond, work):
     ToolError; one whose device models the kit's models refuse, ModelRefused."""
     text, order = deck(cell, pins, net, cond)
     done, log_path = work / "deck.sp", work / "ngspice.log"
-    if done.exists() and done.read_text() == text and log_path.exists():
-        got = currents(log_path.read_text(), order)     # the same deck ran before: read again
-        if got is not None:
-            return [(vec, out, v) for v, (vec, out) in zip(got, order)]
-    write_text(done, text)
-    code, log = run_tool(["ngspice", "-b", "deck.sp"], work, "ngspice.log", timeout=RUN_S)
-    refused = MODEL_REFUSED.search(log)
-    if refused:
-        raise ModelRefused(f"the kit's model {refused.group(2)} of {refused.group(3)} fails ngspice's "
-                           f"{refused.group(1)} parameter check at {cond['section']}, {cond['temperature']:g} C")
-    if code != 0:
-        raise ToolError(f"ngspice failed ({exit_status(code)}) in {work}; see {log_path}")
-    got = currents(log, order)
+    same = done.exists() and done.read_text() == text and log_path.exists()
+    got = currents(log_path.read_text(), order) if same else None     # the same deck ran before: read again
     if got is None:
-        raise ToolError(f"{log_path}: not every current of {len(order)} read, or out of order")
+        write_text(done, text)
+        code, log = run_tool(["ngspice", "-b", "deck.sp"], work, "ngspice.log", timeout=RUN_S)
+        refused = MODEL_REFUSED.search(log)
+        if refused:
+            raise ModelRefused(f"the kit's model {refused.group(2)} of {refused.group(3)} fails ngspice's "
+                               f"{refused.group(1)} parameter check at {cond['section']}, {cond['temperature']:g} C")
+        if code != 0:
+            raise ToolError(f"ngspice failed ({exit_status(code)}) in {work}; see {log_path}")
+        got = currents(log, order)
+        if got is None:
+            raise ToolError(f"{log_path}: not every current of {len(order)} read, or out of order")
     # v<k> runs from probe to y<k>: its current is what flows from the source into the output
     return [(vec, out, v) for v, (vec, out) in zip(got, order)]
 
@@ -201,11 +200,15 @@ def weakest(states, inputs):
     for vec, out, amps in states:
         if amps > DRIVEN_A:
             tog, src = flip(vec, out)
-            found.append((round(amps * 1e6, 3), 0.0 if src is None else round(src * 1e6, 3), vec, out, tog, src))
-    if not found:
-        return None
-    ua, _, vec, out, tog, src = min(found, key=lambda f: f[:2])
-    return dict(sinks_uA=ua, vector=vec, output=out, toggled=tog, sources_uA=None if src is None else round(src * 1e6, 3))
+            found.append(dict(sinks_uA=round(amps * 1e6, 3), vector=vec, output=out, toggled=tog,
+                              sources_uA=None if src is None else round(src * 1e6, 3)))
+    return min(found, key=rank) if found else None
+
+
+def rank(w):
+    """The survey's order of pull-down states: what it sinks, then (a tie) what its toggled flip
+    sources (none: 0)."""
+    return w["sinks_uA"], w["sources_uA"] or 0.0
 
 
 def held(inputs, vector, toggled):
@@ -253,10 +256,9 @@ def survey(cells=None, build=BUILD, jobs=2):
 
 
 def ordered(cells):
-    """The cells of one condition ({cell: weakest() or None}) that pull down, the weakest first (a tie:
-    by name)."""
-    return sorted(((c, w) for c, w in cells.items() if w),
-                  key=lambda cw: (cw[1]["sinks_uA"], cw[1]["sources_uA"] or 0.0, cw[0]))
+    """The cells of one condition ({cell: weakest() or None}) that pull down, the weakest first (rank,
+    then the name)."""
+    return sorted(((c, w) for c, w in cells.items() if w), key=lambda cw: (*rank(cw[1]), cw[0]))
 
 
 def render(res, lib, left):
@@ -336,7 +338,7 @@ def order_faults(report):
     each sinks, then what it sources, then the name): one line each."""
     out = []
     for k, rows in report.items():
-        keys = [(w["sinks_uA"], w["sources_uA"] or 0.0, c) for c, w in rows]
+        keys = [(*rank(w), c) for c, w in rows]
         out += [f"{k}: {b[2]} ({b[0]:g} uA) after {a[2]} ({a[0]:g} uA)" for a, b in zip(keys, keys[1:]) if b < a]
     return out
 
